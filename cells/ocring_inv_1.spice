@@ -1,0 +1,7 @@
+* -----------------------------------------------------------------------------
+* ocring_inv_1.spice  inverter, drive 1
+* -----------------------------------------------------------------------------
+.subckt ocring_inv_1 A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends ocring_inv_1

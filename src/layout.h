@@ -1,0 +1,48 @@
+// -----------------------------------------------------------------------------
+// layout.h  cell geometry from a placement and a routing
+// -----------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "cell.h"
+#include "placement.h"
+
+namespace ocring {
+
+struct ContactColumn {
+  Polarity row;
+  std::string net;
+  Coord x = 0;
+  std::vector<Coord> contacts;  // centre y of each contact
+  Rect metal;                   // Metal1 over the contacts, and to the rail for a rail net
+  bool rail = false;
+};
+
+struct Routing;
+
+struct Layout {
+  std::string cell;
+  Coord width = 0, height = 0;
+  std::vector<Shape> shapes;
+  std::vector<Label> labels;
+
+  std::vector<Rect> rects(Layer layer) const;
+  std::vector<Rect> rects(Layer layer, const std::string& net) const;
+};
+
+std::vector<ContactColumn> contact_columns(const Template& tech, const Cell& cell,
+                                           const Placement& placement);
+
+// Rails, walls, wells, implants, islands, gates and contacts.
+std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Placement& placement);
+
+// Fills same-net gaps below the spacing rule, then checks spacing and area;
+// returns the faults found, empty when the metal is clean.
+std::vector<std::string> finish_metal(const Template& tech, std::vector<Shape>& shapes);
+
+Layout assemble(const Template& tech, const Cell& cell, const Placement& placement,
+                const Routing& routing);
+
+}  // namespace ocring

@@ -1,0 +1,65 @@
+// -----------------------------------------------------------------------------
+// placement.h  CP-SAT placement of islands, gates and channel crossings
+// -----------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "cell.h"
+
+namespace ocring {
+
+struct TerminalRef {
+  int device;
+  Terminal kind;
+  bool operator<(const TerminalRef& o) const {
+    return device != o.device ? device < o.device : kind < o.kind;
+  }
+};
+
+struct PlacedDevice {
+  Coord gate_x = 0;   // nm
+  bool flipped = false;  // drain on the left
+  bool padded = false;   // the head carries a Via1
+  Coord left_contact = 0, right_contact = 0;  // contact centres, or the step where uncontacted
+};
+
+struct Island {
+  Polarity row;
+  std::vector<int> devices;  // left to right
+};
+
+struct Placement {
+  int sites = 0;
+  Coord width = 0;
+  std::vector<PlacedDevice> devices;  // by device index
+  std::vector<Island> islands;
+
+  // the channel plan that the router starts from
+  std::map<std::string, int> track;                      // net -> track index
+  std::map<std::string, bool> direct;                    // straight nets, true on Metal2
+  std::map<std::string, std::pair<int, int>> access;     // pin net -> pin-track indices
+  std::set<TerminalRef> metal2;                          // branches planned on Metal2
+
+  Coord pair_spacing_target = 0;  // the least pair spacing the model guaranteed, nm
+  std::vector<std::string> log;   // stage, status, objective
+};
+
+// Describes a placement to be refused on the next attempt.
+struct Nogood {
+  std::vector<bool> flipped;
+  std::map<std::string, int> track;
+  std::vector<std::pair<int, int>> shared;  // device pairs that share diffusion
+};
+
+// x of a source or drain contact column, nm
+Coord contact_x(const Template& tech, const Cell& cell, const Placement& placement, int device,
+                Terminal kind);
+
+Placement place(const Template& tech, const Cell& cell, const std::vector<Nogood>& refused,
+                double width_work, double spacing_work, double wiring_work);
+
+}  // namespace ocring
