@@ -197,8 +197,9 @@ std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Pla
       if (right - left + 2 * tech.island_clearance > tech.compartment_max)
         throw Error("cell " + cell.name + ": an island of " + std::to_string(right - left) +
                     " nm does not fit a compartment of " + std::to_string(tech.compartment_max) + " nm");
-      walls.push_back({left - tech.island_clearance - tech.inner_wall, left - tech.island_clearance});
-      walls.push_back({right + tech.island_clearance, right + tech.island_clearance + tech.inner_wall});
+      // near a cell edge the wall joins the edge wall and stops at the edge
+      walls.push_back({std::max<Coord>(0, left - tech.island_clearance - tech.inner_wall), left - tech.island_clearance});
+      walls.push_back({right + tech.island_clearance, std::min(W, right + tech.island_clearance + tech.inner_wall)});
     }
     walls.push_back({W - tech.edge_wall, W});
     std::sort(walls.begin(), walls.end());

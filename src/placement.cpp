@@ -60,6 +60,7 @@ struct SideRegion {
 struct Sides {
   int64_t shared, end;  // half steps from the gate to the device's interval edge
   Coord end_extent;     // nm from the gate to the island edge at an island end
+  int64_t pulled_end;   // the same when a Metal1 riser is drawn at its least offset
 };
 
 class Model {
@@ -82,6 +83,7 @@ class Model {
 
   std::vector<sat::IntVar> gate_, stretch_;
   std::vector<sat::BoolVar> flip_, pad_, shares_left_, shares_right_, flip_left_, flip_right_;
+  std::vector<sat::BoolVar> metal2_source_, metal2_drain_, unpulled_left_, unpulled_right_;
   std::vector<Share> shares_;
   std::vector<ChannelTerm> terms_;
   std::map<std::string, sat::IntVar> track_, low_, high_;
@@ -124,22 +126,26 @@ class Model {
 
 Sides Model::sides(int d, Terminal kind) const {
   // Half steps: a stack node 1, a shared contact 2 (a riser stands on the pin
-  // track next to each gate), an island end 5 for a riser and 4 for a rail.
+  // track next to each gate), an island end 5 for a riser on a pin track, 4
+  // for a riser pulled in to its least offset and 4 for a rail.
   const std::string& net = cell_.net_of(d, kind);
   Polarity row = cell_.device(d).polarity;
   Coord half = steps_.half;
-  Coord riser_clear = std::max(tech_.riser_padded_head, tech_.contact_gate);
   Coord wall_half = (2 * tech_.island_clearance + tech_.inner_wall) / 2;
-  if (!cell_.contacted(net)) return {(tech_.gate_gate + 2 * half - 1) / (2 * half), 0, 0};
-  // a contact between two gates takes the pin track between them
+  auto steps = [&](Coord nm) { return (nm + half - 1) / half; };
+  if (!cell_.contacted(net)) {
+    int64_t stack = steps(tech_.gate_gate / 2);
+    return {stack, 0, 0, 0};
+  }
   const int64_t shared_steps = 2;
   if (cell_.riser(net, row)) {
-    int64_t contact_steps = (riser_clear + 2 * half - 1) / (2 * half) * 2;
-    Coord edge = contact_steps * half + tech_.contact_edge;
-    return {shared_steps, (edge + wall_half + half - 1) / half, edge};
+    Coord edge = shared_steps * half + tech_.contact_edge;
+    Coord pulled = tech_.riser_padded_head + tech_.contact_edge;
+    return {shared_steps, steps(edge + wall_half), edge, steps(pulled + wall_half)};
   }
   Coord edge = tech_.contact_gate + tech_.contact_edge;
-  return {shared_steps, (edge + wall_half + half - 1) / half, edge};
+  int64_t end = steps(edge + wall_half);
+  return {shared_steps, end, edge, end};
 }
 
 sat::LinearExpr Model::side_steps(int d, bool right) const {
@@ -148,9 +154,12 @@ sat::LinearExpr Model::side_steps(int d, bool right) const {
   Sides near = right ? t : s, far = right ? s : t;
   sat::BoolVar shared = right ? shares_right_[d] : shares_left_[d];
   sat::BoolVar flipped_shared = right ? flip_right_[d] : flip_left_[d];
-  return sat::LinearExpr(near.end) + sat::LinearExpr::Term(flip_[d], far.end - near.end) +
-         sat::LinearExpr::Term(shared, near.shared - near.end) +
-         sat::LinearExpr::Term(flipped_shared, far.shared - far.end - near.shared + near.end);
+  sat::LinearExpr e = sat::LinearExpr(near.pulled_end) + sat::LinearExpr::Term(flip_[d], far.pulled_end - near.pulled_end) +
+                      sat::LinearExpr::Term(shared, near.shared - near.pulled_end) +
+                      sat::LinearExpr::Term(flipped_shared, far.shared - far.pulled_end - near.shared + near.pulled_end);
+  // a riser kept on its pin track for Metal2 is not pulled in
+  e += sat::LinearExpr::Term(right ? unpulled_right_[d] : unpulled_left_[d], 1);
+  return e;
 }
 
 sat::LinearExpr Model::side_extent(int d, bool right) const {
@@ -199,9 +208,14 @@ void Model::build_devices() {
   for (int d = 0; d < count; ++d) {
     sat::IntVar column = new_int(0, max_sites);
     gate_.push_back(new_int(0, last));
-    builder.AddEquality(gate_[d], sat::LinearExpr::Term(column, 2));
     flip_.push_back(new_bool());
     pad_.push_back(new_bool());
+    // a head that carries a Via1 stands on a pin track
+    builder.AddEquality(gate_[d], sat::LinearExpr::Term(column, 2)).OnlyEnforceIf(pad_[d]);
+    for (Terminal kind : {Terminal::Source, Terminal::Drain}) {
+      sat::BoolVar m2 = cell_.riser(cell_.net_of(d, kind), cell_.device(d).polarity) ? new_bool() : builder.FalseVar();
+      (kind == Terminal::Source ? metal2_source_ : metal2_drain_).push_back(m2);
+    }
     stretch_.push_back(new_int(0, 4));
     shares_left_.push_back(new_bool());
     shares_right_.push_back(new_bool());
@@ -232,6 +246,16 @@ void Model::build_devices() {
     builder.AddEquality(shares_right_[d], right_sum[d]);
     flip_left_.push_back(both(flip_[d], shares_left_[d]));
     flip_right_.push_back(both(flip_[d], shares_right_[d]));
+    // an island-end riser on Metal2 keeps its pin-track offset
+    for (bool right : {false, true}) {
+      sat::BoolVar side_metal2 = new_bool();
+      sat::BoolVar near = right ? metal2_drain_[d] : metal2_source_[d];
+      sat::BoolVar far = right ? metal2_source_[d] : metal2_drain_[d];
+      builder.AddEquality(side_metal2, near).OnlyEnforceIf(flip_[d].Not());
+      builder.AddEquality(side_metal2, far).OnlyEnforceIf(flip_[d]);
+      sat::BoolVar shared = right ? shares_right_[d] : shares_left_[d];
+      (right ? unpulled_right_ : unpulled_left_).push_back(both(side_metal2, shared.Not()));
+    }
     // a shared contact may be drawn further out, in whole pin tracks
     sat::IntVar pairs = new_int(0, 2);
     builder.AddEquality(stretch_[d], sat::LinearExpr::Term(pairs, 2));
@@ -300,7 +324,9 @@ void Model::build_channel() {
           t.h = new_int(-2, last + 6);
           builder.AddEquality(t.h, sat::LinearExpr(gate_[d]) - 2).OnlyEnforceIf(left);
           builder.AddEquality(t.h, sat::LinearExpr(gate_[d]) + 2 + stretch_[d]).OnlyEnforceIf(left.Not());
-          t.metal2 = new_bool();
+          t.metal2 = kind == Terminal::Source ? metal2_source_[d] : metal2_drain_[d];
+          sat::IntVar column = new_int(-1, last + 3);
+          builder.AddEquality(t.h, sat::LinearExpr::Term(column, 2)).OnlyEnforceIf(t.metal2);
           t.repeat = both(left, shares_left_[d]);
           builder.AddImplication(t.repeat, t.metal2.Not());
         }
@@ -368,15 +394,16 @@ void Model::build_channel() {
     wiring += sat::LinearExpr::Term(t.metal2, 3);
   }
 
-  // Each track holds its trunks and the Metal1 branches that cross it. A
-  // trunk covers [low, high] and a branch its own step; columns two steps
-  // apart always clear the Metal1 space.
+  // Each track holds its trunks and the Metal1 branches that cross it, each
+  // widened by one half step on both sides: two of them at least two half
+  // steps apart always clear the Metal1 space.
   std::vector<std::vector<sat::IntervalVar>> occupied(tracks);
   for (const std::string& n : nets) {
-    sat::IntVar span = new_int(1, last + 1);
-    builder.AddEquality(span, sat::LinearExpr(high_[n]) - low_[n] + 1);
+    sat::IntVar span = new_int(2, last + 2);
+    builder.AddEquality(span, sat::LinearExpr(high_[n]) - low_[n] + 2);
     for (int k = 0; k < tracks; ++k)
-      occupied[k].push_back(builder.NewOptionalIntervalVar(low_[n], span, sat::LinearExpr(high_[n]) + 1, on[n][k]));
+      occupied[k].push_back(builder.NewOptionalIntervalVar(sat::LinearExpr(low_[n]) - 1, span,
+                                                           sat::LinearExpr(high_[n]) + 1, on[n][k]));
   }
   for (const ChannelTerm& t : terms_)
     for (int k = 0; k < tracks; ++k) {
@@ -398,7 +425,7 @@ void Model::build_channel() {
         builder.AddBoolOr({t.metal2, t.repeat, direct_[t.net].Not(), crossing});
       }
       builder.AddGreaterOrEqual(reached, 1).OnlyEnforceIf(crossing);
-      occupied[k].push_back(builder.NewOptionalFixedSizeIntervalVar(t.h, 1, crossing));
+      occupied[k].push_back(builder.NewOptionalFixedSizeIntervalVar(sat::LinearExpr(t.h) - 1, 2, crossing));
     }
   for (int k = 0; k < tracks; ++k) builder.AddNoOverlap(occupied[k]);
 
@@ -554,8 +581,10 @@ Placement Model::extract(const sat::CpSolverResponse& r) const {
       Sides s = sides(static_cast<int>(d), kind);
       int sign = right ? 1 : -1;
       Coord x;
+      bool metal2 = sat::SolutionBooleanValue(r, kind == Terminal::Source ? metal2_source_[d] : metal2_drain_[d]);
       if (shared) x = steps_.x(g + sign * (s.shared + (right ? stretch : 0)));  // the touching point
-      else if (cell_.riser(net, cell_.device(static_cast<int>(d)).polarity)) x = steps_.x(g + sign * 2);
+      else if (cell_.riser(net, cell_.device(static_cast<int>(d)).polarity))
+        x = metal2 ? steps_.x(g + sign * 2) : placed.gate_x + sign * tech_.riser_padded_head;
       else x = placed.gate_x + sign * tech_.contact_gate;
       (right ? placed.right_contact : placed.left_contact) = x;
     }

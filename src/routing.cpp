@@ -139,7 +139,7 @@ std::vector<Shape> branch_shapes(const Template& tech, const RouteTerminal& t, C
 }
 
 std::vector<Shape> direct_shapes(const Template& tech, const RouteTerminal& lower, const RouteTerminal& upper,
-                                 Branch layer) {
+                                 Branch layer, bool pin) {
   // the two Metal2 branches meet in one column; their shared middle is dropped
   std::vector<Shape> out;
   Coord middle = (tech.nmos_head + tech.pmos_head) / 2 / tech.grid * tech.grid;
@@ -162,7 +162,8 @@ std::vector<Shape> direct_shapes(const Template& tech, const RouteTerminal& lowe
       if (!at_middle) out.push_back(s);
     }
   }
-  out.push_back({Layer::Metal2, Rect{lower.x - tech.metal2_width / 2, low, lower.x + tech.metal2_width / 2, high}, lower.net});
+  Coord width = pin ? tech.pin_metal2 : tech.metal2_width;
+  out.push_back({Layer::Metal2, Rect{lower.x - width / 2, low, lower.x + width - width / 2, high}, lower.net});
   return out;
 }
 
@@ -171,6 +172,7 @@ namespace {
 struct Feature {
   std::string net;
   std::vector<Shape> shapes;
+  std::vector<Shape> keepout;  // held clear of other nets, never drawn
   bool fixed = false;
   sat::BoolVar var;
   // trunk options
@@ -192,14 +194,18 @@ Coord spacing_rule(const Template& tech, Layer layer) {
   }
 }
 
-bool conflict(const Template& tech, const Feature& a, const Feature& b) {
-  for (const Shape& s : a.shapes)
-    for (const Shape& t : b.shapes) {
+bool clash(const Template& tech, const std::vector<Shape>& a, const std::vector<Shape>& b) {
+  for (const Shape& s : a)
+    for (const Shape& t : b) {
       if (s.layer != t.layer) continue;
       double gap = distance(s.rect, t.rect);
       if (gap < static_cast<double>(spacing_rule(tech, s.layer)) - 1e-6) return true;
     }
   return false;
+}
+
+bool conflict(const Template& tech, const Feature& a, const Feature& b) {
+  return clash(tech, a.shapes, b.shapes) || clash(tech, a.keepout, b.shapes) || clash(tech, a.shapes, b.keepout);
 }
 
 }  // namespace
@@ -274,9 +280,9 @@ Routing route(const Template& tech, const RouteProblem& problem, double work) {
           right = std::max(right, c);
           f.shapes.push_back({Layer::Metal1, centred(c, y, via + 2 * via_end, via + 2 * via_side), n.name});
           // the block router's via and its way out along the column
-          f.shapes.push_back({Layer::Metal2, Rect{c - tech.metal2_width / 2, -tech.rail_width / 2,
-                                                  c + tech.metal2_width / 2, tech.height + tech.rail_width / 2},
-                              n.name});
+          f.keepout.push_back({Layer::Metal2, Rect{c - tech.metal2_width / 2, -tech.rail_width / 2,
+                                                   c + tech.metal2_width / 2, tech.height + tech.rail_width / 2},
+                               n.name});
         }
         if (right > left) f.shapes.push_back({Layer::Metal1, Rect{left, y - trunk, right, y + trunk}, n.name});
         f.cost = right - left;
@@ -305,7 +311,7 @@ Routing route(const Template& tech, const RouteProblem& problem, double work) {
         Feature f;
         f.net = n.name;
         f.direct = layer == Branch::Metal2 ? 1 : 0;
-        f.shapes = direct_shapes(tech, lower, upper, layer);
+        f.shapes = direct_shapes(tech, lower, upper, layer, n.pin);
         f.cost = layer == Branch::Metal2 ? 4000 : 0;
         f.var = builder.NewBoolVar();
         if (n.direct_hint == f.direct) builder.AddHint(f.var, true);
@@ -443,11 +449,7 @@ Routing route(const Template& tech, const RouteProblem& problem, double work) {
   routing.log = log.str();
   for (const Feature& f : features) {
     if (f.fixed || !sat::SolutionBooleanValue(r, f.var)) continue;
-    for (const Shape& s : f.shapes) {
-      // the access keep-out column is not drawn
-      if (s.layer == Layer::Metal2 && f.terminal < 0) continue;
-      routing.shapes.push_back(s);
-    }
+    routing.shapes.insert(routing.shapes.end(), f.shapes.begin(), f.shapes.end());
     if (f.terminal < 0) {
       Coord low = problem.width, high = 0;
       for (int i : by_net[f.net]) {

@@ -62,7 +62,7 @@ Routing route(const Template& tech, const RouteProblem& problem, double work);
 
 // Shapes of a straight net from its terminal in one row to its terminal in the other.
 std::vector<Shape> direct_shapes(const Template& tech, const RouteTerminal& lower, const RouteTerminal& upper,
-                                 Branch layer);
+                                 Branch layer, bool pin);
 
 // Shapes of one branch: from a terminal to the trunk at the given y.
 std::vector<Shape> branch_shapes(const Template& tech, const RouteTerminal& t, Coord track_y, Branch layer);

@@ -107,7 +107,7 @@ Circuit read_schematic(const std::string& path, const std::string& cell) {
 
   Circuit circuit;
   circuit.path = path;
-  bool inside = false, found = false;
+  bool inside = false, found = false, other = false;
   auto fail = [&](int line, const std::string& message) {
     throw Error(path + ":" + std::to_string(line) + ": " + message);
   };
@@ -116,9 +116,12 @@ Circuit read_schematic(const std::string& path, const std::string& cell) {
     std::vector<std::string> words = split(logical.text);
     std::string head = lower(words[0]);
     if (head == ".subckt") {
-      if (inside) fail(logical.line, ".subckt inside .subckt");
+      if (inside || other) fail(logical.line, ".subckt inside .subckt");
       if (words.size() < 2) fail(logical.line, ".subckt with no name");
-      if (words[1] != cell) continue;
+      if (words[1] != cell) {
+        other = true;
+        continue;
+      }
       if (found) fail(logical.line, "second .subckt " + cell);
       inside = found = true;
       circuit.name = words[1];
@@ -129,9 +132,11 @@ Circuit read_schematic(const std::string& path, const std::string& cell) {
       continue;
     }
     if (head == ".ends") {
-      inside = false;
+      if (!inside && !other) fail(logical.line, ".ends with no .subckt");
+      inside = other = false;
       continue;
     }
+    if (other) continue;
     if (!inside) {
       if (head[0] == '.') continue;
       fail(logical.line, "element outside a .subckt: " + words[0]);

@@ -138,6 +138,7 @@ Template load_template(const std::string& path) {
   t.tracks = in.lengths("channel.tracks");
   t.trunk_width = in.length("channel.trunk_width");
   t.metal2_width = in.length("channel.metal2_width");
+  t.pin_metal2 = in.length("channel.pin_metal2");
   t.pair_min_spacing = in.length("pairs.min_spacing");
   t.pair_step = in.length("pairs.objective_step");
   t.pair_cap = in.length("pairs.objective_cap");

@@ -49,7 +49,7 @@ struct Template {
 
   // channel
   std::vector<Coord> tracks;
-  Coord trunk_width, metal2_width;
+  Coord trunk_width, metal2_width, pin_metal2;
 
   // pairs
   Coord pair_min_spacing, pair_step, pair_cap;
