@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 #include "generate.h"
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 
@@ -85,6 +86,12 @@ void write_cell(const Template& tech, const Sources& sources, const Generated& g
   report["height_um"] = to_um(g.layout.height);
   report["area_um2"] = to_um(g.layout.width) * to_um(g.layout.height);
   report["pair_spacing_planned_um"] = g.cell.pairs.empty() ? nlohmann::json() : nlohmann::json(to_um(g.placement.pair_spacing_target));
+  nlohmann::ordered_json pairs = nlohmann::ordered_json::array();
+  std::vector<double> spacings = pair_spacings(tech, g.cell, g.placement);
+  for (size_t i = 0; i < g.cell.pairs.size(); ++i)
+    pairs.push_back({{"pair", {g.cell.recipe.pairs[i].first, g.cell.recipe.pairs[i].second}},
+                     {"least_drawn_um", std::round(spacings[i]) / 1000.0}});
+  report["pair_spacing_drawn"] = pairs;
   report["attempts"] = g.attempts;
   report["placement_log"] = g.placement.log;
   report["route_log"] = g.routing.log;

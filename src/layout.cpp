@@ -117,6 +117,45 @@ std::vector<ContactColumn> contact_columns(const Template& tech, const Cell& cel
   return out;
 }
 
+std::vector<Diffusion> diffusions(const Template& tech, const Cell& cell, const Placement& p) {
+  std::vector<Diffusion> out;
+  const Coord half_gate = tech.gate_length / 2;
+  for (const Island& island : p.islands) {
+    std::vector<Region> regs = regions(tech, cell, p, island);
+    for (size_t i = 0; i < island.devices.size(); ++i) {
+      int d = island.devices[i];
+      const Device& dev = cell.device(d);
+      const Region& lr = regs[i];
+      const Region& rr = regs[i + 1];
+      Coord left = lr.x - (lr.left < 0 ? tech.contact_edge : 0);
+      Coord right = rr.x + (rr.right < 0 ? tech.contact_edge : 0);
+      Coord g = p.devices[d].gate_x;
+      Coord low = island.row == Polarity::N ? tech.nmos_top - dev.width : tech.pmos_bottom;
+      Coord high = island.row == Polarity::N ? tech.nmos_top : tech.pmos_bottom + dev.width;
+      out.push_back({lr.net, Rect{left, low, g - half_gate, high}});
+      out.push_back({rr.net, Rect{g + half_gate, low, right, high}});
+    }
+  }
+  return out;
+}
+
+std::vector<double> pair_spacings(const Template& tech, const Cell& cell, const Placement& p) {
+  std::vector<Diffusion> all = diffusions(tech, cell, p);
+  std::vector<double> out;
+  for (const auto& [a, b] : cell.pairs) {
+    double least = -1.0;
+    for (const Diffusion& x : all)
+      for (const Diffusion& y : all)
+        if (cell.groups[a].count(x.net) && cell.groups[b].count(y.net)) {
+          double gap = distance(x.rect, y.rect);
+          if (least < 0 || gap < least) least = gap;
+        }
+    if (least < 0) throw Error("cell " + cell.name + ": a sensitive pair has a node with no diffusion");
+    out.push_back(least);
+  }
+  return out;
+}
+
 std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Placement& p) {
   std::vector<Shape> out;
   const Coord W = p.width, H = tech.height;
@@ -203,9 +242,12 @@ std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Pla
     }
     walls.push_back({W - tech.edge_wall, W});
     std::sort(walls.begin(), walls.end());
+    // walls closer than the Activ space, or whose pSD would leave a gap under
+    // the pSD space, become one
+    Coord join = std::max(tech.rule("Act.b"), tech.rule("pSD.b") + 2 * tech.psd_wall_enclosure);
     std::vector<std::pair<Coord, Coord>> merged;
     for (const auto& w : walls) {
-      if (!merged.empty() && w.first < merged.back().second + tech.rule("Act.b"))
+      if (!merged.empty() && w.first < merged.back().second + join)
         merged.back().second = std::max(merged.back().second, w.second);
       else
         merged.push_back(w);

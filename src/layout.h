@@ -35,6 +35,17 @@ struct Layout {
 std::vector<ContactColumn> contact_columns(const Template& tech, const Cell& cell,
                                            const Placement& placement);
 
+struct Diffusion {
+  std::string net;
+  Rect rect;  // source or drain Activ of one device, between its gate and its edge
+};
+
+// Source and drain Activ of every device as drawn, with their nets.
+std::vector<Diffusion> diffusions(const Template& tech, const Cell& cell, const Placement& placement);
+
+// Least distance between the diffusions of the two nodes of each sensitive pair, nm.
+std::vector<double> pair_spacings(const Template& tech, const Cell& cell, const Placement& placement);
+
 // Rails, walls, wells, implants, islands, gates and contacts.
 std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Placement& placement);
 

@@ -58,7 +58,8 @@ struct SideRegion {
 };
 
 struct Sides {
-  int64_t shared, end;  // half steps from the gate to the device's interval edge
+  int64_t shared[2];    // half steps from the gate to the touching point, on the left and the right
+  int64_t end;          // half steps from the gate to the device's interval edge at an island end
   Coord end_extent;     // nm from the gate to the island edge at an island end
   int64_t pulled_end;   // the same when a Metal1 riser is drawn at its least offset
 };
@@ -135,28 +136,33 @@ Sides Model::sides(int d, Terminal kind) const {
   auto steps = [&](Coord nm) { return (nm + half - 1) / half; };
   if (!cell_.contacted(net)) {
     int64_t stack = steps(tech_.gate_gate / 2);
-    return {stack, 0, 0, 0};
+    return {{stack, stack}, 0, 0, 0};
   }
-  const int64_t shared_steps = 2;
   if (cell_.riser(net, row)) {
-    Coord edge = shared_steps * half + tech_.contact_edge;
+    // a riser between two gates stands on the pin track between them
+    Coord edge = 2 * half + tech_.contact_edge;
     Coord pulled = tech_.riser_padded_head + tech_.contact_edge;
-    return {shared_steps, steps(edge + wall_half), edge, steps(pulled + wall_half)};
+    return {{2, 2}, steps(edge + wall_half), edge, steps(pulled + wall_half)};
   }
+  // A rail contact between two gates needs 2 x 0.255; three half steps hold it,
+  // taken as two on a device's left and one on its right, with the contact
+  // drawn midway.
   Coord edge = tech_.contact_gate + tech_.contact_edge;
   int64_t end = steps(edge + wall_half);
-  return {shared_steps, end, edge, end};
+  int64_t pitch = steps(2 * tech_.contact_gate);
+  return {{pitch - pitch / 2, pitch / 2}, end, edge, end};
 }
 
 sat::LinearExpr Model::side_steps(int d, bool right) const {
   // the left terminal is the source unless flipped
   Sides s = sides(d, Terminal::Source), t = sides(d, Terminal::Drain);
   Sides near = right ? t : s, far = right ? s : t;
+  int side = right ? 1 : 0;
   sat::BoolVar shared = right ? shares_right_[d] : shares_left_[d];
   sat::BoolVar flipped_shared = right ? flip_right_[d] : flip_left_[d];
   sat::LinearExpr e = sat::LinearExpr(near.pulled_end) + sat::LinearExpr::Term(flip_[d], far.pulled_end - near.pulled_end) +
-                      sat::LinearExpr::Term(shared, near.shared - near.pulled_end) +
-                      sat::LinearExpr::Term(flipped_shared, far.shared - far.pulled_end - near.shared + near.pulled_end);
+                      sat::LinearExpr::Term(shared, near.shared[side] - near.pulled_end) +
+                      sat::LinearExpr::Term(flipped_shared, far.shared[side] - far.pulled_end - near.shared[side] + near.pulled_end);
   // a riser kept on its pin track for Metal2 is not pulled in
   e += sat::LinearExpr::Term(right ? unpulled_right_[d] : unpulled_left_[d], 1);
   return e;
@@ -166,12 +172,14 @@ sat::LinearExpr Model::side_extent(int d, bool right) const {
   // nm from the gate to the end of this side's diffusion
   Sides s = sides(d, Terminal::Source), t = sides(d, Terminal::Drain);
   Sides near = right ? t : s, far = right ? s : t;
+  int side = right ? 1 : 0;
   sat::BoolVar shared = right ? shares_right_[d] : shares_left_[d];
   sat::BoolVar flipped_shared = right ? flip_right_[d] : flip_left_[d];
   Coord h = steps_.half;
+  Coord ns = near.shared[side] * h, fs = far.shared[side] * h;
   sat::LinearExpr e = sat::LinearExpr(near.end_extent) + sat::LinearExpr::Term(flip_[d], far.end_extent - near.end_extent) +
-                      sat::LinearExpr::Term(shared, near.shared * h - near.end_extent) +
-                      sat::LinearExpr::Term(flipped_shared, far.shared * h - far.end_extent - near.shared * h + near.end_extent);
+                      sat::LinearExpr::Term(shared, ns - near.end_extent) +
+                      sat::LinearExpr::Term(flipped_shared, fs - far.end_extent - ns + near.end_extent);
   if (right) e += sat::LinearExpr::Term(stretch_[d], h);
   return e;
 }
@@ -567,6 +575,12 @@ Placement Model::extract(const sat::CpSolverResponse& r) const {
   p.width = p.sites * tech_.site_width;
   size_t count = cell_.circuit.devices.size();
   p.devices.resize(count);
+  std::vector<int> next(count, -1), previous(count, -1);
+  for (const Share& s : shares_)
+    if (sat::SolutionBooleanValue(r, s.var)) {
+      next[s.left] = s.right;
+      previous[s.right] = s.left;
+    }
   for (size_t d = 0; d < count; ++d) {
     int64_t g = sat::SolutionIntegerValue(r, gate_[d]);
     PlacedDevice& placed = p.devices[d];
@@ -577,26 +591,25 @@ Placement Model::extract(const sat::CpSolverResponse& r) const {
     for (bool right : {false, true}) {
       Terminal kind = (right != placed.flipped) ? Terminal::Drain : Terminal::Source;
       const std::string& net = cell_.net_of(static_cast<int>(d), kind);
-      bool shared = sat::SolutionBooleanValue(r, right ? shares_right_[d] : shares_left_[d]);
+      Polarity row = cell_.device(static_cast<int>(d)).polarity;
+      int neighbour = right ? next[d] : previous[d];
+      bool metal2 = sat::SolutionBooleanValue(r, kind == Terminal::Source ? metal2_source_[d] : metal2_drain_[d]);
       Sides s = sides(static_cast<int>(d), kind);
       int sign = right ? 1 : -1;
       Coord x;
-      bool metal2 = sat::SolutionBooleanValue(r, kind == Terminal::Source ? metal2_source_[d] : metal2_drain_[d]);
-      if (shared) x = steps_.x(g + sign * (s.shared + (right ? stretch : 0)));  // the touching point
-      else if (cell_.riser(net, cell_.device(static_cast<int>(d)).polarity))
+      if (neighbour >= 0 && cell_.home_rail(net, row))
+        x = (placed.gate_x + steps_.x(sat::SolutionIntegerValue(r, gate_[neighbour]))) / 2;  // midway
+      else if (neighbour >= 0)
+        x = steps_.x(g + sign * (s.shared[right ? 1 : 0] + (right ? stretch : 0)));  // the touching point
+      else if (cell_.riser(net, row))
         x = metal2 ? steps_.x(g + sign * 2) : placed.gate_x + sign * tech_.riser_padded_head;
-      else x = placed.gate_x + sign * tech_.contact_gate;
+      else
+        x = placed.gate_x + sign * tech_.contact_gate;
       (right ? placed.right_contact : placed.left_contact) = x;
     }
   }
 
   // islands from the shared pairs, left to right
-  std::vector<int> next(count, -1), previous(count, -1);
-  for (const Share& s : shares_)
-    if (sat::SolutionBooleanValue(r, s.var)) {
-      next[s.left] = s.right;
-      previous[s.right] = s.left;
-    }
   for (Polarity row : {Polarity::N, Polarity::P}) {
     std::vector<int> heads;
     for (int d : cell_.row(row))

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 
 #include "gds.h"
@@ -42,14 +43,15 @@ const Generated& latch() {
   return g;
 }
 
-struct Diffusion {
+struct Drawn {
   std::string net;
   Rect rect;
 };
 
-// Source and drain Activ of every device, each with its net.
-std::vector<Diffusion> diffusions(const Generated& g) {
-  std::vector<Diffusion> out;
+// Source and drain Activ of every device, each with its net, worked out here
+// apart from the generator's own.
+std::vector<Drawn> drawn(const Generated& g) {
+  std::vector<Drawn> out;
   for (const Island& island : g.placement.islands)
     for (size_t i = 0; i < island.devices.size(); ++i) {
       int d = island.devices[i];
@@ -66,6 +68,38 @@ std::vector<Diffusion> diffusions(const Generated& g) {
       out.push_back({right_net, Rect{p.gate_x + half, low, right, high}});
     }
   return out;
+}
+
+// Two inverters whose outputs A and B form a pair, placed by hand: each device
+// alone in its island, the A devices unflipped, the B devices flipped.
+Generated hand_pair(Coord n_a, Coord n_b, Coord p_a, Coord p_b) {
+  std::string dir = testing::TempDir() + "/pair_case";
+  std::filesystem::create_directories(dir);
+  {
+    std::ofstream spice(dir + "/pair.spice");
+    spice << ".subckt pair G1 G2 A B VDD VSS\n"
+          << "XN1 A G1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXP1 A G1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+          << "XN2 B G2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXP2 B G2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n";
+    std::ofstream recipe(dir + "/pair.toml");
+    recipe << "[cell]\nname = \"pair\"\n[pins]\nG1 = \"input\"\nG2 = \"input\"\nA = \"output\"\nB = \"output\"\n"
+           << "[storage]\nnodes = [\"A\", \"B\"]\npairs = [[\"A\", \"B\"]]\n";
+  }
+  Circuit c = read_schematic(dir + "/pair.spice", "pair");
+  Recipe r = read_recipe(dir + "/pair.toml", "pair");
+  Generated g;
+  g.cell = make_cell(tech(), c, r);
+  g.placement.devices.resize(4);
+  Coord gates[4] = {n_a, p_a, n_b, p_b};
+  for (int d = 0; d < 4; ++d) {
+    PlacedDevice& p = g.placement.devices[d];
+    p.gate_x = gates[d];
+    p.flipped = d >= 2;
+    // rail contacts 0.255 from the gate, risers 0.41
+    p.left_contact = gates[d] - (p.flipped ? 410 : 255);
+    p.right_contact = gates[d] + (p.flipped ? 255 : 410);
+    g.placement.islands.push_back({c.devices[d].polarity, {d}});
+  }
+  return g;
 }
 }  // namespace
 
@@ -87,11 +121,25 @@ TEST(Generate, LatchPairSpacingMeetsTheRule) {
   std::set<std::string> x_side = g.cell.groups[0], q_side = g.cell.groups[1];
   ASSERT_TRUE(x_side.count("X") && x_side.count("F") && q_side.count("Q"));
   double least = 1e9;
-  for (const Diffusion& a : diffusions(g))
-    for (const Diffusion& b : diffusions(g))
+  for (const Drawn& a : drawn(g))
+    for (const Drawn& b : drawn(g))
       if (x_side.count(a.net) && q_side.count(b.net)) least = std::min(least, distance(a.rect, b.rect));
   EXPECT_GE(least, static_cast<double>(tech().pair_min_spacing));
   EXPECT_GE(least + 1e-6, static_cast<double>(g.placement.pair_spacing_target));
+  ASSERT_EQ(pair_spacings(tech(), g.cell, g.placement).size(), 1u);
+  EXPECT_DOUBLE_EQ(pair_spacings(tech(), g.cell, g.placement)[0], least);
+}
+
+TEST(Generate, PairSpacingAgainstAHandCase) {
+  // A's Activ ends 0.41 + 0.15 right of its gate, B's starts 0.41 + 0.15 left
+  // of its own: gates 2.88 apart leave 2.88 - 1.12 = 1.76 um, and 1.92 apart
+  // leave 0.80 um. The least is taken from whichever row holds the closer pair.
+  Generated near_in_p = hand_pair(1200, 4080, 2160, 4080);
+  EXPECT_DOUBLE_EQ(pair_spacings(tech(), near_in_p.cell, near_in_p.placement)[0], 800.0);
+  Generated near_in_n = hand_pair(2160, 4080, 1200, 4080);
+  EXPECT_DOUBLE_EQ(pair_spacings(tech(), near_in_n.cell, near_in_n.placement)[0], 800.0);
+  Generated level = hand_pair(1200, 4080, 1200, 4080);
+  EXPECT_DOUBLE_EQ(pair_spacings(tech(), level.cell, level.placement)[0], 1760.0);
 }
 
 TEST(Generate, LatchRebuildIsByteEqual) {

@@ -1,0 +1,68 @@
+..
+   -----------------------------------------------------------------------------
+   index.rst  ocring datasheet, overview
+   -----------------------------------------------------------------------------
+
+ocring hardened cell library for IHP SG13G2
+===========================================
+
+.. toctree::
+   :maxdepth: 1
+
+   template
+   cells
+   generator
+   design_review
+
+1. Overview
+===========
+
+ocring is a standard-cell library for detector front-ends on IHP SG13G2, where
+charge deposited by a particle can flip a stored bit. Every MOS sits in its own
+guard-ring compartment on a 6.72 um row, gates are straight stripes, and the
+generator keeps the two nodes of every storage loop at least 2.00 um apart. The
+cells are generated from hand-written schematics and recipes by ``ocring``, a
+C++17 program whose placement and routing are OR-Tools CP-SAT models, and are
+signed off by ``signoff run signoff/ocring.toml``.
+
+1.1 Cells
+---------
+
+The cells of the first release and their state are listed below. A cell that is
+not built yet stands in ``signoff/pending``.
+
+=================  ===========================================  ============
+Cell               Function                                     State
+=================  ===========================================  ============
+ocring_inv_1       Y = !A                                       built
+ocring_dlhq_1      D latch, transparent while GATE = 1          built
+ocring_inv_4       Y = !A, four times the drive                 pending
+ocring_buf_1       X = A                                        pending
+ocring_nand2_1     Y = !(A & B)                                 pending
+ocring_mux2_1      X = S ? A1 : A0                              pending
+ocring_dfq_1       flip-flop on the rising edge of CLK          pending
+ocring_dfrq_1      ocring_dfq_1 with active-low RESET_B         pending
+ocring_tiehi/lo    constant 1 or 0                              pending
+ocring_tap_1       well ties                                    pending
+ocring_fill_1/2/4  fill                                         pending
+=================  ===========================================  ============
+
+1.2 Views
+---------
+
+Each built cell has the views listed below.
+
+========================  ==========================================  ==================
+View                      Where                                       Written by
+========================  ==========================================  ==================
+Schematic                 ``cells/CELL.spice``                        hand
+Recipe                    ``cells/CELL.toml``                         hand
+GDS                       ``build/gds/CELL.gds``                      ``ocring generate``
+LEF                       ``build/lef/CELL.lef``, committed in lef/   ``ocring generate``
+Site LEF                  ``build/lef/ocring_site.lef``               ``ocring library``
+Library CDL               ``build/netlist/ocring.cdl``                ``ocring library``
+Extracted netlist         ``build/extracted/CELL.spice``              ``signoff extract``
+========================  ==========================================  ==================
+
+Liberty, Verilog models, the routed block and the upset study are not built
+yet; their sign-off rows are open in ``signoff/pending``.

@@ -1,0 +1,47 @@
+# ocring
+
+ocring is a radiation-hardened standard-cell library for the IHP SG13G2 process,
+and the C++17 program that generates it. The cells serve detector front-ends,
+where charge deposited by a particle can flip a stored bit. Every MOS sits in its
+own guard-ring compartment on a 6.72 um row template, gates are straight stripes,
+and an OR-Tools CP-SAT model places and routes every cell while it keeps the two
+nodes of each storage loop at least 2.00 um apart.
+
+Each cell is drawn from two hand-written sources, its schematic
+(`cells/CELL.spice`) and its recipe (`cells/CELL.toml`, with pins, storage nodes
+and sensitive pairs). `ocring generate` writes the GDS, the LEF and the CDL of
+the cell; the schematic is never derived from the layout, so LVS compares two
+independent descriptions.
+
+## Set-up
+
+On a Debian 13 machine with OR-Tools in /opt/or-tools, the IHP SG13G2 kit in
+$PDK_ROOT/ihp-sg13g2 and the `signoff` command on the path, two commands do all
+the work:
+
+    make          # builds the generator and the library into build/
+    make test     # unit tests, then the whole sign-off of the library
+
+`.ci/run` installs the Debian packages first (cmake, g++, toml++, nlohmann-json,
+CLI11, GoogleTest, pytest and KLayout's Python module) and then runs `make test`.
+
+## Sign-off
+
+The project needs `signoff`, the tested sign-off command installed on the
+machine. `make test` runs `signoff run signoff/ocring.toml` on what it has just
+built. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`, a row each with its reason,
+and that list also holds every part of the specification not built yet. No
+release is cut while it holds a row.
+
+## Contents
+
+| path | contents |
+|---|---|
+| `cells/` | schematics and recipes of the cells |
+| `tech/template.toml` | the row template in numbers, read by the generator |
+| `src/` | the generator: readers, placement and routing models, GDS, LEF and CDL writers |
+| `lef/` | committed LEF views, compared with the rebuilt ones by signoff |
+| `signoff/` | sign-off configuration and the pending list |
+| `tests/` | GoogleTest and pytest suites, test inputs in `tests/cases` |
+| `doc/` | datasheet, row template, generator and design review |
