@@ -38,9 +38,10 @@ views: library
 # -----------------------------------------------------------------------------
 unit: library
 	mkdir -p $(BUILD)/test
-	-cd $(BUILD)/cmake && ctest -j $(JOBS) --output-junit ../test/ctest.xml > ../test/ctest.out 2>&1
+	rm -f $(BUILD)/test/gtest.xml $(BUILD)/test/pytest.xml
+	-cd $(BUILD)/cmake && ctest --output-on-failure > ../test/ctest.out 2>&1
 	-$(PYTHON) -m pytest -q -p no:cacheprovider tests/py --junitxml=$(BUILD)/test/pytest.xml > $(BUILD)/test/pytest.out 2>&1
-	$(PYTHON) tests/summary.py --misses tests/misses.txt $(BUILD)/test/ctest.xml $(BUILD)/test/pytest.xml
+	$(PYTHON) tests/summary.py --misses tests/misses.txt $(BUILD)/test/gtest.xml $(BUILD)/test/pytest.xml
 
 signoff: library
 	signoff run signoff/ocring.toml

@@ -33,10 +33,10 @@ def read_results(path):
         classname = case.get("classname") or ""
         if not name:
             raise ValueError(f"{path}: a testcase has no name")
-        key = f"{classname}::{name}" if classname and not name.startswith(classname) else name
+        key = f"{classname}.{name}" if classname else name
         if case.find("failure") is not None or case.find("error") is not None:
             results[key] = "failed"
-        elif case.find("skipped") is not None:
+        elif case.find("skipped") is not None or case.get("status") == "notrun":
             results[key] = "skipped"
         else:
             results[key] = "passed"
@@ -60,16 +60,19 @@ def main(argv):
         print(f"tests: cannot be judged: {error}")
         return 1
 
+    def names(test, miss):
+        return test == miss or test.endswith("." + miss)
+
     failed, listed, fixed, skipped = [], [], [], []
     for name, state in sorted(results.items()):
-        miss = next((m for m in misses if name == m or name.endswith("::" + m) or name.endswith("." + m)), None)
+        miss = next((m for m in misses if names(name, m)), None)
         if state == "failed":
             (listed if miss else failed).append(name)
         elif state == "skipped":
             skipped.append(name)
         elif miss:
             fixed.append(name)
-    unknown = [m for m in misses if not any(n == m or n.endswith("::" + m) or n.endswith("." + m) for n in results)]
+    unknown = [m for m in misses if not any(names(n, m) for n in results)]
 
     for name in listed:
         print(f"listed miss: {name}")

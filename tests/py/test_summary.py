@@ -21,7 +21,7 @@ def write(tmp_path, name, text):
 
 def test_listed_failure_passes_the_run(tmp_path, capsys):
     results = write(tmp_path, "r.xml", CASES)
-    misses = write(tmp_path, "m.txt", "Spice::Numbers a known gap\n")
+    misses = write(tmp_path, "m.txt", "Spice.Numbers a known gap\n")
     assert summary.main(["--misses", misses, results]) == 0
     assert "1 passed, 1 listed misses, 0 failed" in capsys.readouterr().out
 
@@ -34,7 +34,7 @@ def test_unlisted_failure_fails_the_run(tmp_path):
 
 def test_listed_test_that_passes_fails_the_run(tmp_path):
     results = write(tmp_path, "r.xml", CASES)
-    misses = write(tmp_path, "m.txt", "Spice::Numbers a known gap\nSpice::Reads fixed since\n")
+    misses = write(tmp_path, "m.txt", "Spice.Numbers a known gap\nSpice.Reads fixed since\n")
     assert summary.main(["--misses", misses, results]) == 1
 
 
@@ -47,5 +47,5 @@ def test_missing_garbled_or_empty_results_fail(tmp_path):
 
 def test_miss_without_reason_fails(tmp_path):
     results = write(tmp_path, "r.xml", CASES)
-    misses = write(tmp_path, "m.txt", "Spice::Numbers\n")
+    misses = write(tmp_path, "m.txt", "Spice.Numbers\n")
     assert summary.main(["--misses", misses, results]) == 1
