@@ -164,3 +164,101 @@ reviewer. Each was checked against the project as it stands.
        cells alike.
      - Open, not built: the rule stands in the rows of
        ``signoff/ocring.toml`` and ``signoff/pending``.
+
+5.3 Review of the placement change
+----------------------------------
+
+The change of section 4.3 (positions in half pin-track steps, straight nets,
+longer shared contacts, risers pulled in at island ends) was reviewed by a
+reviewer who had only the specification, the plan and the changed sections of
+this datasheet. The reviewer worked the cells of the plan through it by hand
+and with a relaxed channel model of its own, looser than the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - The flip-flop has ten channel nets; six need a trunk. In the natural
+       order CLK, CLKB, XM and M all cross x = 4.80 to 6.72 um, and the relaxed
+       model proved four trunks at some column for every order of ocring_dfq_1
+       and of a flip-flop with reset. Three tracks cannot hold them.
+     - blocker
+     - None in this issue. A fourth horizontal resource is needed: a fourth
+       channel track (a 17-track row, 7.14 um) or one in-cell Metal2 trunk.
+       It changes the template and gets its own review, run on both
+       flip-flops before it is adopted.
+     - Open: the flip-flop issue (``library:cell:ocring_dfq_1``). A trial of
+       the generator on a 20-device flip-flop agreed (section 5.4).
+   * - 3.2
+     - The text left a net drawn straight on Metal1 off the track
+       constraint, though its column crosses all three tracks.
+     - minor
+     - The text was incomplete; the model enters such a column on every
+       track from its NMOS end. Section 4.1 now says so.
+     - The routing model's exclusions refuse any such crossing; no test
+       plants one.
+   * - 3.3
+     - The pair rule does not say which phase. While CLK = 1 the slave input
+       gate joins XS to M, and a trial order put XM 1.43 um from XS.
+     - minor
+     - List the flip-flop pairs by phase: (XM and FM, M and XS) while the
+       master holds, (XS and FS, Q) while the slave holds.
+     - Open: the flip-flop recipe (``library:cell:ocring_dfq_1``).
+   * - 3.4
+     - The inverter cannot fit four sites: at 0.96 um the gate column leaves
+       Y's access pad 0.015 um from A's branch.
+     - minor
+     - None; the inverter takes five sites (16.13 um2 against 12.90).
+     - ``Generate.InverterFitsFourSites``, a listed miss.
+   * - 3.5
+     - In-cell Metal2 at pin tracks clears the router's wires only if the
+       core origin is a multiple of 0.48 um; at 0.24 um it stands 0.04 um
+       from them.
+     - minor
+     - The block's platform copy must put the core origin on 0.48 um.
+     - Open: the routed block (``ocring:routed``).
+
+The reviewer found that these held: the latch needs three tracks at its worst
+column (a least row width of 16 sites by the reviewer's bound, against the 20
+the generator finds); NAND2 routes in two tracks at seven sites; a straight
+Metal2 pin meets four Metal3 tracks and takes a Via2_YX; pin tracks of abutting
+and mirrored cells stay 0.48 um apart; a five-device island fits one
+compartment; a Via1 pad on 2.73 clears a padded head on the next pin track by
+0.185 um; and the riser drawn 0.41 um from its gate clears every neighbour.
+
+5.4 Probes made with the change
+-------------------------------
+
+These come from runs made while the generator was written; their scratch
+files were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4.1
+     - ``ocring generate`` on a 20-device flip-flop with its storage pairs
+       reported INFEASIBLE after 928 units of work with eight workers, and
+       after 1173 units with no pairs at all.
+     - blocker
+     - As finding 3.1.
+     - Open: the flip-flop issue.
+   * - 4.2
+     - Trial cells (buffer, transmission gate, 2:1 transmission-gate mux,
+       NAND2) run through sign-off showed a wall drawn past the cell edge
+       (NW.e) and two walls whose pSD stood under pSD.b apart.
+     - major
+     - Walls stop at the cell edge; walls closer than 0.37 um are merged.
+     - Sign-off drc and abutment on the two library cells; the trial cells
+       are not kept, and the same cells will come back as core cells.

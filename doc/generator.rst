@@ -21,9 +21,11 @@ same OR-Tools (9.15).
 -------------------
 
 Positions are counted in half steps of the pin-track pitch (0.24 um) from the
-first pin track. Every gate and every contact that rises into the channel stands
-on a whole step, and a gate or contact that crosses the channel on Metal2 stands
-on a pin track (an even step). A device is an interval in its row whose two
+first pin track. Every gate, and every contact that rises into the channel
+between two gates, stands on a whole step, and a gate or contact that crosses
+the channel on Metal2 stands on a pin track (an even step). A Metal1 riser at an
+island end is modelled on the step two half steps from its gate and drawn
+0.41 um from it, nearer its own gate and so further from every other column. A device is an interval in its row whose two
 sides depend on its orientation and on whether each side shares its diffusion
 with the neighbour. The side widths, in half steps, are given below.
 
@@ -52,7 +54,8 @@ two pin-track columns for access, or it is drawn straight from its single NMOS
 column to its single PMOS column in one column (on Metal2 for a pin). Each track
 holds its trunks and every Metal1 branch that crosses it on the way to its own
 trunk, in one no-overlap constraint, each widened by one half step on both
-sides. A branch on Metal2 crosses no track. Two Metal2 branches in one column
+sides. A net drawn straight on Metal1 crosses every track, and is entered on all
+three from its NMOS column. A branch on Metal2 crosses no track. Two Metal2 branches in one column
 need a free track between their trunks, and an access column holds no other
 net's Metal2.
 
@@ -92,7 +95,7 @@ width: a contact between two gates takes 0.96 um where the rules ask 0.51 to
 additions were needed for the latch to route in three tracks: a net with one
 column in each row may be drawn straight, with no trunk, and a shared contact
 may be drawn longer by whole pin tracks. These changes were put to a
-design review (doc/design_review.rst, section 3).
+design review (section 5.3).
 
 4.4 Failure reports
 -------------------

@@ -1,3 +1,4 @@
+# written by ocring generate from cells/ocring_dlhq_1.spice and cells/ocring_dlhq_1.toml
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

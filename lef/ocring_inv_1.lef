@@ -1,3 +1,4 @@
+# written by ocring generate from cells/ocring_inv_1.spice and cells/ocring_inv_1.toml
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

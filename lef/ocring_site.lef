@@ -1,3 +1,4 @@
+# written by ocring library from tech/template.toml
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -33,7 +33,8 @@ void rects(std::ostringstream& out, const char* layer, std::vector<Rect> list, c
 
 std::string site_lef(const Template& tech) {
   std::ostringstream out;
-  out << "VERSION 5.8 ;\n"
+  out << "# written by ocring library from " << tech.path << "\n"
+      << "VERSION 5.8 ;\n"
       << "BUSBITCHARS \"[]\" ;\n"
       << "DIVIDERCHAR \"/\" ;\n\n"
       << "SITE " << tech.site << "\n"
@@ -48,7 +49,8 @@ std::string site_lef(const Template& tech) {
 std::string cell_lef(const Template& tech, const Cell& cell, const Layout& layout) {
   std::ostringstream out;
   const std::string& name = cell.name;
-  out << "VERSION 5.8 ;\n"
+  out << "# written by ocring generate from " << cell.circuit.path << " and " << cell.recipe.path << "\n"
+      << "VERSION 5.8 ;\n"
       << "BUSBITCHARS \"[]\" ;\n"
       << "DIVIDERCHAR \"/\" ;\n\n"
       << "MACRO " << name << "\n"

@@ -103,10 +103,16 @@ Generated hand_pair(Coord n_a, Coord n_b, Coord p_a, Coord p_b) {
 }
 }  // namespace
 
-TEST(Generate, InverterFitsFourSites) {
-  Generated g = build_cell(tech(), sources(), "ocring_inv_1");
-  EXPECT_EQ(g.placement.sites, 4);
-  EXPECT_NE(g.routing.log.find("OPTIMAL"), std::string::npos) << g.routing.log;
+const Generated& inverter() {
+  static Generated g = build_cell(tech(), sources(), "ocring_inv_1");
+  return g;
+}
+
+TEST(Generate, InverterFitsFourSites) { EXPECT_EQ(inverter().placement.sites, 4); }
+
+TEST(Generate, InverterRoutesWithinItsWorkLimit) {
+  EXPECT_NE(inverter().routing.log.find("OPTIMAL"), std::string::npos) << inverter().routing.log;
+  for (const std::string& stage : inverter().placement.log) EXPECT_NE(stage.find("OPTIMAL"), std::string::npos) << stage;
 }
 
 TEST(Generate, LatchRoutesWithinItsWorkLimit) {
