@@ -154,6 +154,20 @@ TEST(Generate, LatchRebuildIsByteEqual) {
   EXPECT_EQ(cell_lef(tech(), latch().cell, latch().layout), cell_lef(tech(), again.cell, again.layout));
 }
 
+class TrialCell : public testing::TestWithParam<std::string> {};
+
+// Cells that are not in the library, built to exercise the placement, the
+// routing and the metal check on stacks, straight nets and clock crossings.
+TEST_P(TrialCell, PlacesAndRoutesClean) {
+  Generated g = build_cell(tech(), sources(root + "/tests/cases"), GetParam());
+  EXPECT_GT(g.placement.sites, 0);
+  EXPECT_EQ(g.attempts, 1) << "a first placement had no routing";
+  // the metal check ran inside assemble, which throws on any fault
+  EXPECT_FALSE(g.layout.shapes.empty());
+}
+
+INSTANTIATE_TEST_SUITE_P(Cases, TrialCell, testing::Values("trial_buffer", "trial_nand2", "trial_tgmux"));
+
 TEST(Generate, GarbledSchematicNamesFileAndLine) {
   std::string m = error_of([] { build_cell(tech(), sources(root + "/tests/cases"), "garbled"); });
   EXPECT_NE(m.find("garbled.spice:6:"), std::string::npos) << m;

@@ -68,3 +68,8 @@ TEST(Geometry, WidthBelowTheRule) {
   EXPECT_FALSE(check({{Layer::Metal1, Rect{0, 0, 155, 800}, "a"}}).empty());
   EXPECT_FALSE(check({{Layer::Metal2, Rect{0, 0, 195, 800}, "a"}}).empty());
 }
+
+TEST(Geometry, SameNetCornerGapIsAFault) {
+  // diagonal neighbours of one net 0.1 apart cannot be bridged by one rectangle
+  EXPECT_FALSE(check({{Layer::Metal1, Rect{0, 0, 300, 300}, "a"}, {Layer::Metal1, Rect{370, 370, 670, 670}, "a"}}).empty());
+}

@@ -47,3 +47,18 @@ TEST(Recipe, UnknownKeyAndWrongNameFail) {
   EXPECT_THROW(read_recipe(root + "/cells/ocring_inv_1.toml", "ocring_buf_1"), Error);
   EXPECT_THROW(read_recipe(root + "/tests/cases/none.toml", "none"), Error);
 }
+
+TEST(Recipe, PortsPinsAndBodiesAgree) {
+  Circuit c = read_schematic(root + "/cells/ocring_inv_1.spice", "ocring_inv_1");
+  std::string path = testing::TempDir() + "/half.toml";
+  {
+    std::ofstream out(path);
+    out << "[cell]\nname = \"ocring_inv_1\"\n[pins]\nA = \"input\"\n";
+  }
+  EXPECT_THROW(check_recipe(read_recipe(path, "ocring_inv_1"), c), Error);  // Y has no pin
+  Recipe r = read_recipe(root + "/cells/ocring_inv_1.toml", "ocring_inv_1");
+  Circuit wrong_body = c;
+  wrong_body.devices[0].bulk = "VDD";
+  EXPECT_THROW(check_recipe(r, wrong_body), Error);
+  EXPECT_NO_THROW(check_recipe(r, c));
+}

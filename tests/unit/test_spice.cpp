@@ -3,6 +3,10 @@
 // -----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <fstream>
+#include <functional>
+#include <iterator>
+
 #include "spice.h"
 #include "template.h"
 
@@ -60,4 +64,24 @@ TEST(Spice, MissingInputsFail) {
   EXPECT_NE(error_of([] { read_schematic(root + "/cells/ocring_inv_1.spice", "ocring_nand2_1"); })
                 .find("no .subckt ocring_nand2_1"),
             std::string::npos);
+}
+
+TEST(Template, MissingOrGarbledValuesFail) {
+  std::ifstream in(root + "/tech/template.toml");
+  std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+  auto variant = [&](const std::string& from, const std::string& to) {
+    std::string path = testing::TempDir() + "/variant.toml";
+    std::string changed = text;
+    size_t at = changed.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    changed.replace(at, from.size(), to);
+    std::ofstream(path) << changed;
+    return path;
+  };
+  EXPECT_NO_THROW(load_template(root + "/tech/template.toml"));
+  EXPECT_THROW(load_template(variant("height          = 6.72", "")), Error);              // missing
+  EXPECT_THROW(load_template(variant("height          = 6.72", "height = \"tall\"")), Error);  // garbled
+  EXPECT_THROW(load_template(variant("height          = 6.72", "height = 6.723")), Error);   // off the grid
+  EXPECT_THROW(load_template(variant("workers          = 1", "workers = 2")), Error);
+  EXPECT_THROW(load_template(testing::TempDir() + "/none.toml"), Error);
 }
