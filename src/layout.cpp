@@ -68,6 +68,19 @@ Coord region_width(const Cell& cell, const Region& r) {
   return w;
 }
 
+// Activ of the i-th device of an island: from its left region's contact or
+// step to its right one, and out to the island edge at either end.
+Rect device_activ(const Template& tech, const Cell& cell, const Island& island, const std::vector<Region>& regs,
+                  size_t i) {
+  const Device& dev = cell.device(island.devices[i]);
+  const Region& lr = regs[i];
+  const Region& rr = regs[i + 1];
+  Coord left = lr.x - (lr.left < 0 ? tech.contact_edge : 0);
+  Coord right = rr.x + (rr.right < 0 ? tech.contact_edge : 0);
+  if (island.row == Polarity::N) return Rect{left, tech.nmos_top - dev.width, right, tech.nmos_top};
+  return Rect{left, tech.pmos_bottom, right, tech.pmos_bottom + dev.width};
+}
+
 std::vector<Coord> contact_rows(const Template& tech, Polarity row, Coord width) {
   std::vector<Coord> ys;
   const Coord half = tech.rule("Cnt.a") / 2, enclosure = tech.rule("Cnt.c");
@@ -123,17 +136,10 @@ std::vector<Diffusion> diffusions(const Template& tech, const Cell& cell, const 
   for (const Island& island : p.islands) {
     std::vector<Region> regs = regions(tech, cell, p, island);
     for (size_t i = 0; i < island.devices.size(); ++i) {
-      int d = island.devices[i];
-      const Device& dev = cell.device(d);
-      const Region& lr = regs[i];
-      const Region& rr = regs[i + 1];
-      Coord left = lr.x - (lr.left < 0 ? tech.contact_edge : 0);
-      Coord right = rr.x + (rr.right < 0 ? tech.contact_edge : 0);
-      Coord g = p.devices[d].gate_x;
-      Coord low = island.row == Polarity::N ? tech.nmos_top - dev.width : tech.pmos_bottom;
-      Coord high = island.row == Polarity::N ? tech.nmos_top : tech.pmos_bottom + dev.width;
-      out.push_back({lr.net, Rect{left, low, g - half_gate, high}});
-      out.push_back({rr.net, Rect{g + half_gate, low, right, high}});
+      Rect activ = device_activ(tech, cell, island, regs, i);
+      Coord g = p.devices[island.devices[i]].gate_x;
+      out.push_back({regs[i].net, Rect{activ.x1, activ.y1, g - half_gate, activ.y2}});
+      out.push_back({regs[i + 1].net, Rect{g + half_gate, activ.y1, activ.x2, activ.y2}});
     }
   }
   return out;
@@ -192,25 +198,20 @@ std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Pla
     Coord island_left = INT64_MAX, island_right = INT64_MIN;
     for (size_t i = 0; i < island.devices.size(); ++i) {
       int d = island.devices[i];
-      const Device& dev = cell.device(d);
-      const Region& lr = regs[i];
-      const Region& rr = regs[i + 1];
-      Coord left = lr.x - (lr.left < 0 ? tech.contact_edge : 0);
-      Coord right = rr.x + (rr.right < 0 ? tech.contact_edge : 0);
-      island_left = std::min(island_left, left);
-      island_right = std::max(island_right, right);
+      Rect activ = device_activ(tech, cell, island, regs, i);
+      add(Layer::Activ, activ);
+      island_left = std::min(island_left, activ.x1);
+      island_right = std::max(island_right, activ.x2);
       Coord g = p.devices[d].gate_x;
       Coord half_gate = tech.gate_length / 2;
       Coord head_half = tech.gate_head / 2;
       if (island.row == Polarity::N) {
-        Coord bottom = tech.nmos_top - dev.width;
-        add(Layer::Activ, Rect{left, bottom, right, tech.nmos_top});
+        Coord bottom = activ.y1;
         add(Layer::GatPoly, Rect{g - half_gate, bottom - tech.gate_endcap, g + half_gate, tech.nmos_head - head_half});
         add(Layer::GatPoly, centred(g, tech.nmos_head, tech.gate_head, tech.gate_head));
         add(Layer::Cont, centred(g, tech.nmos_head, cont, cont));
       } else {
-        Coord top = tech.pmos_bottom + dev.width;
-        add(Layer::Activ, Rect{left, tech.pmos_bottom, right, top});
+        Coord top = activ.y2;
         add(Layer::GatPoly, Rect{g - half_gate, tech.pmos_head + head_half, g + half_gate, top + tech.gate_endcap});
         add(Layer::GatPoly, centred(g, tech.pmos_head, tech.gate_head, tech.gate_head));
         add(Layer::Cont, centred(g, tech.pmos_head, cont, cont));
