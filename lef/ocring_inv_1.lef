@@ -15,11 +15,11 @@ MACRO ocring_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 2.625 1.345 2.835 ;
-        RECT 1.12 2.18 1.28 2.81 ;
-        RECT 1.12 2.65 1.28 4.12 ;
-        RECT 1.2 2.65 1.68 2.81 ;
-        RECT 1.535 2.625 1.825 2.835 ;
+        RECT 1.055 3.045 1.345 3.255 ;
+        RECT 1.12 2.18 1.28 3.23 ;
+        RECT 1.12 3.07 1.28 4.12 ;
+        RECT 1.2 3.07 1.68 3.23 ;
+        RECT 1.535 3.045 1.825 3.255 ;
     END
   END A
   PIN Y

@@ -196,10 +196,19 @@ void Model::build() {
   if (tech_.site_width != tech_.pin_track_pitch || 2 * tech_.pin_track_first != tech_.site_width)
     throw Error(tech_.path + ": the placement needs pin tracks at the centre of every site");
   steps_ = Steps{tech_.pin_track_first, tech_.pin_track_pitch / 2};
+  // a bound on the width: every device alone in its island, each side at its
+  // widest end and a shared side at its longest
   int64_t need = 0;
   for (Polarity row : {Polarity::N, Polarity::P}) {
     int64_t row_need = 0;
-    for (int d : cell_.row(row)) row_need += 2 * sides(d, Terminal::Source).end + 2;
+    for (int d : cell_.row(row)) {
+      int64_t widest = 0;
+      for (Terminal kind : {Terminal::Source, Terminal::Drain}) {
+        Sides s = sides(d, kind);
+        widest = std::max({widest, s.end, s.shared[0] + 4, s.shared[1] + 4});
+      }
+      row_need += 2 * widest;
+    }
     need = std::max(need, row_need);
   }
   max_sites = static_cast<int>(need / 2) + 2;
