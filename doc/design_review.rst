@@ -224,6 +224,11 @@ and with a relaxed channel model of its own, looser than the change.
      - The block's platform copy must put the core origin on 0.48 um.
      - Open: the routed block (``ocring:routed``).
 
+One change came after this review: a rail contact between two gates now takes
+three half steps (0.72 um) and is drawn midway, where the reviewed text gave it
+four. It is no channel column, so the channel model is untouched; sign-off drc,
+lvs and abutment on both library cells ran after it.
+
 The reviewer found that these held: the latch needs three tracks at its worst
 column (a least row width of 16 sites by the reviewer's bound, against the 20
 the generator finds); NAND2 routes in two tracks at seven sites; a straight

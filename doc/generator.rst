@@ -33,7 +33,9 @@ with the neighbour. The side widths, in half steps, are given below.
 Side of a device                       Half steps   Reason
 =====================================  ===========  ====================================
 Shared stack node, no contact          1            gate pitch 0.48
-Shared contact                         2            a contact on the track between gates
+Shared riser                           2            a contact on the track between gates
+Shared rail contact                    2 left,      0.72 between gates, contact drawn
+                                       1 right      midway, 0.36 from each
 Island end, rail contact               4            0.255 + 0.15 + half of 0.72
 Island end, Metal1 riser               4            riser drawn 0.41 from its gate
 Island end, Metal2 riser               5            riser kept on the pin track, 0.48
@@ -90,8 +92,9 @@ model of that kind (with the rising columns already held to pin tracks) found
 no latch placement within 2 units of work with one worker, and eight workers
 found a 20-site latch only after 73 units. Counting positions in half pin-track
 steps brought the latch to an optimal 20 sites in about one unit. The price is
-width: a contact between two gates takes 0.96 um where the rules ask 0.51 to
-0.82, and ``ocring_inv_1`` takes five sites where the plan had four. Two other
+width: a riser between two gates takes 0.96 um of gate pitch where the rules
+ask 0.68 to 0.82, a rail contact takes 0.72 um where they ask 0.51, and
+``ocring_inv_1`` takes five sites where the plan had four. Two other
 additions were needed for the latch to route in three tracks: a net with one
 column in each row may be drawn straight, with no trunk, and a shared contact
 may be drawn longer by whole pin tracks. These changes were put to a

@@ -105,7 +105,7 @@ these up.
 Gate pitch                                    Rule value  Drawn               Rule
 ============================================  ==========  ==================  =======================
 No contact between                            0.48        0.48                Gat.b on the heads
-Rail contact between                          0.51        0.96                Cnt.f
+Rail contact between                          0.51        0.72                Cnt.f
 Metal1 riser between two plain heads          0.68        0.96                M1.b
 Riser beside a padded head (either side)      0.75, 0.82  0.96                M1.b, V1.c
 Riser centre to a plain head centre           0.34        0.41 to 0.48        M1.b
