@@ -126,9 +126,9 @@ class Model {
 };
 
 Sides Model::sides(int d, Terminal kind) const {
-  // Half steps: a stack node 1, a shared contact 2 (a riser stands on the pin
-  // track next to each gate), an island end 5 for a riser on a pin track, 4
-  // for a riser pulled in to its least offset and 4 for a rail.
+  // Half steps from a gate: a stack node 1, a shared riser 2, a shared rail
+  // contact 2 on the left and 1 on the right, and at an island end 5 for a
+  // riser on its pin track, 4 for a riser pulled in and 4 for a rail.
   const std::string& net = cell_.net_of(d, kind);
   Polarity row = cell_.device(d).polarity;
   Coord half = steps_.half;
