@@ -204,6 +204,16 @@ bool clash(const Template& tech, const std::vector<Shape>& a, const std::vector<
   return false;
 }
 
+// index of the pin track at x
+int pin_index(const Template& tech, Coord x) {
+  return static_cast<int>((x - tech.pin_track_first) / tech.pin_track_pitch);
+}
+
+// the pair of access columns a trunk option carries, as pin-track indices
+std::pair<int, int> access_pair(const Template& tech, const std::vector<Coord>& access) {
+  return {pin_index(tech, access[0]), pin_index(tech, access[1])};
+}
+
 bool conflict(const Template& tech, const Feature& a, const Feature& b) {
   return clash(tech, a.shapes, b.shapes) || clash(tech, a.keepout, b.shapes) || clash(tech, a.shapes, b.keepout);
 }
@@ -258,8 +268,7 @@ Routing route(const Template& tech, const RouteProblem& problem, double work) {
         for (size_t b = a + 1; b < pin_columns.size(); ++b) {
           Coord ca = pin_columns[a], cb = pin_columns[b];
           Coord reach = 4 * tech.pin_track_pitch;
-          auto index = [&](Coord c) { return static_cast<int>((c - tech.pin_track_first) / tech.pin_track_pitch); };
-          bool hinted = std::make_pair(index(ca), index(cb)) == n.access_hint;
+          bool hinted = access_pair(tech, {ca, cb}) == n.access_hint;
           if (!hinted && (ca < low - reach || cb > high + reach)) continue;
           access_sets.push_back({ca, cb});
         }
@@ -289,11 +298,7 @@ Routing route(const Template& tech, const RouteProblem& problem, double work) {
         f.var = builder.NewBoolVar();
         trunk_options[n.name].push_back(static_cast<int>(features.size()));
         trunk_by_track[n.name][k].push_back(static_cast<int>(features.size()));
-        if (k == n.track_hint && !access.empty() && std::make_pair(
-              static_cast<int>((access[0] - tech.pin_track_first) / tech.pin_track_pitch),
-              static_cast<int>((access[1] - tech.pin_track_first) / tech.pin_track_pitch)) == n.access_hint)
-          builder.AddHint(f.var, true);
-        else if (k == n.track_hint && access.empty())
+        if (k == n.track_hint && (access.empty() || access_pair(tech, access) == n.access_hint))
           builder.AddHint(f.var, true);
         features.push_back(f);
       }
@@ -401,11 +406,7 @@ Routing route(const Template& tech, const RouteProblem& problem, double work) {
         if ((f.layer == Branch::Metal2) == problem.terminals[f.terminal].metal2_hint) plan.push_back(&f);
         continue;
       }
-      bool match = f.access.empty() ||
-                   std::make_pair(static_cast<int>((f.access[0] - tech.pin_track_first) / tech.pin_track_pitch),
-                                  static_cast<int>((f.access[1] - tech.pin_track_first) / tech.pin_track_pitch)) ==
-                       net->access_hint;
-      if (match) plan.push_back(&f);
+      if (f.access.empty() || access_pair(tech, f.access) == net->access_hint) plan.push_back(&f);
     }
     std::string clashes;
     int shown = 0;
