@@ -36,7 +36,7 @@ struct Region {
 Terminal left_terminal(const Placement& p, int d) { return p.devices[d].flipped ? Terminal::Drain : Terminal::Source; }
 Terminal right_terminal(const Placement& p, int d) { return p.devices[d].flipped ? Terminal::Source : Terminal::Drain; }
 
-std::vector<Region> regions(const Template& tech, const Cell& cell, const Placement& p, const Island& island) {
+std::vector<Region> regions(const Cell& cell, const Placement& p, const Island& island) {
   std::vector<Region> out;
   const std::vector<int>& devs = island.devices;
   for (size_t i = 0; i <= devs.size(); ++i) {
@@ -51,10 +51,10 @@ std::vector<Region> regions(const Template& tech, const Cell& cell, const Placem
     }
     if (r.left >= 0) {
       r.net = cell.net_of(r.left, r.left_kind);
-      r.x = contact_x(tech, cell, p, r.left, r.left_kind);
+      r.x = contact_x(p, r.left, r.left_kind);
     } else {
       r.net = cell.net_of(r.right, r.right_kind);
-      r.x = contact_x(tech, cell, p, r.right, r.right_kind);
+      r.x = contact_x(p, r.right, r.right_kind);
     }
     out.push_back(r);
   }
@@ -108,7 +108,7 @@ std::vector<ContactColumn> contact_columns(const Template& tech, const Cell& cel
   std::vector<ContactColumn> out;
   const Coord half = tech.rule("Cnt.a") / 2, end = tech.rule("M1.c1");
   for (const Island& island : p.islands)
-    for (const Region& r : regions(tech, cell, p, island)) {
+    for (const Region& r : regions(cell, p, island)) {
       if (!cell.contacted(r.net)) continue;
       ContactColumn c;
       c.row = island.row;
@@ -134,7 +134,7 @@ std::vector<Diffusion> diffusions(const Template& tech, const Cell& cell, const 
   std::vector<Diffusion> out;
   const Coord half_gate = tech.gate_length / 2;
   for (const Island& island : p.islands) {
-    std::vector<Region> regs = regions(tech, cell, p, island);
+    std::vector<Region> regs = regions(cell, p, island);
     for (size_t i = 0; i < island.devices.size(); ++i) {
       Rect activ = device_activ(tech, cell, island, regs, i);
       Coord g = p.devices[island.devices[i]].gate_x;
@@ -194,7 +194,7 @@ std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Pla
   // islands, gates and contacts; collect island extents for the walls
   std::map<Polarity, std::vector<std::pair<Coord, Coord>>> extents;
   for (const Island& island : p.islands) {
-    std::vector<Region> regs = regions(tech, cell, p, island);
+    std::vector<Region> regs = regions(cell, p, island);
     Coord island_left = INT64_MAX, island_right = INT64_MIN;
     for (size_t i = 0; i < island.devices.size(); ++i) {
       int d = island.devices[i];

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <sstream>
 
 #include "ortools/sat/cp_model.h"
@@ -18,10 +19,7 @@ namespace ocring {
 namespace sat = operations_research::sat;
 using operations_research::Domain;
 
-Coord contact_x(const Template& tech, const Cell& cell, const Placement& placement, int device,
-                Terminal kind) {
-  (void)tech;
-  (void)cell;
+Coord contact_x(const Placement& placement, int device, Terminal kind) {
   const PlacedDevice& p = placement.devices[device];
   bool on_left = (kind == Terminal::Source) != p.flipped;
   return on_left ? p.left_contact : p.right_contact;
@@ -112,6 +110,8 @@ class Model {
   }
 
   Sides sides(int d, Terminal kind) const;
+  sat::LinearExpr by_side(int d, bool right,
+                          const std::function<std::pair<int64_t, int64_t>(const Sides&)>& value) const;
   sat::LinearExpr side_steps(int d, bool right) const;
   sat::LinearExpr side_extent(int d, bool right) const;
   sat::LinearExpr gate_nm(int d) const {
@@ -153,16 +153,23 @@ Sides Model::sides(int d, Terminal kind) const {
   return {{pitch - pitch / 2, pitch / 2}, end, edge, end};
 }
 
-sat::LinearExpr Model::side_steps(int d, bool right) const {
-  // the left terminal is the source unless flipped
+sat::LinearExpr Model::by_side(int d, bool right, const std::function<std::pair<int64_t, int64_t>(const Sides&)>& value) const {
+  // The left terminal is the source unless flipped. value gives a terminal's
+  // figure at an island end and when shared; the expression picks one by the
+  // device's orientation and sharing.
   Sides s = sides(d, Terminal::Source), t = sides(d, Terminal::Drain);
-  Sides near = right ? t : s, far = right ? s : t;
-  int side = right ? 1 : 0;
+  auto [near_end, near_shared] = value(right ? t : s);
+  auto [far_end, far_shared] = value(right ? s : t);
   sat::BoolVar shared = right ? shares_right_[d] : shares_left_[d];
   sat::BoolVar flipped_shared = right ? flip_right_[d] : flip_left_[d];
-  sat::LinearExpr e = sat::LinearExpr(near.pulled_end) + sat::LinearExpr::Term(flip_[d], far.pulled_end - near.pulled_end) +
-                      sat::LinearExpr::Term(shared, near.shared[side] - near.pulled_end) +
-                      sat::LinearExpr::Term(flipped_shared, far.shared[side] - far.pulled_end - near.shared[side] + near.pulled_end);
+  return sat::LinearExpr(near_end) + sat::LinearExpr::Term(flip_[d], far_end - near_end) +
+         sat::LinearExpr::Term(shared, near_shared - near_end) +
+         sat::LinearExpr::Term(flipped_shared, far_shared - far_end - near_shared + near_end);
+}
+
+sat::LinearExpr Model::side_steps(int d, bool right) const {
+  int side = right ? 1 : 0;
+  sat::LinearExpr e = by_side(d, right, [&](const Sides& x) { return std::make_pair(x.pulled_end, x.shared[side]); });
   // a riser kept on its pin track for Metal2 is not pulled in
   e += sat::LinearExpr::Term(right ? unpulled_right_[d] : unpulled_left_[d], 1);
   return e;
@@ -170,16 +177,9 @@ sat::LinearExpr Model::side_steps(int d, bool right) const {
 
 sat::LinearExpr Model::side_extent(int d, bool right) const {
   // nm from the gate to the end of this side's diffusion
-  Sides s = sides(d, Terminal::Source), t = sides(d, Terminal::Drain);
-  Sides near = right ? t : s, far = right ? s : t;
   int side = right ? 1 : 0;
-  sat::BoolVar shared = right ? shares_right_[d] : shares_left_[d];
-  sat::BoolVar flipped_shared = right ? flip_right_[d] : flip_left_[d];
   Coord h = steps_.half;
-  Coord ns = near.shared[side] * h, fs = far.shared[side] * h;
-  sat::LinearExpr e = sat::LinearExpr(near.end_extent) + sat::LinearExpr::Term(flip_[d], far.end_extent - near.end_extent) +
-                      sat::LinearExpr::Term(shared, ns - near.end_extent) +
-                      sat::LinearExpr::Term(flipped_shared, fs - far.end_extent - ns + near.end_extent);
+  sat::LinearExpr e = by_side(d, right, [&](const Sides& x) { return std::make_pair(x.end_extent, x.shared[side] * h); });
   if (right) e += sat::LinearExpr::Term(stretch_[d], h);
   return e;
 }

@@ -56,8 +56,7 @@ struct Nogood {
 };
 
 // x of a source or drain contact column, nm
-Coord contact_x(const Template& tech, const Cell& cell, const Placement& placement, int device,
-                Terminal kind);
+Coord contact_x(const Placement& placement, int device, Terminal kind);
 
 Placement place(const Template& tech, const Cell& cell, const std::vector<Nogood>& refused,
                 double width_work, double spacing_work, double wiring_work);

@@ -54,7 +54,7 @@ RouteProblem route_problem(const Template& tech, const Cell& cell, const Placeme
     for (size_t d = 0; d < cell.circuit.devices.size(); ++d)
       for (Terminal kind : {Terminal::Source, Terminal::Drain})
         if (cell.device(static_cast<int>(d)).polarity == c.row && cell.net_of(static_cast<int>(d), kind) == c.net &&
-            contact_x(tech, cell, placement, static_cast<int>(d), kind) == c.x &&
+            contact_x(placement, static_cast<int>(d), kind) == c.x &&
             placement.metal2.count({static_cast<int>(d), kind}))
           t.metal2_hint = true;
     problem.terminals.push_back(t);
