@@ -1,7 +1,7 @@
 # -----------------------------------------------------------------------------
 # Makefile  ocring library build, tests and sign-off
 # -----------------------------------------------------------------------------
-CELLS   := ocring_inv_1 ocring_dlhq_1
+CELLS   := ocring_inv_1 ocring_dlhq_1 ocring_dfq_1
 BUILD   := build
 OCRING  := $(BUILD)/cmake/ocring
 PYTHON  ?= /usr/bin/python3

@@ -77,24 +77,34 @@ pSD to an NMOS island         0.18                                pSD.d
 
 NMOS islands hang below the NMOS head track and PMOS islands stand above the
 PMOS head track. Every gate is one straight GatPoly stripe with a contacted head
-on its track, so no gate bends or joins the other row.
+on its track, so no gate bends or joins the other row. The islands stand back
+from walls B and C, so that five channel tracks fit between the two head
+tracks in the 6.72 um row, for the reason given in section 2.6.
 
 ============================  ==================================  ==========================
 Item                          Value                               Rule or reason
 ============================  ==================================  ==========================
-NMOS island                   top edge y = 2.09, width 0.39-1.61  pSD.j 0.30 on the endcap side
-PMOS island                   bottom edge y = 4.21, width 0.39-2.03
-NMOS to PMOS island           2.12                                above the 2.00 pair rule
+NMOS island                   top edge y = 1.67, width 0.39-1.19  pSD.j 0.30 on the endcap side
+PMOS island                   bottom edge y = 4.63, width 0.39-1.61
+NMOS to PMOS island           2.96                                above the 2.00 pair rule
 Gate                          L = 0.13, endcap 0.18               Gat.a, Gat.c
 Gate head                     GatPoly 0.30 x 0.30, contact 0.16   Cnt.d 0.07
-NMOS head contact             centred on y = 2.31                 Cnt.e 0.14 to the island
-PMOS head contact             centred on y = 3.99                 Cnt.e 0.14 to the island
-Head to wall B or C           0.09 and 0.21                       Gat.d 0.07
-Source and drain contacts     NMOS end at y 1.93 or below,        M1.b 0.18 to the head metal
-                              PMOS start at y 4.37 or above
+NMOS head contact             centred on y = 1.89                 Cnt.e 0.14 to the island
+PMOS head contact             centred on y = 4.41                 Cnt.e 0.14 to the island
+Head to its island            0.07                                Gat.d 0.07
+Head to wall B or C           0.51 and 0.63                       Gat.d 0.07
+Source and drain contacts     NMOS end at y 1.51 or below,        M1.b 0.18 to the head metal
+                              PMOS start at y 4.79 or above
 Contact pitch                 0.34                                Cnt.b 0.18
 Least device width            0.39                                one contact with Cnt.c
 ============================  ==================================  ==========================
+
+A device wider than its island's cap (1.19 NMOS, 1.61 PMOS) is drawn as
+fingers of one island, as many as the cap asks, with widths on the 5 nm grid
+that add up to the schematic's width. The fingers stand side by side and share
+their source and drain contacts, and their gates are joined in the channel.
+The CDL keeps the device as its designer wrote it, and LVS merges the fingers.
+A recipe with ``folding = false`` refuses such a device instead.
 
 The gate pitches in an island follow from the contact and Metal1 rules. The
 generator keeps every gate and every rising contact on half the pin-track
@@ -115,8 +125,8 @@ Riser centre to a padded head centre          0.41        0.41 to 0.48        M1
 2.4 Channel, pins and taps
 --------------------------
 
-Between the head tracks lie three Metal1 tracks for the routing channel
-(y = 2.73, 3.15, 3.57). Vertical connections cross the channel on Metal1 or, at
+Between the head tracks lie five Metal1 tracks for the routing channel
+(y = 2.31, 2.73, 3.15, 3.57, 3.99). Vertical connections cross the channel on Metal1 or, at
 a pin track, on Metal2. A pin is reachable by a Via1 (Via1_XY or Via1_YX of the
 technology LEF) at two pin-track columns whose Metal2 stays free of the cell's
 own Metal2, or it is drawn straight on Metal2 0.21 wide, where a Via2_YX lands.
@@ -124,7 +134,7 @@ own Metal2, or it is drawn straight on Metal2 0.21 wide, where a Via2_YX lands.
 ============================  ==================================  ==========================
 Item                          Value                               Rule or reason
 ============================  ==================================  ==========================
-Channel tracks                y = 2.73, 3.15, 3.57                M1.b 0.18 to the head metal
+Channel tracks                y = 2.31 + 0.42 k, k = 0 to 4       M1.b, 0.19 to a padded head
 Trunk width                   0.16                                M1.a
 Via1 pad on a trunk           0.29 x 0.21                         V1.c 0.01, V1.c1 0.05
 Padded head                   0.30 x 0.30 Metal1                  M1.d 0.09
@@ -138,9 +148,23 @@ Tap and fill cells            walls A and D only, pSD band        no floating ti
 2.5 Node-pair spacing rule
 --------------------------
 
-The source and drain Activ of the two nodes of a sensitive pair stand at least
-2.00 um apart, and never in one island. A net joined to a storage node through a
-transmission gate that conducts while the cell holds counts as part of that
-node. Pairs in the two rows meet the rule by construction, because the NMOS and
-PMOS islands stand 2.12 um apart. The solver maximises the least pair spacing in
-steps of 0.05 um, up to 4.00 um, at a width of at most one site above the least.
+The source and drain Activ of the two sides of a sensitive pair stand at least
+2.00 um apart, and never in one island. A side holds a storage node and every
+net joined to it through a device that conducts while the cell holds in that
+phase, so each cell's recipe lists its pairs by phase, as two sets of nets. A
+net may stand on different sides in different phases. Pairs in the two rows
+meet the rule by construction, because the NMOS and PMOS islands stand 2.96 um
+apart. The solver maximises the least pair spacing in steps of 0.05 um, up to
+4.00 um, at a width of at most one site above the least.
+
+2.6 Channel width
+-----------------
+
+The channel started with three tracks. Both flip-flops need four trunks at some
+column for every order of their devices, so the NMOS row was lowered by one
+track, with its island cap cut from 1.61 to 1.19 um. With four tracks the
+generator placed and routed ocring_dfq_1, but found no placement at all for a
+flip-flop with asynchronous reset, whose RESET_B trunk runs the length of the
+cell beside CLK and CN. The PMOS row was therefore raised by one track as well,
+with its cap cut from 2.03 to 1.61 um, and the row kept its height. The runs that
+decided it are listed in section 5.6.

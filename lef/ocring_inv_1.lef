@@ -15,11 +15,11 @@ MACRO ocring_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 3.045 1.345 3.255 ;
-        RECT 1.12 2.18 1.28 3.23 ;
-        RECT 1.12 3.07 1.28 4.12 ;
-        RECT 1.2 3.07 1.68 3.23 ;
-        RECT 1.535 3.045 1.825 3.255 ;
+        RECT 1.055 2.205 1.345 2.415 ;
+        RECT 1.12 1.76 1.28 2.39 ;
+        RECT 1.12 2.23 1.28 4.54 ;
+        RECT 1.2 2.23 1.68 2.39 ;
+        RECT 1.535 2.205 1.825 2.415 ;
     END
   END A
   PIN Y
@@ -27,13 +27,13 @@ MACRO ocring_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.625 0.385 2.835 ;
-        RECT 0.24 2.65 0.79 2.81 ;
-        RECT 0.575 2.625 0.865 2.835 ;
-        RECT 0.71 1.38 0.87 1.98 ;
-        RECT 0.71 1.9 0.87 2.81 ;
-        RECT 0.71 2.65 0.87 4.4 ;
-        RECT 0.71 4.32 0.87 5.26 ;
+        RECT 0.095 2.205 0.385 2.415 ;
+        RECT 0.24 2.23 0.79 2.39 ;
+        RECT 0.575 2.205 0.865 2.415 ;
+        RECT 0.71 0.96 0.87 1.56 ;
+        RECT 0.71 1.48 0.87 2.39 ;
+        RECT 0.71 2.23 0.87 4.82 ;
+        RECT 0.71 4.74 0.87 5.68 ;
     END
   END Y
   PIN VDD
@@ -43,7 +43,7 @@ MACRO ocring_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0 6.5 2.4 6.94 ;
-        RECT 1.375 4.32 1.535 6.72 ;
+        RECT 1.375 4.74 1.535 6.72 ;
     END
   END VDD
   PIN VSS
@@ -53,7 +53,7 @@ MACRO ocring_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 2.4 0.22 ;
-        RECT 1.375 0 1.535 1.98 ;
+        RECT 1.375 0 1.535 1.56 ;
     END
   END VSS
 END ocring_inv_1

@@ -25,34 +25,49 @@ bool Cell::riser(const std::string& net, Polarity row) const {
   return contacted(net) && !home_rail(net, row);
 }
 
-Cell make_cell(const Template& tech, const Circuit& circuit, const Recipe& recipe) {
+Cell make_cell(const Template& tech, const Circuit& schematic, const Recipe& recipe) {
   Cell cell;
-  cell.name = circuit.name;
-  cell.circuit = circuit;
+  cell.name = schematic.name;
+  cell.schematic = schematic;
+  cell.circuit = schematic;
+  cell.circuit.devices.clear();
   cell.recipe = recipe;
   const std::string where = "cell " + cell.name;
+  const Circuit& circuit = cell.circuit;
 
-  // device checks
+  // device checks, and fingers of one island for a device above the cap
   const Coord min_width = 2 * tech.rule("Cnt.a") + tech.rule("Cnt.c");
-  for (size_t i = 0; i < circuit.devices.size(); ++i) {
-    const Device& d = circuit.devices[i];
-    std::string at = circuit.path + ":" + std::to_string(d.line) + ": " + where + ", device " + d.name;
+  for (const Device& d : schematic.devices) {
+    std::string at = schematic.path + ":" + std::to_string(d.line) + ": " + where + ", device " + d.name;
     if (d.length != tech.gate_length)
       throw Error(at + " has l = " + std::to_string(d.length) + " nm; the template draws only " +
                   std::to_string(tech.gate_length) + " nm gates");
     if (d.fingers != 1 || d.multiplier != 1)
       throw Error(at + " has ng or m above 1; write parallel devices out one by one");
-    Coord cap = d.polarity == Polarity::N ? tech.nmos_width_max : tech.pmos_width_max;
-    if (d.width > cap)
-      throw Error(at + " is " + std::to_string(d.width) + " nm wide, above the island cap of " +
-                  std::to_string(cap) + " nm");
-    if (d.width < min_width)
-      throw Error(at + " is " + std::to_string(d.width) + " nm wide, below the " +
-                  std::to_string(min_width) + " nm that a contact row needs");
     if (d.width % tech.grid != 0)
       throw Error(at + " has a width off the " + std::to_string(tech.grid) + " nm grid");
     if (d.source == d.drain) throw Error(at + " has its source and drain on one net");
-    (d.polarity == Polarity::N ? cell.nmos : cell.pmos).push_back(static_cast<int>(i));
+    Coord cap = d.polarity == Polarity::N ? tech.nmos_width_max : tech.pmos_width_max;
+    if (d.width > cap && !recipe.folding)
+      throw Error(at + " is " + std::to_string(d.width) + " nm wide, above the island cap of " +
+                  std::to_string(cap) + " nm, and the recipe forbids folding");
+    Coord count = (d.width + cap - 1) / cap;
+    Coord base = d.width / count / tech.grid * tech.grid;
+    Coord extra = (d.width - base * count) / tech.grid;  // grid steps left over, one to each first finger
+    if (base < min_width)
+      throw Error(at + " is " + std::to_string(d.width) + " nm wide, below the " +
+                  std::to_string(min_width) + " nm that a contact row needs in each of its " +
+                  std::to_string(count) + " fingers");
+    std::vector<int> group;
+    for (Coord k = 0; k < count; ++k) {
+      Device finger = d;
+      finger.width = base + (k < extra ? tech.grid : 0);
+      if (count > 1) finger.name = d.name + ".f" + std::to_string(k + 1);
+      group.push_back(static_cast<int>(cell.circuit.devices.size()));
+      (d.polarity == Polarity::N ? cell.nmos : cell.pmos).push_back(group.back());
+      cell.circuit.devices.push_back(finger);
+    }
+    if (count > 1) cell.fingers.push_back(group);
   }
   if (cell.nmos.empty() || cell.pmos.empty())
     throw Error(where + ": both rows need at least one device");
@@ -95,19 +110,19 @@ Cell make_cell(const Template& tech, const Circuit& circuit, const Recipe& recip
     if (!info.rail && !info.series && name != recipe.power && name != recipe.ground)
       info.channel = gate_count[name] > 0 || diffusion_count[name] > 0;
 
-  // storage groups and pairs
-  std::map<std::string, int> group_of;
-  for (const std::string& node : recipe.storage_nodes) {
-    std::set<std::string> members;
-    for (const std::string& m : recipe.group(node)) {
-      if (group_of.count(m)) throw Error(recipe.path + ": net " + m + " is in two storage groups");
-      members.insert(m);
-      group_of[m] = static_cast<int>(cell.groups.size());
-      cell.nets[m].pair_group = static_cast<int>(cell.groups.size());
-    }
-    cell.groups.push_back(members);
+  // sensitive pairs; a stack node has no contact to carry its label
+  for (const SensitivePair& pair : recipe.pairs) {
+    PairSides p;
+    p.phase = pair.phase;
+    for (int s = 0; s < 2; ++s)
+      for (const std::string& net : pair.sides[s]) {
+        if (cell.nets.at(net).series)
+          throw Error(recipe.path + ":" + std::to_string(pair.line) + ": " + where + ", pair net " + net +
+                      " is an uncontacted stack node");
+        p.sides[s].insert(net);
+      }
+    cell.pairs.push_back(p);
   }
-  for (const auto& [a, b] : recipe.pairs) cell.pairs.emplace_back(group_of.at(a), group_of.at(b));
   return cell;
 }
 

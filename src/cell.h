@@ -22,17 +22,23 @@ struct NetInfo {
   bool pin = false;      // signal pin of the cell
   bool series = false;   // inner node of a stack, left uncontacted
   bool channel = false;  // routed in the channel between the rows
-  int pair_group = -1;   // index into Cell::groups, or -1
+};
+
+// The nets of the two sides of one sensitive pair.
+struct PairSides {
+  std::string phase;
+  std::set<std::string> sides[2];
 };
 
 struct Cell {
   std::string name;
-  Circuit circuit;
+  Circuit schematic;  // as its designer wrote it, for the CDL
+  Circuit circuit;    // as drawn: a folded device becomes its fingers
   Recipe recipe;
-  std::vector<int> nmos, pmos;           // device indices by row
+  std::vector<int> nmos, pmos;            // device indices by row
+  std::vector<std::vector<int>> fingers;  // fingers of each folded device, left to right
   std::map<std::string, NetInfo> nets;
-  std::vector<std::set<std::string>> groups;     // storage node with its joined nets
-  std::vector<std::pair<int, int>> pairs;        // group indices
+  std::vector<PairSides> pairs;
 
   const Device& device(int index) const { return circuit.devices[index]; }
   const std::vector<int>& row(Polarity p) const { return p == Polarity::N ? nmos : pmos; }

@@ -47,29 +47,27 @@ Generated build_cell(const Template& tech, const Sources& sources, const std::st
 
   Generated g;
   g.cell = make_cell(tech, circuit, recipe);
-  double width_work = recipe.width_work.value_or(tech.width_work);
-  double spacing_work = recipe.spacing_work.value_or(tech.spacing_work);
-  double wiring_work = recipe.wiring_work.value_or(tech.wiring_work);
-  double route_work = recipe.route_work.value_or(tech.route_work);
+  Budget budget(recipe.work.value_or(tech.work));
 
   // a placement whose routing fails is refused and the next one is tried
   std::vector<Nogood> refused;
   std::string last;
-  for (int attempt = 1; attempt <= tech.route_attempts; ++attempt) {
+  for (int attempt = 1; attempt <= tech.attempts; ++attempt) {
     g.attempts = attempt;
-    g.placement = place(tech, g.cell, refused, width_work, spacing_work, wiring_work);
+    g.placement = place(tech, g.cell, refused, budget);
     try {
       RouteProblem problem = route_problem(tech, g.cell, g.placement);
-      g.routing = route(tech, problem, route_work);
+      g.routing = route(tech, problem, budget);
       g.layout = assemble(tech, g.cell, g.placement, g.routing);
+      g.work = budget.spent();
       return g;
     } catch (const Error& error) {
       last = error.what();
       refused.push_back(nogood_of(g.placement));
     }
   }
-  throw Error("cell " + name + ", stage route: no routable placement in " + std::to_string(tech.route_attempts) +
-              " attempts; last: " + last);
+  throw Error("cell " + name + ", stage route: no routable placement in " + std::to_string(tech.attempts) +
+              " attempts (" + budget.describe() + "); last: " + last);
 }
 
 void write_cell(const Template& tech, const Sources& sources, const Generated& g) {
@@ -77,7 +75,7 @@ void write_cell(const Template& tech, const Sources& sources, const Generated& g
   fs::create_directories(sources.out + "/gds");
   write_gds(tech, g.layout, sources.out + "/gds/" + name + ".gds");
   write_text(sources.out + "/lef/" + name + ".lef", cell_lef(tech, g.cell, g.layout));
-  write_text(sources.out + "/netlist/" + name + ".cdl", cell_cdl(g.cell.circuit, g.cell.recipe));
+  write_text(sources.out + "/netlist/" + name + ".cdl", cell_cdl(g.cell.schematic, g.cell.recipe));
 
   nlohmann::ordered_json report;
   report["cell"] = name;
@@ -88,11 +86,16 @@ void write_cell(const Template& tech, const Sources& sources, const Generated& g
   report["pair_spacing_planned_um"] = g.cell.pairs.empty() ? nlohmann::json() : nlohmann::json(to_um(g.placement.pair_spacing_target));
   nlohmann::ordered_json pairs = nlohmann::ordered_json::array();
   std::vector<double> spacings = pair_spacings(tech, g.cell, g.placement);
-  for (size_t i = 0; i < g.cell.pairs.size(); ++i)
-    pairs.push_back({{"pair", {g.cell.recipe.pairs[i].first, g.cell.recipe.pairs[i].second}},
-                     {"least_drawn_um", std::round(spacings[i]) / 1000.0}});
+  for (size_t i = 0; i < g.cell.pairs.size(); ++i) {
+    const SensitivePair& pair = g.cell.recipe.pairs[i];
+    nlohmann::ordered_json sides = nlohmann::ordered_json::array();
+    for (const auto& side : pair.sides) sides.push_back(nlohmann::ordered_json(side));
+    pairs.push_back({{"phase", pair.phase}, {"sides", sides}, {"least_drawn_um", std::round(spacings[i]) / 1000.0}});
+  }
   report["pair_spacing_drawn"] = pairs;
   report["attempts"] = g.attempts;
+  report["work"] = g.work;
+  report["budget"] = g.cell.recipe.work.value_or(tech.work);
   report["placement_log"] = g.placement.log;
   report["route_log"] = g.routing.log;
   nlohmann::ordered_json devices = nlohmann::ordered_json::array();

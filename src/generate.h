@@ -23,6 +23,7 @@ struct Generated {
   Routing routing;
   Layout layout;
   int attempts = 0;
+  double work = 0.0;  // CP-SAT work spent, of the cell's budget
 };
 
 // Reads cells/CELL.spice and cells/CELL.toml and builds the layout.

@@ -148,11 +148,11 @@ std::vector<Diffusion> diffusions(const Template& tech, const Cell& cell, const 
 std::vector<double> pair_spacings(const Template& tech, const Cell& cell, const Placement& p) {
   std::vector<Diffusion> all = diffusions(tech, cell, p);
   std::vector<double> out;
-  for (const auto& [a, b] : cell.pairs) {
+  for (const PairSides& pair : cell.pairs) {
     double least = -1.0;
     for (const Diffusion& x : all)
       for (const Diffusion& y : all)
-        if (cell.groups[a].count(x.net) && cell.groups[b].count(y.net)) {
+        if (pair.sides[0].count(x.net) && pair.sides[1].count(y.net)) {
           double gap = distance(x.rect, y.rect);
           if (least < 0 || gap < least) least = gap;
         }
@@ -428,14 +428,13 @@ Layout assemble(const Template& tech, const Cell& cell, const Placement& p, cons
     layout.labels.push_back({Layer::Metal1Text, it->second[0].x, it->second[0].y, pin.name});
   }
 
-  // storage node labels on the text layer, on each net's channel metal
-  for (const std::set<std::string>& group : cell.groups)
-    for (const std::string& net : group) {
-      auto point = routing.label_point.find(net);
-      if (point == routing.label_point.end())
-        throw Error("cell " + cell.name + ": storage net " + net + " has no channel metal to label");
-      layout.labels.push_back({Layer::Text, point->second.x, point->second.y, net});
-    }
+  // every net of the pair table labelled on the text layer, on its channel metal
+  for (const std::string& net : cell.recipe.pair_nets()) {
+    auto point = routing.label_point.find(net);
+    if (point == routing.label_point.end())
+      throw Error("cell " + cell.name + ": pair net " + net + " has no channel metal to label");
+    layout.labels.push_back({Layer::Text, point->second.x, point->second.y, net});
+  }
   return layout;
 }
 

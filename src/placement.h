@@ -58,7 +58,20 @@ struct Nogood {
 // x of a source or drain contact column, nm
 Coord contact_x(const Placement& placement, int device, Terminal kind);
 
-Placement place(const Template& tech, const Cell& cell, const std::vector<Nogood>& refused,
-                double width_work, double spacing_work, double wiring_work);
+// CP-SAT work of one cell, shared by its stages and attempts. Each stage may
+// use a set share of what is left, so the total never passes the budget.
+class Budget {
+ public:
+  explicit Budget(double total) : total_(total) {}
+  double left() const { return total_ > spent_ ? total_ - spent_ : 0.0; }
+  double spent() const { return spent_; }
+  void spend(double work) { spent_ += work; }
+  std::string describe() const;
+
+ private:
+  double total_, spent_ = 0.0;
+};
+
+Placement place(const Template& tech, const Cell& cell, const std::vector<Nogood>& refused, Budget& budget);
 
 }  // namespace ocring

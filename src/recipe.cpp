@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <set>
+#include <sstream>
 
 #include <toml++/toml.hpp>
 
@@ -18,24 +19,29 @@ const Pin* Recipe::pin(const std::string& net) const {
   return nullptr;
 }
 
-std::vector<std::string> Recipe::group(const std::string& node) const {
-  std::vector<std::string> members{node};
-  auto it = joined.find(node);
-  if (it != joined.end()) members.insert(members.end(), it->second.begin(), it->second.end());
-  return members;
+std::vector<std::string> Recipe::pair_nets() const {
+  std::set<std::string> all;
+  for (const SensitivePair& pair : pairs)
+    for (const auto& side : pair.sides) all.insert(side.begin(), side.end());
+  return {all.begin(), all.end()};
 }
 
 namespace {
+
+// "file:line: " of a node of the recipe
+std::string at(const std::string& path, const toml::node& node) {
+  return path + ":" + std::to_string(node.source().begin.line) + ": ";
+}
 
 std::vector<std::string> strings(const toml::node* node, const std::string& where,
                                  const std::string& path) {
   std::vector<std::string> out;
   if (!node) return out;
   const toml::array* array = node->as_array();
-  if (!array) throw Error(path + ": " + where + " must be an array of strings");
+  if (!array) throw Error(at(path, *node) + where + " must be an array of strings");
   for (const toml::node& item : *array) {
     auto text = item.value<std::string>();
-    if (!text) throw Error(path + ": " + where + " must be an array of strings");
+    if (!text) throw Error(at(path, item) + where + " must be an array of strings");
     out.push_back(*text);
   }
   return out;
@@ -52,7 +58,7 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
                 std::string(error.description()));
   }
 
-  static const std::set<std::string> known_tables{"cell", "pins", "storage", "solver"};
+  static const std::set<std::string> known_tables{"cell", "pins", "pair", "solver"};
   for (const auto& [key, value] : root)
     if (!known_tables.count(std::string(key.str())))
       throw Error(path + ": unknown table or key " + std::string(key.str()));
@@ -63,60 +69,74 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
   if (!name) throw Error(path + ": [cell] needs name");
   if (*name != cell) throw Error(path + ": names cell " + *name + ", expected " + cell);
   recipe.name = *name;
+  if (const toml::table* head = root["cell"].as_table())
+    for (const auto& [key, value] : *head) {
+      std::string k(key.str());
+      if (k != "name" && k != "function" && k != "power" && k != "ground" && k != "folding")
+        throw Error(at(path, value) + "unknown key cell." + k);
+    }
   recipe.function = root["cell"]["function"].value_or(std::string());
   recipe.power = root["cell"]["power"].value_or(std::string("VDD"));
   recipe.ground = root["cell"]["ground"].value_or(std::string("VSS"));
+  if (const toml::node* folding = root["cell"]["folding"].node()) {
+    auto flag = folding->value<bool>();
+    if (!flag) throw Error(at(path, *folding) + "cell.folding must be true or false");
+    recipe.folding = *flag;
+  }
 
   // pins in file order
   if (const toml::table* pins = root["pins"].as_table()) {
     for (const auto& [key, value] : *pins) {
       auto direction = value.value<std::string>();
-      if (!direction) throw Error(path + ": pin " + std::string(key.str()) + " needs a direction");
+      if (!direction) throw Error(at(path, value) + "pin " + std::string(key.str()) + " needs a direction");
       Pin pin{std::string(key.str()), Direction::Input};
       if (*direction == "input") pin.direction = Direction::Input;
       else if (*direction == "output") pin.direction = Direction::Output;
-      else throw Error(path + ": pin " + pin.name + " has direction " + *direction + " (input or output)");
+      else throw Error(at(path, value) + "pin " + pin.name + " has direction " + *direction + " (input or output)");
       recipe.pins.push_back(pin);
     }
   }
 
-  // storage
-  if (const toml::table* storage = root["storage"].as_table()) {
-    for (const auto& [key, value] : *storage) {
-      std::string k(key.str());
-      if (k != "nodes" && k != "pairs" && k != "joined")
-        throw Error(path + ": unknown key storage." + k);
-    }
-    recipe.storage_nodes = strings(storage->get("nodes"), "storage.nodes", path);
-    if (const toml::node* pairs = storage->get("pairs")) {
-      const toml::array* array = pairs->as_array();
-      if (!array) throw Error(path + ": storage.pairs must be an array of pairs");
-      for (const toml::node& item : *array) {
-        std::vector<std::string> pair = strings(&item, "storage.pairs", path);
-        if (pair.size() != 2) throw Error(path + ": each storage pair names two nodes");
-        recipe.pairs.emplace_back(pair[0], pair[1]);
+  // sensitive pairs, each with its phase and two sides
+  if (const toml::node* table = root.get("pair")) {
+    const toml::array* entries = table->as_array();
+    if (!entries || !entries->is_array_of_tables()) throw Error(at(path, *table) + "pair must be an array of tables ([[pair]])");
+    for (const toml::node& entry_node : *entries) {
+      const toml::table& entry = *entry_node.as_table();
+      SensitivePair pair;
+      pair.line = static_cast<int>(entry.source().begin.line);
+      for (const auto& [key, value] : entry) {
+        std::string k(key.str());
+        if (k != "phase" && k != "sides") throw Error(at(path, value) + "unknown key pair." + k);
       }
-    }
-    if (const toml::node* joined = storage->get("joined")) {
-      const toml::table* table = joined->as_table();
-      if (!table) throw Error(path + ": storage.joined must be a table");
-      for (const auto& [key, value] : *table)
-        recipe.joined[std::string(key.str())] =
-            strings(&value, "storage.joined." + std::string(key.str()), path);
+      auto phase = entry["phase"].value<std::string>();
+      if (!phase) throw Error(at(path, entry) + "a pair needs its phase, for example \"CLK = 1\"");
+      pair.phase = *phase;
+      std::istringstream words(*phase);
+      std::string equals, value, rest;
+      if (!(words >> pair.phase_pin >> equals >> value) || (words >> rest) || equals != "=" ||
+          (value != "0" && value != "1"))
+        throw Error(at(path, entry) + "phase \"" + *phase + "\" is not written as PIN = 0 or PIN = 1");
+      pair.phase_value = value == "1" ? 1 : 0;
+      const toml::array* sides = entry["sides"].as_array();
+      if (!sides || sides->size() != 2)
+        throw Error(at(path, entry) + "a pair needs sides = [[nets of one side], [nets of the other]]");
+      for (int s = 0; s < 2; ++s) {
+        pair.sides[s] = strings(sides->get(s), "pair.sides", path);
+        if (pair.sides[s].empty()) throw Error(at(path, entry) + "a side of a pair names no net");
+      }
+      recipe.pairs.push_back(pair);
     }
   }
 
-  // solver limits for this cell
+  // solver budget for this cell
   if (const toml::table* solver = root["solver"].as_table()) {
     for (const auto& [key, value] : *solver) {
       std::string k(key.str());
       auto number = value.value<double>();
-      if (!number) throw Error(path + ": solver." + k + " is not a number");
-      if (k == "width_work") recipe.width_work = *number;
-      else if (k == "spacing_work") recipe.spacing_work = *number;
-      else if (k == "wiring_work") recipe.wiring_work = *number;
-      else if (k == "route_work") recipe.route_work = *number;
-      else throw Error(path + ": unknown key solver." + k);
+      if (k != "work") throw Error(at(path, value) + "unknown key solver." + k);
+      if (!number || *number <= 0) throw Error(at(path, value) + "solver.work must be a positive number");
+      recipe.work = *number;
     }
   }
   return recipe;
@@ -149,22 +169,22 @@ void check_recipe(const Recipe& recipe, const Circuit& circuit) {
       throw Error(circuit.path + ":" + std::to_string(d.line) + ": body of " + d.name + " must be " + rail);
   }
 
-  // storage nodes, joined nets and pairs
-  for (const std::string& node : recipe.storage_nodes)
-    if (!has_net(node))
-      throw Error(where + ": storage node " + node + " is not a net of " + circuit.path);
-  for (const auto& [node, members] : recipe.joined) {
-    if (std::find(recipe.storage_nodes.begin(), recipe.storage_nodes.end(), node) == recipe.storage_nodes.end())
-      throw Error(where + ": storage.joined names " + node + ", which is not a storage node");
-    for (const std::string& member : members)
-      if (!has_net(member))
-        throw Error(where + ": joined net " + member + " is not a net of " + circuit.path);
-  }
-  for (const auto& [a, b] : recipe.pairs) {
-    for (const std::string& node : {a, b})
-      if (std::find(recipe.storage_nodes.begin(), recipe.storage_nodes.end(), node) == recipe.storage_nodes.end())
-        throw Error(where + ": pair member " + node + " is not a storage node");
-    if (a == b) throw Error(where + ": pair " + a + ", " + b + " names one node twice");
+  // pair table
+  for (const SensitivePair& pair : recipe.pairs) {
+    std::string line = where + ":" + std::to_string(pair.line) + ": ";
+    const Pin* clock = recipe.pin(pair.phase_pin);
+    if (!clock || clock->direction != Direction::Input)
+      throw Error(line + "phase \"" + pair.phase + "\" names " + pair.phase_pin + ", which is not an input pin");
+    std::set<std::string> seen[2];
+    for (int s = 0; s < 2; ++s)
+      for (const std::string& net : pair.sides[s]) {
+        if (!has_net(net)) throw Error(line + "pair net " + net + " is not a net of " + circuit.path);
+        if (net == recipe.power || net == recipe.ground)
+          throw Error(line + "pair net " + net + " is a rail");
+        if (!seen[s].insert(net).second) throw Error(line + "pair net " + net + " is named twice on one side");
+      }
+    for (const std::string& net : seen[0])
+      if (seen[1].count(net)) throw Error(line + "net " + net + " stands on both sides of one pair");
   }
 }
 

@@ -19,6 +19,15 @@ struct Pin {
   Direction direction;
 };
 
+// Two sets of nets that must stand apart while the phase holds.
+struct SensitivePair {
+  std::string phase;       // as written, "CLK = 1"
+  std::string phase_pin;   // CLK
+  int phase_value = 0;     // 1
+  std::vector<std::string> sides[2];
+  int line = 0;            // line of the entry in the recipe
+};
+
 struct Recipe {
   std::string name;
   std::string path;
@@ -26,14 +35,13 @@ struct Recipe {
   std::vector<Pin> pins;  // signal pins, in the recipe's order
   std::string power = "VDD";
   std::string ground = "VSS";
-  std::vector<std::string> storage_nodes;
-  std::map<std::string, std::vector<std::string>> joined;  // node -> nets joined in hold
-  std::vector<std::pair<std::string, std::string>> pairs;
-  std::optional<double> width_work, spacing_work, wiring_work, route_work;
+  bool folding = true;    // devices above the island cap may be drawn as fingers
+  std::vector<SensitivePair> pairs;
+  std::optional<double> work;
 
   const Pin* pin(const std::string& net) const;
-  // the node and every net joined to it
-  std::vector<std::string> group(const std::string& node) const;
+  // every net of the pair table, sorted, each once
+  std::vector<std::string> pair_nets() const;
 };
 
 Recipe read_recipe(const std::string& path, const std::string& cell);

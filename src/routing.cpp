@@ -220,7 +220,7 @@ bool conflict(const Template& tech, const Feature& a, const Feature& b) {
 
 }  // namespace
 
-Routing route(const Template& tech, const RouteProblem& problem, double work) {
+Routing route(const Template& tech, const RouteProblem& problem, Budget& budget) {
   const std::string where = "cell " + problem.cell + ", stage route";
   const Coord via = tech.rule("V1.a"), via_end = tech.rule("V1.c1"), via_side = tech.rule("V1.c");
   const Coord pad_half = via / 2 + via_end;
@@ -378,10 +378,13 @@ Routing route(const Template& tech, const RouteProblem& problem, double work) {
   sat::SatParameters params;
   params.set_num_workers(tech.workers);
   params.set_random_seed(tech.seed);
-  params.set_max_deterministic_time(work);
+  if (budget.left() < tech.work_floor)
+    throw Error(where + ": the work budget is spent before routing (" + budget.describe() + ")");
+  params.set_max_deterministic_time(budget.left());
   sat::Model model;
   model.Add(sat::NewSatParameters(params));
   sat::CpSolverResponse r = sat::SolveCpModel(builder.Build(), &model);
+  budget.spend(r.deterministic_time());
 
   std::ostringstream log;
   log << "route: " << sat::CpSolverStatus_Name(r.status()) << ", " << features.size() << " features, "

@@ -58,7 +58,7 @@ struct Routing {
 RouteProblem route_problem(const Template& tech, const Cell& cell, const Placement& placement);
 
 // Throws Error naming the cell and stage route when no routing exists within the limit.
-Routing route(const Template& tech, const RouteProblem& problem, double work);
+Routing route(const Template& tech, const RouteProblem& problem, Budget& budget);
 
 // Shapes of a straight net from its terminal in one row to its terminal in the other.
 std::vector<Shape> direct_shapes(const Template& tech, const RouteTerminal& lower, const RouteTerminal& upper,

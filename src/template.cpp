@@ -155,11 +155,14 @@ Template load_template(const std::string& path) {
   // solver
   t.seed = in.integer("solver.seed");
   t.workers = in.integer("solver.workers");
-  t.width_work = in.number("solver.width_work");
-  t.spacing_work = in.number("solver.spacing_work");
-  t.wiring_work = in.number("solver.wiring_work");
-  t.route_work = in.number("solver.route_work");
-  t.route_attempts = in.integer("solver.route_attempts");
+  t.work = in.number("solver.work");
+  t.work_floor = in.number("solver.work_floor");
+  t.linearization = in.integer("solver.linearization");
+  t.start_share = in.number("solver.start_share");
+  t.width_share = in.number("solver.width_share");
+  t.spacing_share = in.number("solver.spacing_share");
+  t.wiring_share = in.number("solver.wiring_share");
+  t.attempts = in.integer("solver.attempts");
 
   // layers
   const std::pair<Layer, const char*> names[] = {
@@ -190,6 +193,9 @@ Template load_template(const std::string& path) {
   for (Coord track : t.tracks) on_grid(track, "a channel track");
   if (t.tracks.empty()) throw Error(path + ": channel.tracks is empty");
   if (t.workers != 1) throw Error(path + ": solver.workers must be 1 for a repeatable build");
+  for (double share : {t.start_share, t.width_share, t.spacing_share, t.wiring_share})
+    if (share <= 0.0 || share > 1.0) throw Error(path + ": a solver share must lie in (0, 1]");
+  if (t.work <= 0.0 || t.attempts < 1) throw Error(path + ": solver.work and solver.attempts must be positive");
   return t;
 }
 

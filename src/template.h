@@ -58,8 +58,8 @@ struct Template {
   std::map<std::string, Coord> rules;
 
   // solver
-  int seed, workers, route_attempts;
-  double width_work, spacing_work, wiring_work, route_work;
+  int seed, workers, attempts, linearization;
+  double work, start_share, width_share, spacing_share, wiring_share, work_floor;
 
   // GDS layer and datatype
   std::map<Layer, std::pair<int, int>> layers;

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# lostnode.toml  names storage node X, which the schematic does not have
+# lostnode.toml  names pair net X, which the schematic does not have
 # -----------------------------------------------------------------------------
 [cell]
 name = "lostnode"
@@ -8,6 +8,7 @@ name = "lostnode"
 A = "input"
 Y = "output"
 
-[storage]
-nodes = ["X", "Y"]
-pairs = [["X", "Y"]]
+# the schematic calls the inner node M
+[[pair]]
+phase = "A = 0"
+sides = [["X"], ["Y"]]

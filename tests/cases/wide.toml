@@ -1,8 +1,9 @@
 # -----------------------------------------------------------------------------
-# wide.toml  recipe for the over-wide inverter
+# wide.toml  over-wide inverter whose recipe forbids folding
 # -----------------------------------------------------------------------------
 [cell]
-name = "wide"
+name    = "wide"
+folding = false
 
 [pins]
 A = "input"

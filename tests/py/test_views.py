@@ -74,11 +74,21 @@ def test_ports_are_labelled_on_their_metal(cell):
     assert all(count == 1 for count in found.values())
 
 
-def test_latch_storage_nodes_are_labelled():
-    ly = layout("ocring_dlhq_1")
+def pair_nets(cell):
+    return sorted({net for pair in recipe(cell).get("pair", []) for side in pair["sides"] for net in side})
+
+
+def test_pair_nets_of_the_sequential_cells():
+    assert pair_nets("ocring_dlhq_1") == ["F", "Q", "X"]
+    assert pair_nets("ocring_dfq_1") == ["FM", "M", "Q", "QB", "XM", "XS"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_pair_net_is_labelled_once_on_metal(cell):
+    ly = layout(cell)
     metal = region(ly, "Metal1") + region(ly, "Metal2")
     labels = texts(ly, "TEXT")
-    assert sorted(t for t, _, _ in labels) == ["F", "Q", "X"]
+    assert sorted(t for t, _, _ in labels) == pair_nets(cell)
     for text, x, y in labels:
         assert metal.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count() > 0, text
 
