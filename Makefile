@@ -10,19 +10,26 @@ STAGE   := tools/stage
 
 SOURCES := CMakeLists.txt $(wildcard src/*.cpp src/*.h tests/unit/*.cpp)
 
+# cells are generated side by side, one solver thread each
+MAKEFLAGS += --jobs=$(JOBS)
+
 .PHONY: all library views unit signoff test clean
 
 all: library
 
 # -----------------------------------------------------------------------------
-# Generator and cells
+# Packages, generator and cells
 # -----------------------------------------------------------------------------
-$(OCRING): $(SOURCES)
+$(BUILD)/packages.stamp: tools/packages tools/install
+	tools/install
+	mkdir -p $(BUILD) && touch $@
+
+$(OCRING): $(SOURCES) | $(BUILD)/packages.stamp
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 
 $(BUILD)/gds/%.gds: cells/%.spice cells/%.toml tech/template.toml $(OCRING)
-	$(OCRING) generate $* --out $(BUILD)
+	@$(STAGE) "generate $*" $(OCRING) generate $* --out $(BUILD)
 
 $(BUILD)/netlist/ocring.cdl: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) $(OCRING)
 	$(OCRING) library $(CELLS) --out $(BUILD)

@@ -19,11 +19,15 @@ On a Debian 13 machine with OR-Tools in /opt/or-tools, the IHP SG13G2 kit in
 $PDK_ROOT/ihp-sg13g2 and the `signoff` command on the path, two commands do all
 the work:
 
-    make          # builds the generator and the library into build/
+    make          # installs missing packages, builds the generator and the library into build/
     make test     # unit tests, then the whole sign-off of the library
 
-`.ci/run` installs the Debian packages first (cmake, g++, toml++, nlohmann-json,
-CLI11, GoogleTest, pytest and KLayout's Python module) and then runs `make test`.
+`make` first installs the Debian packages of `tools/packages` that are missing
+(cmake, g++, toml++, nlohmann-json, CLI11, GoogleTest, pytest and KLayout's
+Python module), through `sudo` when it does not run as root. It then generates
+the cells side by side, one solver thread each, and prints each cell's generate
+time. `.ci/run` installs from the same list and then runs `make test` with an
+empty home.
 
 ## Sign-off
 
@@ -40,6 +44,7 @@ release is cut while it holds a row.
 |---|---|
 | `cells/` | schematics and recipes of the cells |
 | `tech/template.toml` | the row template in numbers, read by the generator |
+| `tools/` | package list and install script, stage timer |
 | `src/` | the generator: readers, placement and routing models, GDS, LEF and CDL writers |
 | `lef/` | committed LEF views, compared with the rebuilt ones by signoff |
 | `signoff/` | sign-off configuration and the pending list |
