@@ -41,7 +41,8 @@ routing change that finding 11 forced.
    * - 2
      - Gate heads off the Metal1 grid; Metal1 of two nets 0.095 apart.
      - major
-     - Head contacts on y = 2.31 and 3.99; exclusion table from rule values.
+     - Head contacts on Metal1 tracks (now 1.89 and 4.41); exclusion table
+       from rule values.
      - ``Routing.RiserOneGridStepTooCloseIsRefused``,
        ``Routing.RiserAtThePlainHeadPitchRoutes``; sign-off drc on both cells.
    * - 3
@@ -82,7 +83,8 @@ routing change that finding 11 forced.
      - minor
      - Island caps 1.61 and 2.03, 2.12 um between the rows.
      - ``Generate.LatchPairSpacingMeetsTheRule``,
-       ``Generate.PairSpacingAgainstAHandCase``.
+       ``Generate.PairSpacingAgainstAHandCase``. The rows now stand 2.96 um
+       apart.
    * - 10
      - Floating tie strips in fill failed LU.d, LU.d1 and NBL.e in a block.
      - major
@@ -93,11 +95,12 @@ routing change that finding 11 forced.
      - blocker
      - Structured routing: trunks on three tracks, branches, Metal2 at pin
        tracks.
-     - ``Generate.LatchRoutesWithinItsWorkLimit``.
+     - ``LibraryCell.PlacesAndRoutesWithinItsBudget``.
    * - 12
      - Metal1 beside gate heads stood 0.093 to 0.145 apart.
      - major
-     - Contacts end at 1.93 and start at 4.37; risers 0.34 and 0.41 from heads.
+     - Contacts end 0.38 below the NMOS head and start 0.38 above the PMOS
+       head; risers 0.34 and 0.41 from heads.
      - The routing tests of finding 2; sign-off drc on both cells.
    * - 13
      - A pin under its own Metal2 crossing had no access point.
@@ -111,14 +114,15 @@ routing change that finding 11 forced.
      - major
      - The placement chooses each crossing's layer and puts Metal2 on pin
        tracks.
-     - ``Generate.LatchRoutesWithinItsWorkLimit``. The flip-flop is open, and
-       see 5.4.
+     - ``LibraryCell.PlacesAndRoutesWithinItsBudget`` for the three library
+       cells; sign-off drc and lvs.
 
 5.2 Second review of the plan
 -----------------------------
 
 A second reading of the plan raised four cases; none was simulated by the
-reviewer. Each was checked against the project as it stands.
+reviewer. Each was checked against the project as it stands, and the last
+column says whether it is fixed, already handled, not built yet or still open.
 
 .. list-table::
    :header-rows: 1
@@ -136,34 +140,38 @@ reviewer. Each was checked against the project as it stands.
      - major
      - Measure setup and every min_pulse_width with Q at its
        max_capacitance, judged by the state kept after closing.
-     - Open, not built: characterisation comes with the Liberty issue
-       (``library:bench:constraint_load``).
+     - Still open, not built: characterisation comes with the Liberty issue
+       (``library:bench:constraint_load``). The review of section 5.7 ran the
+       flip-flop's case (R1) and found it real.
    * - 2.2
      - The pairs left out F, which T2 joins to X in hold; I2 and I3 could
        share an island and put Q 0.64 um from F.
      - major
-     - Fixed: the recipe joins F to X (``storage.joined``), so the solver
-       keeps F's diffusion 2.00 um from Q's and in another island.
-     - ``Generate.LatchPairSpacingMeetsTheRule`` (counts F),
-       ``test_latch_storage_nodes_are_labelled``. The spacing script and
-       the injection list are open (``ocring:spec:pair_spacing``,
+     - Fixed: each recipe lists its pairs by phase, with every net that a
+       conducting device joins to a storage node on that node's side (F with
+       X in the latch; FM, and XS while CLK = 1, in the flip-flop).
+     - ``LibraryCell.EveryPairMeetsTheRuleInItsPhase``,
+       ``test_every_pair_net_is_labelled_once_on_metal``. The spacing script
+       and the injection list are open (``ocring:spec:pair_spacing``,
        ``ocring:spec:qcrit_latch``), with the rule in their rows.
    * - 2.3
      - On a falling CLK edge at the 0.50 ns cap, master and slave overlap
        for about 0.35 ns with D opposite to Q.
      - major
-     - A falling-edge bench at the slew cap, both stored values, least and
-       greatest Q load, tt and ss.
-     - Open, not built: comes with the flip-flop
-       (``library:bench:race_falling_edge``).
+     - Already handled by the design, found by the bench: TS2's PMOS closes
+       the slave loop as the master opens. The schematic run kept Q within
+       1.5 % of VDD of its rail at ss with no load, the worst case.
+     - ``benches/race_falling_edge.sp``, rows ``race_hold_high`` and
+       ``race_hold_low`` of sign-off (at least 0.9 of VDD, no load and
+       0.3 pF, tt and ss, on the extracted netlist).
    * - 2.4
      - The charge bench set no output load; 10 fF on Q flatters only the
        ocring cells.
      - major
      - Binding rows are measured with no external load, on ocring and kit
        cells alike.
-     - Open, not built: the rule stands in the rows of
-       ``signoff/ocring.toml`` and ``signoff/pending``.
+     - Not built yet: the rule stands in the rows of ``signoff/ocring.toml``
+       and ``signoff/pending``, and the sizing study of section 3 followed it.
 
 5.3 Review of the placement change
 ----------------------------------
@@ -193,8 +201,8 @@ and with a relaxed channel model of its own, looser than the change.
        channel track (a 17-track row, 7.14 um) or one in-cell Metal2 trunk.
        It changes the template and gets its own review, run on both
        flip-flops before it is adopted.
-     - Open: the flip-flop issue (``library:cell:ocring_dfq_1``). A trial of
-       the generator on a 20-device flip-flop agreed (section 5.4).
+     - Fixed by revision 4 and its fallback: five channel tracks (sections
+       5.5 and 5.6).
    * - 3.2
      - The text left a net drawn straight on Metal1 off the track
        constraint, though its column crosses all three tracks.
@@ -209,7 +217,7 @@ and with a relaxed channel model of its own, looser than the change.
      - minor
      - List the flip-flop pairs by phase: (XM and FM, M and XS) while the
        master holds, (XS and FS, Q) while the slave holds.
-     - Open: the flip-flop recipe (``library:cell:ocring_dfq_1``).
+     - Fixed: the pair table by phase (finding 16).
    * - 3.4
      - The inverter cannot fit four sites: at 0.96 um the gate column leaves
        Y's access pad 0.015 um from A's branch.
@@ -258,7 +266,7 @@ files were not kept.
        after 1173 units with no pairs at all.
      - blocker
      - As finding 3.1.
-     - Open: the flip-flop issue.
+     - ocring_dfq_1 is generated and signed off for layout on five tracks.
    * - 4.2
      - Trial cells (buffer, transmission gate, 2:1 transmission-gate mux,
        NAND2) run through sign-off showed a wall drawn past the cell edge
@@ -267,3 +275,209 @@ files were not kept.
      - Walls stop at the cell edge; walls closer than 0.37 um are merged.
      - Sign-off drc and abutment on the two library cells; the trial cells
        are not kept, and the same cells will come back as core cells.
+
+5.5 Review of revision 4
+------------------------
+
+Revision 4 of the plan gave the channel a fourth track by lowering the NMOS row
+and cutting its cap to 1.19 um. One reviewer read it with only the
+specification, the plan, the earlier findings and the project as it stood, and
+ran nothing. The fixes were built as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - At about 9 s a unit, a stage limit of 20 units and four attempts gave
+       one cell up to 42 minutes, with nothing bounding the set.
+     - blocker
+     - One budget a cell, shared by a start stage, the three objective
+       stages, the routing and any retry; the channel plan rewritten as two
+       2D no-overlaps; cells generated side by side; tests read the build's
+       report and rebuild only the latch.
+     - ``LibraryCell.PlacesAndRoutesWithinItsBudget``, ``Generate.LatchRebuildIsByteEqual``;
+       each cell's generate time printed by ``.ci/run``; the timed runs of
+       the generator's section 4.6.
+   * - 16
+     - Pairs by clock phase could not be written into a recipe; XS could
+       stand 1.43 um from XM with every check passing.
+     - major
+     - Each pair is a ``[[pair]]`` entry with its phase and two sets of
+       nets, read by the solver and labelled on 63/0.
+     - ``Recipe.FlipFlopNetChangesSideWithThePhase``,
+       ``Recipe.NetOnBothSidesOfOnePairFails``,
+       ``Recipe.PairNetMissingFromSchematicNamesFileAndLine``,
+       ``LibraryCell.EveryPairMeetsTheRuleInItsPhase``,
+       ``Generate.FlipFlopHasAPairInEachClockPhase``.
+   * - 17
+     - The latch's two 1.21 um NMOS no longer fit the 1.19 um cap.
+     - major
+     - Resized to 1.19 um (and the PMOS of I3 and T2 to the fallback's cap
+       of 1.61 um); a wider device is folded into fingers of one island.
+     - Sign-off drc, lvs, lef and abutment of the regenerated latch;
+       ``Generate.FoldedNmosIsDrawnAsFingersOfOneIsland``,
+       ``test_folded_nmos_matches_its_single_cdl_device``,
+       ``test_one_finger_width_in_the_cdl_is_refused``;
+       ``Generate.DeviceAboveTheCapWithoutFoldingNamesTheCell``.
+   * - 18
+     - Four tracks were not shown to be enough for the generator, whose
+       reservations are stricter than the relaxed model.
+     - major
+     - Adoption runs first (section 5.6). ocring_dfq_1 routed on four tracks,
+       the flip-flop with reset found no placement, so the PMOS fallback was
+       taken: cap 1.61, head on 4.41, five tracks.
+     - The runs of section 5.6; ``Generate.TrialFlipFlopWithResetPlacesWithinItsBudget``,
+       a listed miss.
+   * - 19
+     - With the reset device in the middle of a stack, its node stood
+       1.52 um from M and could not be labelled.
+     - major
+     - Reset devices at the VSS end of their stacks in the trial cell.
+     - Open: the trial's stack nodes still join FM and QB while M or XS is
+       1 (section 5.7, R4); ``library:cell:ocring_dfrq_1``.
+
+5.6 Adoption runs
+-----------------
+
+Revision 4 was to be adopted only once ``ocring generate`` had placed and routed
+ocring_dfq_1 and a flip-flop with asynchronous reset (``tests/cases/trial_dfrq``,
+24 devices, reset NMOS at the VSS end of both NAND stacks) on four tracks within
+their budgets. The runs are listed below, in the order they were made, each with
+the stage where it stopped and the work it spent. All ran with one worker and
+seed 1, on the generator of this revision unless the table says otherwise, with
+a second job on the other core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 56
+
+   * - Cell, channel
+     - Budget
+     - Work
+     - Result
+   * - ocring_dfq_1, 4 tracks
+     - 30
+     - 25.6
+     - Placed and routed at 31 sites, pairs 3.01 um, before the start stage
+       existed; 277 s.
+   * - ocring_dfq_1, 4 tracks
+     - 15
+     - 13.1
+     - Placed and routed at 33 sites, pairs 2.53 and 2.63 um; 135 s.
+   * - trial_dfrq, 4 tracks
+     - 20
+     - 4.0
+     - No placement: the start stage ended UNKNOWN at its share.
+   * - trial_dfrq, 4 tracks
+     - 100
+     - 20.0
+     - No placement: the start stage ended UNKNOWN at its share of 20 units;
+       244 s. Without its pairs it found none in 4 units either.
+   * - trial_dfrq, 5 tracks
+     - 20
+     - 4.0
+     - No placement: the start stage ended UNKNOWN at its share.
+   * - trial_dfrq, 5 tracks
+     - 100
+     - 90.8
+     - Placed and routed at 36 sites, pairs 3.01 and 3.755 um; the start
+       stage found a placement after 7.3 units; 970 s.
+   * - ocring_dfq_1, 5 tracks
+     - 15
+     - 11.6
+     - Placed and routed at 38 sites, pairs 4.235 and 4.45 um; the library's
+       build.
+   * - ocring_dfq_1, 5 tracks
+     - 40
+     - 34.5
+     - Placed and routed at 35 sites, pairs 3.97 and 3.73 um; 380 s.
+
+The flip-flop with reset failed on four tracks, so the PMOS fallback of the plan
+was taken for the whole template. On five tracks it places, but only with
+about five times a budget that keeps the core set within 5 minutes on two
+cores, and its test stays a listed miss until the model is faster. The fifth
+track also costs ocring_dfq_1 width at the same budget (38 sites against 33),
+although every four-track placement is also a five-track one: the larger model
+is searched less far in the same work. Both are open items of the generator.
+
+5.7 Review of the revision 5 changes
+------------------------------------
+
+The changes made while building revision 4 (the flip-flop's slave taken from
+the reference with its hold pair renamed, the pair table, folding, one budget a
+cell) were written up as revision 5 of the plan and reviewed by a reviewer who
+had only the specification and that plan. The reviewer ran schematic
+simulations of the flip-flops at tt and ss and reasoned the rest. The findings
+are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Q is a loop node, so the shortest CLK-high pulse grows with its load:
+       at ss 0.20 ns with 2 fF and 0.68 ns with 300 fF. A 0.50 ns pulse with
+       300 fF lost the captured bit, and Liberty's min_pulse_width has no load
+       axis.
+     - major
+     - Characterise min_pulse_width with Q at its max_capacitance, and cap
+       max_capacitance where that width is acceptable.
+     - Open, with case 2.1: ``library:bench:constraint_load``.
+   * - R2
+     - A retry after the router refuses a placement could repeat it, and
+       late attempts get little work.
+     - major
+     - Already handled in part: each refused placement is excluded by a
+       clause over its flips, shared pairs and tracks, and attempts stop at
+       four. Added a floor: a stage left under 0.05 units stops the build
+       with the cell's name.
+     - No test plants a refused routing; the library cells route on their
+       first attempt (``LibraryCell.PlacesAndRoutesWithinItsBudget``).
+   * - R3
+     - Eight bisection steps over 64 fC leave a 0.25 fC bracket, wider than
+       the 2 % of 6.0 fC that the study's hand check allows.
+     - major
+     - The bench must bisect further (ten steps or more) before the check is
+       written; the tolerance is not eased.
+     - Open: ``ocring:spec:qcrit_latch`` states it.
+   * - R4
+     - In the reset trial, the NMOS gated by M joins NM to FM whenever M = 1,
+       and the one gated by XS joins NS to QB; a phase-only table cannot say
+       that. A schematic run put NS above 64 fC at ss against 19.3 fC for QB.
+     - minor
+     - To be settled when ocring_dfrq_1 is built: list NM with FM and NS with
+       QB, which needs a label on an uncontacted stack node.
+     - Open: ``library:cell:ocring_dfrq_1``.
+   * - R5
+     - Folding a device of a series stack contacts its stack node, which then
+       takes a channel track.
+     - minor
+     - None now; no core cell folds a stacked device. Section 4.1 of the
+       generator states it.
+     - Open for ocring_inv_4 and the cells after it.
+   * - R6
+     - A compartment wider than 5.5 um takes wall contacts that block two
+       tracks, and ceil(W / cap) gives ocring_inv_4 six devices where the plan
+       counts eight.
+     - minor
+     - Already handled for the first: the model keeps every island with its
+       clearances within 5.5 um. The finger count is to be set when
+       ocring_inv_4 is built.
+     - Open: ``library:cell:ocring_inv_4``.
+
+The reviewer found that these held: Q = D on the rising edge for two flip-flops
+in a shift register at both corners and 0.1 to 0.5 ns clock slews; Q kept on
+the falling edge at the 0.50 ns cap with D changing around it; a clean reset
+release at either clock level; the gate phases and the device count; widths on
+the 5 nm grid for every fold; and about 1.1 to 1.4 s for one upset run.

@@ -13,11 +13,42 @@ the positions fixed. It then draws the cell, closes same-net gaps, checks the
 metal against the rule values, and writes ``build/gds/CELL.gds``,
 ``build/lef/CELL.lef``, ``build/netlist/CELL.cdl`` and a report in
 ``build/report/CELL.json``. ``ocring library`` writes the site LEF and the
-library CDL. Every solve runs with one worker, seed 1 and a work limit in
-CP-SAT's deterministic time, so a rebuild is byte-equal on any machine with the
-same OR-Tools (9.15).
+library CDL. Every solve runs with one worker, seed 1, no LP relaxation and a
+limit in CP-SAT's deterministic time, so a rebuild is byte-equal on any machine
+with the same OR-Tools (9.15).
 
-4.1 Placement model
+4.1 Recipe
+----------
+
+Besides the pins, a recipe lists the cell's sensitive pairs, each with the
+clock phase in which it holds and the nets of its two sides. A net joined to a
+storage node through a device that conducts in that phase stands on the
+node's side, and a net may stand on different sides in different phases. The
+flip-flop's table is given below as an example.
+
+.. code-block:: toml
+
+   [[pair]]
+   phase = "CLK = 1"
+   sides = [["XM", "FM"], ["M", "XS"]]
+
+   [[pair]]
+   phase = "CLK = 0"
+   sides = [["XS", "Q"], ["QB"]]
+
+The phase must name an input pin and a value of 0 or 1. A pair net that is not
+a net of the schematic, a rail, an uncontacted stack node, or a net on both
+sides of one pair stops the build with the recipe's file and line. Every net of
+the table is labelled on the text layer (63/0) over its channel metal.
+
+``folding = false`` in ``[cell]`` refuses a device above its row's cap.
+Otherwise such a device becomes as many fingers as the cap asks, with widths on
+the 5 nm grid that add up to the schematic's width. The fingers are devices of
+the placement that must stand in one island, in order, each sharing a source or
+drain with the next. A device that sits in a series stack is folded in the same
+way, which contacts the stack node and routes it as a channel net.
+
+4.2 Placement model
 -------------------
 
 Positions are counted in half steps of the pin-track pitch (0.24 um) from the
@@ -25,9 +56,10 @@ first pin track. Every gate, and every contact that rises into the channel
 between two gates, stands on a whole step, and a gate or contact that crosses
 the channel on Metal2 stands on a pin track (an even step). A Metal1 riser at an
 island end is modelled on the step two half steps from its gate and drawn
-0.41 um from it, nearer its own gate and so further from every other column. A device is an interval in its row whose two
-sides depend on its orientation and on whether each side shares its diffusion
-with the neighbour. The side widths, in half steps, are given below.
+0.41 um from it, nearer its own gate and so further from every other column. A
+device is an interval in its row whose two sides depend on its orientation and
+on whether each side shares its diffusion with the neighbour. The side widths,
+in half steps, are given below.
 
 =====================================  ===========  ====================================
 Side of a device                       Half steps   Reason
@@ -43,33 +75,62 @@ Extra length of a shared contact       0, 2 or 4    reaches another pin track
 =====================================  ===========  ====================================
 
 Devices of one row do not overlap, and two devices that share a diffusion touch.
-A stack node with no other connection is always shared and left uncontacted.
-An island must fit a compartment of 5.50 um with its clearances. The nodes of
-each sensitive pair (section 2.5) never share an island, and every pair of
-their diffusions is held apart by the spacing variable: as a horizontal gap in
-one row, and by the gap that the 2.12 um between the rows leaves to find in the
-other.
+The sum of a row's device widths is also bounded by the cell width, which the
+no-overlap implies but which gives the width stage a lower bound. A stack node
+with no other connection is always shared and left uncontacted. An island must
+fit a compartment of 5.50 um with its clearances. The two sides of a pair never
+share an island. Each source or drain Activ that belongs to a pair has its own
+two extent variables, tied to the device's orientation, and every pair of
+diffusions of the two sides is held apart by the spacing variable on those
+extents, as a horizontal gap in one row or, in the other row, by the gap that
+the 2.96 um between the rows leaves to find.
 
 The channel is planned in the same model. Each channel net either takes one
-Metal1 trunk on one of the three tracks, spanning its terminals and, for a pin,
+Metal1 trunk on one of the five tracks, spanning its terminals and, for a pin,
 two pin-track columns for access, or it is drawn straight from its single NMOS
-column to its single PMOS column in one column (on Metal2 for a pin). Each track
-holds its trunks and every Metal1 branch that crosses it on the way to its own
-trunk, in one no-overlap constraint, each widened by one half step on both
-sides. A net drawn straight on Metal1 crosses every track, and is entered on all
-three from its NMOS column. A branch on Metal2 crosses no track. Two Metal2 branches in one column
-need a free track between their trunks, and an access column holds no other
-net's Metal2.
+column to its single PMOS column in one column (on Metal2 for a pin). The
+channel's Metal1 is one two-dimensional no-overlap over columns and tracks: a
+trunk takes its track over its span, a Metal1 branch the tracks it passes on
+its way to its trunk, and a straight Metal1 column every track, each widened by
+one half step on both sides. The channel's Metal2 is a second one over columns
+and levels (the NMOS heads, the five tracks, the PMOS heads): an NMOS branch
+reaches one level past its trunk, so a PMOS branch in the same column must stop
+two tracks above, and a straight column or a pin's access column takes the
+whole height. The second no-overlap also keeps a pin's own Metal2 out of its
+access columns, which the drawn rules would allow.
 
-The objective is lexicographic, solved in three stages:
+4.3 Stages and work budget
+--------------------------
 
-1. the least width in sites;
-2. the largest least pair spacing, in steps of 0.05 um up to 4.00 um, at that
-   width plus at most one site;
-3. the least width again, then the shortest trunks and the fewest Metal2
-   crossings, at that spacing.
+Each cell has one budget of CP-SAT work, given in its recipe (``solver.work``)
+or taken from the template (10 units), and the placement stages, the routing
+and any further attempt draw from it. A stage may use its share of what is
+left, so the total never passes the budget. Each stage ends at its share or at a
+proven optimum, and hands its solution to the next as a hint.
 
-4.2 Routing model
+======  =============================================  =====
+Stage   Objective                                      Share
+======  =============================================  =====
+start   none, any placement and channel plan           0.20
+width   least width in sites                           0.40
+spacing largest least pair spacing, in 0.05 um steps   0.50
+        up to 4.00 um, at most one site wider
+wiring  least width, then shortest trunks and fewest   0.50
+        Metal2 crossings, at that spacing
+route   the routing model of section 4.4               rest
+======  =============================================  =====
+
+A search aimed at the least width from the start took up to 90 s to find a
+first flip-flop placement, where a search with no objective found one in about
+14 s, so the start stage comes first. A stage left less than 0.05 units stops
+the build with the cell's name. A placement that the router refuses is refused
+in the placement model, by a clause over its flips, shared pairs and tracks,
+and the next placement is tried, four times at most.
+
+The budgets of the library cells were set from the work they spent here, listed
+with the build in section 4.6.
+
+4.4 Routing model
 -----------------
 
 With the positions fixed, the routing model chooses, for each net, a trunk
@@ -80,10 +141,9 @@ stand closer than the rule (M1.b 0.18, M2.b 0.21, V1.b 0.22); an access column
 also excludes every other net's Metal2 in that column. The table of exclusions
 is computed once from these shapes. The cost is trunk length plus a charge for
 each Metal2 crossing. A routing that the drawn metal check refuses, or a
-placement that has no routing, is refused in the placement model and the next
-placement is tried, four times at most.
+placement that has no routing, is refused in the placement model as above.
 
-4.3 Changes from the plan
+4.5 Changes from the plan
 -------------------------
 
 The plan (revision 3 of the architecture) left device positions free on the
@@ -100,11 +160,41 @@ column in each row may be drawn straight, with no trunk, and a shared contact
 may be drawn longer by whole pin tracks. These changes were put to a
 design review (section 5.3).
 
-4.4 Failure reports
+The channel plan was first written with a Boolean for every track a branch
+crosses and a disequality for every two Metal2 columns of different nets. On
+the latch that model took 9.7 s to a first placement and about 60 s to the
+least width. Without its Metal2 disequalities the width stage finished in
+4.7 s, which showed where the time went. The two no-overlaps of section 4.2
+replaced them, with the extents of the pair spacing, the start stage and one
+budget a cell (section 5.5, finding 15).
+
+4.6 Generate times
+------------------
+
+Each library cell was generated alone on one core (pinned to processor 0) five
+times after one warm-up, three times for the flip-flop, with the other core
+busy with other work. The table gives the median wall time of the whole
+``ocring generate CELL`` process, with its range, and the work each build spent
+of its budget (the same in every rebuild).
+
+=============  ======  ======  ==================  =====  =====
+Cell           Sites   Budget  Work spent (units)  Median (s)  Range (s)
+=============  ======  ======  ==================  =====  =====
+ocring_inv_1   5       10      0.004               TIME_INV
+ocring_dlhq_1  20      8       5.81                TIME_LATCH
+ocring_dfq_1   38      15      11.57               TIME_FF
+=============  ======  ======  ==================  =====  =====
+
+About 11 s of wall time went into each unit of work on this machine. ``make``
+generates the cells side by side, one solver thread each, so the library's
+three cells took WALL_MAKE s on two cores, and ``.ci/run`` prints each cell's
+time. The core set's bound is 5 minutes on two cores.
+
+4.7 Failure reports
 -------------------
 
-A cell that cannot be placed or routed within its work limit stops the build
-with its name and the failing stage, for example
-``cell ocring_dlhq_1, stage place: no placement within the work limit``. When
+A cell that cannot be placed or routed within its budget stops the build with
+its name and the failing stage, for example ``cell trial_dfrq, stage place: no
+placement within the work budget (start: UNKNOWN, work 4.00014, ...)``. When
 the routing model finds no routing, the report names the clashes of the
 placement's own plan, which shows where the two models disagree.

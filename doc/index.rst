@@ -20,7 +20,8 @@ ocring hardened cell library for IHP SG13G2
 ocring is a standard-cell library for detector front-ends on IHP SG13G2, where
 charge deposited by a particle can flip a stored bit. Every MOS sits in its own
 guard-ring compartment on a 6.72 um row, gates are straight stripes, and the
-generator keeps the two nodes of every storage loop at least 2.00 um apart. The
+generator keeps the two sides of every storage loop at least 2.00 um apart in
+each clock phase. The
 cells are generated from hand-written schematics and recipes by ``ocring``, a
 C++17 program whose placement and routing are OR-Tools CP-SAT models, and are
 signed off by ``signoff run signoff/ocring.toml``.
@@ -36,11 +37,11 @@ Cell               Function                                     State
 =================  ===========================================  ============
 ocring_inv_1       Y = !A                                       built
 ocring_dlhq_1      D latch, transparent while GATE = 1          built
+ocring_dfq_1       flip-flop on the rising edge of CLK          built
 ocring_inv_4       Y = !A, four times the drive                 pending
 ocring_buf_1       X = A                                        pending
 ocring_nand2_1     Y = !(A & B)                                 pending
 ocring_mux2_1      X = S ? A1 : A0                              pending
-ocring_dfq_1       flip-flop on the rising edge of CLK          pending
 ocring_dfrq_1      ocring_dfq_1 with active-low RESET_B         pending
 ocring_tiehi/lo    constant 1 or 0                              pending
 ocring_tap_1       well ties                                    pending

@@ -134,7 +134,7 @@ void Model::build_channel() {
   }
 
   // Metal2 columns as boxes in one no-overlap: x is the column in half steps,
-  // y counts levels (0 the NMOS heads, k + 1 track k, 5 the PMOS heads). An
+  // y counts levels (0 the NMOS heads, k + 1 track k, the last the PMOS heads). An
   // NMOS branch to track k reaches one level past its trunk, so a PMOS branch
   // in its column must stop on track k + 2 or above; a straight column and a
   // pin's access column take the whole height.

@@ -16,8 +16,8 @@ independent descriptions.
 ## Set-up
 
 On a Debian 13 machine with OR-Tools in /opt/or-tools, the IHP SG13G2 kit in
-$PDK_ROOT/ihp-sg13g2 and the `signoff` command on the path, two commands do all
-the work:
+$PDK_ROOT/ihp-sg13g2, KLayout 0.30.2 or newer and the `signoff` command on the
+path, two commands do all the work:
 
     make          # installs missing packages, builds the generator and the library into build/
     make test     # unit tests, then the whole sign-off of the library
@@ -27,7 +27,9 @@ the work:
 Python module), through `sudo` when it does not run as root. It then generates
 the cells side by side, one solver thread each, and prints each cell's generate
 time. `.ci/run` installs from the same list and then runs `make test` with an
-empty home.
+empty home. Debian 13's own KLayout package is 0.30.0, which the kit's LVS deck
+refuses, so the test of folded devices fails on a machine that has only that
+one.
 
 ## Sign-off
 
