@@ -106,6 +106,12 @@ def _inside(box, rects):
     return True
 
 
+def _box(x, y, half_x, half_y):
+    # snapped to a tenth of the grid, so that 3.99 + 0.105 lands on 4.095 and
+    # not a hair above a pad that ends there
+    return tuple(round(v, 4) for v in (x - half_x, y - half_y, x + half_x, y + half_y))
+
+
 def _gap(a, b):
     dx = max(0.0, b[0] - a[2], a[0] - b[2])
     dy = max(0.0, b[1] - a[3], a[1] - b[3])
@@ -133,9 +139,9 @@ def access_points(macro, pin):
             y = round(step * GRID, 3)
             found = False
             for (m1x, m1y), (m2x, m2y) in VIA1_SHAPES:
-                if not _inside((x - m1x, y - m1y, x + m1x, y + m1y), metal1):
+                if not _inside(_box(x, y, m1x, m1y), metal1):
                     continue
-                box = (x - m2x, y - m2y, x + m2x, y + m2y)
+                box = _box(x, y, m2x, m2y)
                 if all(_gap(box, r) >= METAL2_SPACE - 1e-9 for r in other_metal2):
                     found = True
                     break
@@ -149,7 +155,7 @@ def access_points(macro, pin):
         while track * METAL3_PITCH <= height:
             y = round(track * METAL3_PITCH, 3)
             hx, hy = VIA2_METAL2
-            if _inside((x - hx, y - hy, x + hx, y + hy), own_metal2):
+            if _inside(_box(x, y, hx, hy), own_metal2):
                 points.append(("Via2", x, y))
             track += 1
     return points

@@ -131,6 +131,12 @@ def test_counter_pad_just_wide_enough():
     assert len(access_points(lef([(0.58, 3.045, 0.865, 3.255)]), "A")) == 0
 
 
+def test_counter_pad_on_the_top_track():
+    # 3.99 + 0.105 is a hair above 4.095 in binary floating point
+    assert len(access_points(lef([(0.575, 3.885, 0.865, 4.095)]), "A")) == 1
+    assert len(access_points(lef([(0.575, 3.885, 0.865, 4.09)]), "A")) == 0
+
+
 def test_counter_metal2_clearance():
     pad = [(0.575, 3.045, 0.865, 3.255)]
     # the via's Metal2 reaches 0.145 above the track at 3.15; an obstruction
