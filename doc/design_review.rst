@@ -4,7 +4,7 @@
    -----------------------------------------------------------------------------
 
 5. Design review
-===============
+================
 
 The plan was reviewed against the specification before any design work, by
 reviewers who had only the requirements and the plan, and later changes got the
@@ -409,10 +409,13 @@ is searched less far in the same work. Both are open items of the generator.
 5.7 Review of the revision 5 changes
 ------------------------------------
 
-The changes made while building revision 4 (the flip-flop's slave taken from
-the reference with its hold pair renamed, the pair table, folding, one budget a
-cell) were written up as revision 5 of the plan and reviewed by a reviewer who
-had only the specification and that plan. The reviewer ran schematic
+The changes made while building revision 4 were written up as revision 5 of
+the plan and reviewed by a reviewer who had only the specification and that
+plan: the pair table, folding, one budget a cell, and the flip-flop's slave.
+Revision 4 gave the slave's hold pair as XS and FS against Q, which assumes a
+slave shaped like the latch and, behind the master's input inverter, gives
+Q = !D. The reference's slave takes Q from its second inverter and closes the
+loop from Q to XS, so the pair became XS and Q against QB. The reviewer ran schematic
 simulations of the flip-flops at tt and ss and reasoned the rest. The findings
 are below.
 

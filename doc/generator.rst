@@ -96,8 +96,10 @@ one half step on both sides. The channel's Metal2 is a second one over columns
 and levels (the NMOS heads, the five tracks, the PMOS heads): an NMOS branch
 reaches one level past its trunk, so a PMOS branch in the same column must stop
 two tracks above, and a straight column or a pin's access column takes the
-whole height. The second no-overlap also keeps a pin's own Metal2 out of its
-access columns, which the drawn rules would allow.
+whole height. The second no-overlap is stricter than the drawn rules in two
+cases, which cost width where they bind: it keeps a pin's own Metal2 out of
+its access columns, and it lets an NMOS and a PMOS Metal2 branch of one net
+share a column only when the net is drawn straight.
 
 4.3 Stages and work budget
 --------------------------
@@ -108,17 +110,17 @@ and any further attempt draw from it. A stage may use its share of what is
 left, so the total never passes the budget. Each stage ends at its share or at a
 proven optimum, and hands its solution to the next as a hint.
 
-======  =============================================  =====
-Stage   Objective                                      Share
-======  =============================================  =====
-start   none, any placement and channel plan           0.20
-width   least width in sites                           0.40
-spacing largest least pair spacing, in 0.05 um steps   0.50
-        up to 4.00 um, at most one site wider
-wiring  least width, then shortest trunks and fewest   0.50
-        Metal2 crossings, at that spacing
-route   the routing model of section 4.4               rest
-======  =============================================  =====
+=======  =============================================  =====
+Stage    Objective                                      Share
+=======  =============================================  =====
+start    none, any placement and channel plan           0.20
+width    least width in sites                           0.40
+spacing  largest least pair spacing, in 0.05 um steps   0.50
+         up to 4.00 um, at most one site wider
+wiring   least width, then shortest trunks and fewest   0.50
+         Metal2 crossings, at that spacing
+route    the routing model of section 4.4               rest
+=======  =============================================  =====
 
 A search aimed at the least width from the start took up to 90 s to find a
 first flip-flop placement, where a search with no objective found one in about
@@ -172,23 +174,25 @@ budget a cell (section 5.5, finding 15).
 ------------------
 
 Each library cell was generated alone on one core (pinned to processor 0) five
-times after one warm-up, three times for the flip-flop, with the other core
-busy with other work. The table gives the median wall time of the whole
+times after one warm-up, three times for the flip-flop, while other jobs ran on
+the machine's other cores. The table gives the median wall time of the whole
 ``ocring generate CELL`` process, with its range, and the work each build spent
 of its budget (the same in every rebuild).
 
-=============  ======  ======  ==================  =====  =====
-Cell           Sites   Budget  Work spent (units)  Median (s)  Range (s)
-=============  ======  ======  ==================  =====  =====
-ocring_inv_1   5       10      0.004               TIME_INV
-ocring_dlhq_1  20      8       5.81                TIME_LATCH
-ocring_dfq_1   38      15      11.57               TIME_FF
-=============  ======  ======  ==================  =====  =====
+=============  =====  ======  ============  ==========  =============
+Cell           Sites  Budget  Work (units)  Median (s)  Range (s)
+=============  =====  ======  ============  ==========  =============
+ocring_inv_1   5      10      0.004         0.23        0.23 to 0.24
+ocring_dlhq_1  20     8       5.81          56.8        45.8 to 66.6
+ocring_dfq_1   38     15      11.57         132.3       121.7 to 145.1
+=============  =====  ======  ============  ==========  =============
 
-About 11 s of wall time went into each unit of work on this machine. ``make``
-generates the cells side by side, one solver thread each, so the library's
-three cells took WALL_MAKE s on two cores, and ``.ci/run`` prints each cell's
-time. The core set's bound is 5 minutes on two cores.
+About 10 s of wall time went into each unit of work on this machine. ``make``
+generates the cells side by side, one solver thread each, and ``.ci/run``
+prints each cell's time. In a run of ``.ci/run`` on a clean clone held to two
+cores (``taskset -c 2,3``), the latch took 59 s and the flip-flop 133 s beside
+it, so the three cells took 133 s of the core set's bound of 5 minutes on two
+cores.
 
 4.7 Failure reports
 -------------------
