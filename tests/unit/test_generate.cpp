@@ -236,6 +236,23 @@ TEST(Generate, TrialFlipFlopWithResetPlacesWithinItsBudget) {
   for (double s : spacings) EXPECT_GE(s, static_cast<double>(tech().pair_min_spacing));
 }
 
+TEST(Generate, StageBelowTheWorkFloorStopsTheBuild) {
+  // the start stage takes a fifth of the budget; the floor is 0.05 units
+  Circuit c = read_schematic(root + "/tests/cases/trial_fold.spice", "trial_fold");
+  Recipe r = read_recipe(root + "/tests/cases/trial_fold.toml", "trial_fold");
+  Cell cell = make_cell(tech(), c, r);
+  ASSERT_DOUBLE_EQ(tech().start_share, 0.20);
+  ASSERT_DOUBLE_EQ(tech().work_floor, 0.05);
+  Budget short_budget(0.245);
+  std::string m = error_of([&] { place(tech(), cell, {}, short_budget); });
+  EXPECT_NE(m.find("cell trial_fold, stage place: the work budget is spent before the start stage"), std::string::npos)
+      << m;
+  Budget at_floor(0.25);
+  Placement p;
+  ASSERT_NO_THROW(p = place(tech(), cell, {}, at_floor));
+  EXPECT_LE(at_floor.spent(), 0.25);
+}
+
 TEST(Generate, FoldedNmosIsDrawnAsFingersOfOneIsland) {
   Generated g = build_cell(tech(), sources(root + "/tests/cases"), "trial_fold");
   ASSERT_EQ(g.cell.fingers.size(), 1u);
@@ -279,6 +296,25 @@ TEST(Generate, DeviceAboveTheCapWithoutFoldingNamesTheCell) {
   EXPECT_NE(m.find("cell wide"), std::string::npos) << m;
   EXPECT_NE(m.find("island cap"), std::string::npos) << m;
   EXPECT_NE(m.find("forbids folding"), std::string::npos) << m;
+}
+
+TEST(Generate, PairNetOnAnUncontactedStackNodeFails) {
+  // NM lies between the two NMOS of the master's NAND stack, with no contact
+  std::string dir = testing::TempDir() + "/stack_case";
+  std::filesystem::create_directories(dir);
+  std::filesystem::copy_file(root + "/tests/cases/trial_dfrq.spice", dir + "/trial_dfrq.spice",
+                             std::filesystem::copy_options::overwrite_existing);
+  {
+    std::ofstream recipe(dir + "/trial_dfrq.toml");
+    recipe << "[cell]\nname = \"trial_dfrq\"\n[pins]\nCLK = \"input\"\nD = \"input\"\nRESET_B = \"input\"\n"
+           << "Q = \"output\"\n[[pair]]\nphase = \"CLK = 1\"\nsides = [[\"XM\", \"FM\", \"NM\"], [\"M\", \"XS\"]]\n";
+  }
+  Circuit c = read_schematic(dir + "/trial_dfrq.spice", "trial_dfrq");
+  Recipe r = read_recipe(dir + "/trial_dfrq.toml", "trial_dfrq");
+  EXPECT_NO_THROW(check_recipe(r, c));
+  std::string m = error_of([&] { make_cell(tech(), c, r); });
+  EXPECT_NE(m.find("trial_dfrq.toml:8: cell trial_dfrq, pair net NM is an uncontacted stack node"), std::string::npos)
+      << m;
 }
 
 TEST(Generate, WrongKitNameFails) {

@@ -15,24 +15,21 @@ const Template& tech() {
   return t;
 }
 
-RouteTerminal gate(const std::string& net, Polarity row, Coord x) {
+RouteTerminal terminal(const std::string& net, Polarity row, Coord x, bool gate, Coord edge) {
   RouteTerminal t;
   t.net = net;
   t.row = row;
-  t.gate = true;
-  t.x = x;
-  t.metal2_allowed = (x - tech().pin_track_first) % tech().pin_track_pitch == 0;
-  return t;
-}
-
-RouteTerminal contact(const std::string& net, Polarity row, Coord x, Coord edge) {
-  RouteTerminal t;
-  t.net = net;
-  t.row = row;
+  t.gate = gate;
   t.x = x;
   t.metal_edge = edge;
   t.metal2_allowed = (x - tech().pin_track_first) % tech().pin_track_pitch == 0;
   return t;
+}
+
+RouteTerminal gate(const std::string& net, Polarity row, Coord x) { return terminal(net, row, x, true, 0); }
+
+RouteTerminal contact(const std::string& net, Polarity row, Coord x, Coord edge) {
+  return terminal(net, row, x, false, edge);
 }
 
 // Top of an NMOS contact column's Metal1 and bottom of a PMOS one.
