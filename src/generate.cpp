@@ -60,6 +60,7 @@ Generated build_cell(const Template& tech, const Sources& sources, const std::st
       g.routing = route(tech, problem, budget);
       g.layout = assemble(tech, g.cell, g.placement, g.routing);
       g.work = budget.spent();
+      g.budget = budget.total();
       return g;
     } catch (const Error& error) {
       last = error.what();
@@ -95,7 +96,7 @@ void write_cell(const Template& tech, const Sources& sources, const Generated& g
   report["pair_spacing_drawn"] = pairs;
   report["attempts"] = g.attempts;
   report["work"] = g.work;
-  report["budget"] = g.cell.recipe.work.value_or(tech.work);
+  report["budget"] = g.budget;
   report["placement_log"] = g.placement.log;
   report["route_log"] = g.routing.log;
   nlohmann::ordered_json devices = nlohmann::ordered_json::array();

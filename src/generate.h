@@ -23,7 +23,8 @@ struct Generated {
   Routing routing;
   Layout layout;
   int attempts = 0;
-  double work = 0.0;  // CP-SAT work spent, of the cell's budget
+  double work = 0.0;    // CP-SAT work spent
+  double budget = 0.0;  // the cell's budget of work
 };
 
 // Reads cells/CELL.spice and cells/CELL.toml and builds the layout.

@@ -63,6 +63,7 @@ Coord contact_x(const Placement& placement, int device, Terminal kind);
 class Budget {
  public:
   explicit Budget(double total) : total_(total) {}
+  double total() const { return total_; }
   double left() const { return total_ > spent_ ? total_ - spent_ : 0.0; }
   double spent() const { return spent_; }
   void spend(double work) { spent_ += work; }

@@ -4,7 +4,6 @@
 #include "placement_model.h"
 
 #include <algorithm>
-#include <cmath>
 
 namespace ocring::placing {
 

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// placement_objective.cpp  pair spacing and the staged objective
+// placement_objective.cpp  pair spacing of the placement model
 // -----------------------------------------------------------------------------
 #include "placement_model.h"
 

@@ -86,7 +86,7 @@ Coord trunk_at_rule(Polarity row) {
 // The template with its channel cut to one track at y.
 Template one_track(Coord y) {
   Template t = tech();
-  t.tracks = {y};
+  t.tracks.assign(1, y);
   return t;
 }
 }  // namespace
