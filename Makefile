@@ -10,10 +10,21 @@ STAGE   := tools/stage
 
 SOURCES := CMakeLists.txt $(wildcard src/*.cpp src/*.h tests/unit/*.cpp)
 
+# The characteriser lives in the same program, so a change to it alone must
+# not send the cells through the solver again.
+TIMING_SOURCES := $(wildcard src/characterise.* src/ngspice.* src/search.* src/logic.* src/liberty.* \
+                    src/verilog.* src/race.* src/datasheet.* src/timing.h src/main.cpp)
+GENERATOR       := $(filter-out $(TIMING_SOURCES),$(wildcard src/*.cpp src/*.h)) CMakeLists.txt
+
+CHARACTERISER   := $(wildcard src/characterise.* src/ngspice.* src/search.* src/logic.* src/liberty.* \
+                    src/recipe.* src/timing.h)
+
+LIBERTY := $(BUILD)/lib/ocring_tt_1p20V_25C.lib $(BUILD)/lib/ocring_ss_1p08V_125C.lib
+
 # cells are generated side by side, one solver thread each
 MAKEFLAGS += --jobs=$(JOBS)
 
-.PHONY: all library views unit signoff test clean
+.PHONY: all library cells views datasheet unit signoff test clean
 
 all: library
 
@@ -28,17 +39,40 @@ $(OCRING): $(SOURCES) | $(BUILD)/packages.stamp
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 
-$(BUILD)/gds/%.gds: cells/%.spice cells/%.toml tech/template.toml $(OCRING)
+$(BUILD)/gds/%.gds: cells/%.spice cells/%.toml tech/template.toml $(GENERATOR) | $(OCRING)
 	@$(STAGE) "generate $*" $(OCRING) generate $* --out $(BUILD)
 
-$(BUILD)/netlist/ocring.cdl: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) $(OCRING)
+$(BUILD)/netlist/ocring.cdl: $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.toml) $(GENERATOR) | $(OCRING)
 	$(OCRING) library $(CELLS) --out $(BUILD)
 
-library: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/netlist/ocring.cdl
+cells: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/netlist/ocring.cdl
+
+# -----------------------------------------------------------------------------
+# Extraction, characterisation and Verilog
+# -----------------------------------------------------------------------------
+$(BUILD)/extracted/stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=cells/%.spice) signoff/ocring.toml
+	signoff extract signoff/ocring.toml $(CELLS)
+	touch $@
+
+# one ngspice run a worker, all corners in one pool
+$(LIBERTY) &: $(BUILD)/extracted/stamp tech/characterise.toml $(CELLS:%=cells/%.toml) $(CHARACTERISER) | $(OCRING)
+	@$(STAGE) characterise $(OCRING) characterise $(CELLS) -j $(JOBS)
+
+$(BUILD)/verilog/stamp: $(LIBERTY) $(CELLS:%=cells/%.v) $(wildcard src/verilog.*) | $(OCRING)
+	$(OCRING) verilog $(CELLS) --liberty $(BUILD)/lib/ocring_tt_1p20V_25C.lib --out $(BUILD)/verilog
+	touch $@
+
+library: cells $(LIBERTY) $(BUILD)/verilog/stamp
 
 # committed copies of the views that signoff compares with the rebuilt ones
 views: library
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ocring_site.lef lef/
+	cp $(LIBERTY) lib/
+
+# datasheet tables, committed with the documents
+datasheet: library
+	$(OCRING) datasheet --corner tt --out doc/tables/datapoint_tt.rst
+	$(OCRING) datasheet --corner ss --out doc/tables/datapoint_ss.rst
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

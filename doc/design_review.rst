@@ -484,3 +484,63 @@ in a shift register at both corners and 0.1 to 0.5 ns clock slews; Q kept on
 the falling edge at the 0.50 ns cap with D changing around it; a clean reset
 release at either clock level; the gate phases and the device count; widths on
 the 5 nm grid for every fold; and about 1.1 to 1.4 s for one upset run.
+
+5.8 Review of the characterisation plan
+---------------------------------------
+
+The characteriser was built before its own review, so its choices were
+written up as revision 6 of the plan's characterisation section and reviewed
+afterwards by a reviewer who had only the specification and that section. The
+changes under review were a 20 ps maximum step (5 ps in the plan) with a
+load-scaled step in delay runs, searches that move row by row in lock step
+from the row above, the least passing point above every failing one as the
+result, a 1 fF load on Q in every search, and a pulse width no narrower than
+its clock ramp. The reviewer built a stand-in flip-flop of the same form
+(Q inside the slave loop, 1 fF on each inner node) and ran it in ngspice at tt
+and ss. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - R1 again: every search loads Q with 1 fF. At ss with an 18.6 ps clock
+       slew the stand-in's least CLK-high pulse is 128.7 ps with 1 fF and
+       652.4 ps with 300 fF, so a 500 ps high phase that passes timing loses
+       the data with 0.3 pF on Q.
+     - blocker
+     - Not fixed in revision 6. signoff's arcs check re-simulates each
+       constraint with 1 fF on Q and requires the cell to fail 30 % short of
+       the table value, so a table taken at 0.3 pF fails it. Q sits inside the
+       slave loop by the specification's twenty-transistor form, and Liberty's
+       pulse width has no load axis in the kit's own use. The library therefore
+       holds its constraints for a light load only.
+     - Open: ``library:bench:constraint_load`` and design review 5.7, R1.
+   * - C2
+     - The pulse floor (the clock ramp) became the table value at slow clock
+       slews. At ss with a 0.50 ns slew the floor is 834 ps, and the stand-in
+       still works at 584 ps, 30 % short, because its real boundary is 325 ps.
+     - major
+     - Fixed: a pulse narrower than its ramp is clipped to a triangle of the
+       same slopes with the stated 50 % width, and the search runs below the
+       ramp.
+     - ``signoff run`` arcs on the pulse tables; the pulse decks in
+       ``build/characterise``.
+   * - C3
+     - A value near zero: with a 2 ps bracket the result can lie up to 2 ps
+       above the boundary, so a point 30 % short of a hold of a few ps can
+       still pass. The tt table held a hold of -3.3 ps.
+     - major
+     - Fixed: a bracket also closes to 10 % of its value, down to 0.2 ps.
+     - ``SearchNearZero.ResultThirtyPercentShortStillFails``.
+
+The reviewer found the other changes sound. The 20 ps step put the stand-in's
+setup, hold and pulse boundaries at ss within 4 ps of a 1 ps run, each on the
+pessimistic side, and its energies within 1 %. The seeded rows bracketed after
+one widening, and scans from -1.5 to 1.5 ns showed one boundary each. The
+budget came to 3.1 to 3.7 minutes on two cores for both corners.

@@ -13,6 +13,7 @@ ocring hardened cell library for IHP SG13G2
    cells
    generator
    design_review
+   timing
 
 1. Overview
 ===========
@@ -63,7 +64,9 @@ LEF                       ``build/lef/CELL.lef``, committed in lef/   ``ocring g
 Site LEF                  ``build/lef/ocring_site.lef``               ``ocring library``
 Library CDL               ``build/netlist/ocring.cdl``                ``ocring library``
 Extracted netlist         ``build/extracted/CELL.spice``              ``signoff extract``
+Liberty, tt and ss        ``build/lib/``, committed in lib/           ``ocring characterise``
+Verilog                   ``build/verilog/CELL.v``                    ``ocring verilog``
 ========================  ==========================================  ==================
 
-Liberty, Verilog models, the routed block and the upset study are not built
-yet; their sign-off rows are open in ``signoff/pending``.
+The routed block and the upset study are not built yet; their sign-off rows are
+open in ``signoff/pending``.

@@ -5,7 +5,11 @@
 
 #include <CLI/CLI.hpp>
 
+#include "characterise.h"
+#include "datasheet.h"
 #include "generate.h"
+#include "race.h"
+#include "verilog.h"
 
 int main(int argc, char** argv) {
   CLI::App app{"ocring: hardened SG13G2 cell generator"};
@@ -25,8 +29,59 @@ int main(int argc, char** argv) {
   library->add_option("--template", sources.tech, "row template");
   library->add_option("--out", sources.out, "output folder");
 
+  ocring::CharacteriseOptions timing;
+  CLI::App* characterise = app.add_subcommand("characterise", "ngspice tables of extracted cells into Liberty");
+  characterise->add_option("names", timing.cells, "cell names")->required();
+  characterise->add_option("-j,--jobs", timing.jobs, "ngspice runs side by side");
+  characterise->add_option("--corner", timing.corners, "corners of the settings, all by default");
+  characterise->add_option("--cells", timing.cells_folder, "folder of schematics and recipes");
+  characterise->add_option("--extracted", timing.extracted, "folder of extracted netlists");
+  characterise->add_option("--lef", timing.lef, "folder of cell LEF");
+  characterise->add_option("--work", timing.work, "folder of run folders");
+  characterise->add_option("--out", timing.out, "Liberty folder");
+  characterise->add_option("--settings", timing.settings, "corners, indices and search settings");
+
+  std::string liberty = "build/lib/ocring_tt_1p20V_25C.lib";
+  std::string verilog_out = "build/verilog";
+  std::string cells_folder = "cells";
+  CLI::App* verilog = app.add_subcommand("verilog", "cell Verilog with specify delays from Liberty");
+  verilog->add_option("names", cells, "cell names")->required();
+  verilog->add_option("--liberty", liberty, "typical Liberty");
+  verilog->add_option("--cells", cells_folder, "folder of hand-written bodies");
+  verilog->add_option("--out", verilog_out, "output folder");
+
+  ocring::RaceOptions race;
+  CLI::App* race_bench = app.add_subcommand("race", "signoff bench: flip-flop race at the Liberty hold time");
+  race_bench->add_option("name", race.cell, "cell name")->required();
+  race_bench->add_option("--liberty-folder", race.liberty_folder, "folder of the corners' Liberty");
+  race_bench->add_option("--settings", race.settings, "corners and their Liberty names");
+  race_bench->add_option("--cells", race.cells_folder, "folder of recipes");
+
+  ocring::DatasheetOptions datasheet;
+  CLI::App* datapoint = app.add_subcommand("datasheet", "datasheet table of ocring and kit cells at one table point");
+  datapoint->add_option("--corner", datasheet.corner, "tt or ss")->check(CLI::IsMember({"tt", "ss"}));
+  datapoint->add_option("--out", datasheet.out, "reStructuredText file, doc/tables/datapoint_CORNER.rst by default");
+  datapoint->add_option("--liberty-folder", datasheet.liberty_folder, "folder of the corners' Liberty");
+  datapoint->add_option("--settings", datasheet.settings, "corners and their Liberty names");
+
   CLI11_PARSE(app, argc, argv);
   try {
+    if (characterise->parsed()) {
+      ocring::characterise(timing);
+      return 0;
+    }
+    if (verilog->parsed()) {
+      ocring::write_verilog(liberty, cells, cells_folder, verilog_out);
+      return 0;
+    }
+    if (race_bench->parsed()) {
+      ocring::race(race);
+      return 0;
+    }
+    if (datapoint->parsed()) {
+      ocring::write_datasheet(datasheet);
+      return 0;
+    }
     ocring::Template tech = ocring::load_template(sources.tech);
     if (generate->parsed()) {
       for (const std::string& name : cells) {

@@ -9,6 +9,7 @@
 
 #include <toml++/toml.hpp>
 
+#include "logic.h"
 #include "template.h"
 
 namespace ocring {
@@ -58,7 +59,7 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
                 std::string(error.description()));
   }
 
-  static const std::set<std::string> known_tables{"cell", "pins", "pair", "solver"};
+  static const std::set<std::string> known_tables{"cell", "pins", "pair", "solver", "logic"};
   for (const auto& [key, value] : root)
     if (!known_tables.count(std::string(key.str())))
       throw Error(path + ": unknown table or key " + std::string(key.str()));
@@ -139,6 +140,45 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
       recipe.work = *number;
     }
   }
+  // logic
+  if (const toml::table* logic = root["logic"].as_table()) {
+    Logic out;
+    out.line = static_cast<int>(logic->source().begin.line);
+    static const std::set<std::string> known{"kind", "output", "function", "clock", "data",
+                                             "clock_max_transition", "state"};
+    for (const auto& [key, value] : *logic)
+      if (!known.count(std::string(key.str()))) throw Error(at(path, value) + "unknown key logic." + std::string(key.str()));
+    std::string kind = (*logic)["kind"].value_or(std::string());
+    if (kind == "combinational") out.kind = CellKind::Combinational;
+    else if (kind == "latch") out.kind = CellKind::Latch;
+    else if (kind == "flip_flop") out.kind = CellKind::FlipFlop;
+    else throw Error(at(path, *logic) + "logic.kind must be combinational, latch or flip_flop");
+    out.output = (*logic)["output"].value_or(std::string());
+    out.function = (*logic)["function"].value_or(std::string());
+    out.clock = (*logic)["clock"].value_or(std::string());
+    out.data = (*logic)["data"].value_or(std::string());
+    if (const toml::node* cap = (*logic)["clock_max_transition"].node()) {
+      if (!cap->is_number() || !(cap->value<double>().value_or(0) > 0))
+        throw Error(at(path, *cap) + "logic.clock_max_transition must be a positive number of ns");
+      out.clock_max_transition = *cap->value<double>();
+    }
+    if (out.output.empty()) throw Error(at(path, *logic) + "logic needs its output");
+    bool combinational = out.kind == CellKind::Combinational;
+    if (combinational && out.function.empty()) throw Error(at(path, *logic) + "a combinational cell needs logic.function");
+    if (!combinational && (out.clock.empty() || out.data.empty()))
+      throw Error(at(path, *logic) + "a storage cell needs logic.clock and logic.data");
+    if (const toml::table* state = (*logic)["state"].as_table()) {
+      for (const auto& [key, value] : *state) {
+        auto level = value.is_integer() ? value.value<int64_t>() : std::nullopt;
+        if (!level || (*level != 0 && *level != 1))
+          throw Error(at(path, value) + "logic.state." + std::string(key.str()) + " must be 0 or 1");
+        out.state[std::string(key.str())] = static_cast<int>(*level);
+      }
+    }
+    if (!combinational && out.state.empty())
+      throw Error(at(path, *logic) + "a storage cell needs logic.state, its storage nets while the output is 1");
+    recipe.logic = out;
+  }
   return recipe;
 }
 
@@ -167,6 +207,35 @@ void check_recipe(const Recipe& recipe, const Circuit& circuit) {
     const std::string& rail = d.polarity == Polarity::N ? recipe.ground : recipe.power;
     if (d.bulk != rail)
       throw Error(circuit.path + ":" + std::to_string(d.line) + ": body of " + d.name + " must be " + rail);
+  }
+
+  // logic
+  if (recipe.logic) {
+    const Logic& logic = *recipe.logic;
+    std::string line = where + ":" + std::to_string(logic.line) + ": ";
+    const Pin* output = recipe.pin(logic.output);
+    if (!output || output->direction != Direction::Output)
+      throw Error(line + "logic.output " + logic.output + " is not an output pin");
+    for (const std::string* input : {&logic.clock, &logic.data}) {
+      if (input->empty()) continue;
+      const Pin* pin = recipe.pin(*input);
+      if (!pin || pin->direction != Direction::Input) throw Error(line + *input + " is not an input pin");
+    }
+    for (const auto& [net, level] : logic.state)
+      if (!has_net(net)) throw Error(line + "logic.state names " + net + ", which is not a net of " + circuit.path);
+    if (logic.kind == CellKind::Combinational) {
+      std::vector<std::string> inputs;
+      try {
+        inputs = function_pins(logic.function);
+      } catch (const Error& error) {
+        throw Error(line + error.what());
+      }
+      for (const std::string& input : inputs) {
+        const Pin* pin = recipe.pin(input);
+        if (!pin || pin->direction != Direction::Input)
+          throw Error(line + "logic.function names " + input + ", which is not an input pin");
+      }
+    }
   }
 
   // pair table

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "spice.h"
+#include "timing.h"
 
 namespace ocring {
 
@@ -28,6 +29,18 @@ struct SensitivePair {
   int line = 0;            // line of the entry in the recipe
 };
 
+// What the cell does, for characterisation and the upset study.
+struct Logic {
+  CellKind kind = CellKind::Combinational;
+  std::string output;
+  std::string function;             // combinational: Liberty syntax, "!A"
+  std::string clock;                // latch enable or flip-flop clock
+  std::string data;
+  double clock_max_transition = 0;  // ns, 0 where the tables' own bound holds
+  std::map<std::string, int> state; // storage nets while the output is 1
+  int line = 0;
+};
+
 struct Recipe {
   std::string name;
   std::string path;
@@ -38,6 +51,7 @@ struct Recipe {
   bool folding = true;    // devices above the island cap may be drawn as fingers
   std::vector<SensitivePair> pairs;
   std::optional<double> work;
+  std::optional<Logic> logic;
 
   const Pin* pin(const std::string& net) const;
   // every net of the pair table, sorted, each once

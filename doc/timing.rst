@@ -1,0 +1,155 @@
+..
+   -----------------------------------------------------------------------------
+   timing.rst  characterisation, Liberty and Verilog models
+   -----------------------------------------------------------------------------
+
+6. Timing and power
+===================
+
+The Liberty views are characterised in ngspice on the netlists that ``signoff
+extract`` writes (Magic, coupling capacitance, ``build/extracted/CELL.spice``),
+which are the netlists that signoff simulates again. ``ocring characterise``
+writes one deck for each table or search round, runs each in its own folder
+under ``build/characterise`` with one ngspice thread, and keeps as many runs
+going as ``-j`` allows. Each run folder gets its own ``.spiceinit`` (one thread,
+the kit's PSP model by absolute path), and every child runs with
+``PDK=ihp-sg13g2`` and ``PDK_ROOT`` set, since ngspice reads ``.spiceinit``
+before the deck and the machine's default PDK is another kit. Corners, table
+indices and search settings are kept in ``tech/characterise.toml``.
+
+6.1 Corners and conventions
+---------------------------
+
+The two corners of the library are listed below, each beside the kit's Liberty
+of the same point.
+
+======  ========  =======  ================  ===============================
+Corner  Process   VDD (V)  Temperature (C)   Kit Liberty
+======  ========  =======  ================  ===============================
+tt      typical   1.20     25                sg13g2_stdcell_typ_1p20V_25C
+ss      slow      1.08     125               sg13g2_stdcell_slow_1p08V_125C
+======  ========  =======  ================  ===============================
+
+The conventions follow the kit's Liberty, so that figures compare directly:
+delay from 50 % to 50 %, slew from 20 % to 80 % with a slew derate of 1, a
+straight input ramp, time in ns, capacitance in pF, energy in pJ and leakage
+in pW. Every transient starts from ``.ic`` on the storage nets that the
+recipe's ``[logic]`` table names, for the stored level the run needs, and
+waits 1 ns before its first edge.
+
+6.2 Tables
+----------
+
+Delay, slew and energy tables are 5 x 5, indexed by input slew and output
+load. Setup and hold tables are 3 x 3, indexed by data slew and clock slew.
+Minimum pulse width tables are indexed by the clock slew. The indices are
+listed below.
+
+=========================  ==========================================
+Index                      Points
+=========================  ==========================================
+input slew (ns)            0.0186, 0.0966, 0.3294, 0.6408, 1.263
+clock slew of ocring_dfq_1 0.0186, 0.0966, 0.174, 0.3294, 0.50
+output load (pF)           0.001, 0.0234, 0.0648, 0.18, 0.3
+constraint data slew (ns)  0.0186, 0.3294, 1.263
+constraint clock slew      0.0186, 0.3294, 1.263 (ocring_dfq_1: 0.0186, 0.25, 0.50)
+=========================  ==========================================
+
+The flip-flop's CLK pin has a max_transition of 0.50 ns. Its single clock
+inverter leaves master and slave both partly open while CLK ramps, for a time
+that grows with the clock slew, so no slower clock is legal and its tables end
+at the cap. Every other input has a max_transition of 1.263 ns and every output
+a max_capacitance of 0.3 pF, as in the kit.
+
+A table run sweeps its whole table in one ngspice process. The maximum time
+step is 20 ps, except in delay runs, where it is 0.1 ns for each pF of load and
+no less than 5 ps. A light load gives an output edge of a few picoseconds,
+which a 20 ps step measured 26 % long on the flip-flop at 1 fF in a
+development run of signoff's arcs check. The test
+``Characterise.FlipFlopPointsHoldAgainstOnePicosecondRun`` holds one delay and
+one slew of the flip-flop (0.0966 ns clock slew, 1 fF) within 2 % or 1 ps, and
+one setup within 4 ps, of a run whose every step is 1 ps.
+
+6.3 Constraints
+---------------
+
+A setup, hold or pulse width is the boundary of a pass/fail judgement, found
+for each grid point by a bracketed secant search that stops once the bracket is
+2 ps wide and reports its passing end. Every search of one data slew moves in
+step, so that one deck carries all the points of a round. The first data slew
+starts from a wide bracket, and each later one from 20 ps either side of the
+value above it, widened where the boundary lies outside. Each round tries two
+points 1.8 ps apart around the secant estimate, and adds the midpoint once a
+secant round has left the bracket open. A value near zero closes its bracket
+to 10 % of itself, down to 0.2 ps, so that a point 30 % short of it still
+fails. Near a metastable boundary a narrower point can pass above a wider one
+that fails (0.1814 ns passed and 0.1823 ns failed in a flip-flop pulse search
+at ss), so the result is the least passing point above every failing one.
+Q carries 1 fF during a search, which is also the load at which signoff checks
+the constraints.
+
+The judgement of each constraint is given below.
+
+===============================  ==================================================================
+Constraint                       Passes when
+===============================  ==================================================================
+flip-flop setup                  Q takes the new data, settles within 10 % of the rail, and its
+                                 clock-to-Q delay is at most 10 % over the delay with data settled
+                                 2 ns ahead
+flip-flop hold                   Q takes the data held before the edge, on the same terms
+latch setup                      Q takes the new data, and its D-to-Q delay is at most 10 % over
+                                 the transparent D-to-Q delay
+latch hold                       Q keeps the data held before GATE fell, never moving more than
+                                 10 % of VDD towards the other rail
+minimum pulse width              Q holds the data that the pulse let in, at both stored levels
+===============================  ==================================================================
+
+A pulse narrower than the ramp of its clock edge (the slew over 0.6) is
+clipped to a triangle of the same slopes with the stated 50 % width, so the
+search runs below the ramp at slow clock slews.
+
+Latch setup and every pulse width grow with the load on Q, because Q is a node
+of the storage loop in both cells. The tables hold for a light load only. A
+bench that judges them with 0.3 pF on Q is not built yet, and its row stands
+in ``signoff/pending`` (design review 5.8, C1).
+
+6.4 Capacitance, energy and leakage
+-----------------------------------
+
+Pin capacitance is the charge that the pin's driver delivers over each edge
+(0.0966 ns slew, 1 fF on the output) over VDD, for a rising and a falling
+edge. A data pin is measured through an open clock, and a clock pin with the
+data and the stored level at 0.
+
+The internal energy of an output edge is the energy drawn from VDD over the
+run that the edge starts, less the leakage over that time and, for a rising
+output, the load's C x VDD\ :sup:`2`. An input edge that leaves the output
+still (the clock with D equal to Q, or the data while the cell holds) has its
+own energy table, indexed by its slew. Leakage is the supply current in each
+state of the inputs and, for a latch or flip-flop, of the stored level, with
+every state of a cell simulated in one deck of its own instances.
+
+6.5 Verilog models
+------------------
+
+``cells/CELL.v`` holds each cell's functional body by hand. ``ocring
+verilog`` adds a specify block from the typical Liberty, with each path delay,
+``$setuphold`` and ``$width`` taken at the middle point of its table, and
+writes ``build/verilog/CELL.v``, whose first line says that it is generated.
+
+6.6 Datasheet point
+-------------------
+
+The tables below are generated by ``ocring datasheet`` from the committed
+Liberty files of this revision and the kit's Liberty of the same corner, both
+read at 0.1 ns input slew and 20 fF by bilinear interpolation. Delays are A to
+Y, D to Q for the latches and CLK to Q for the flip-flops. Setup and hold are
+the greater of the rising and falling data edge. Energy is the rise plus fall
+internal energy of that arc as each Liberty gives it, and the kit's Liberty
+does not state what it counts, so the energy columns may not compare like with
+like. The kit has no flip-flop without reset, so ocring_dfq_1 stands beside
+sg13g2_dfrbp_1.
+
+.. include:: tables/datapoint_tt.rst
+
+.. include:: tables/datapoint_ss.rst

@@ -1,0 +1,1255 @@
+// -----------------------------------------------------------------------------
+// characterise.cpp  ngspice characterisation of extracted cells
+// -----------------------------------------------------------------------------
+#include "characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iomanip>
+#include <iostream>
+#include <memory>
+#include <mutex>
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+#include "liberty.h"
+#include "logic.h"
+#include "ngspice.h"
+#include "recipe.h"
+#include "template.h"
+
+namespace ocring {
+
+namespace fs = std::filesystem;
+
+// -----------------------------------------------------------------------------
+// Settings
+// -----------------------------------------------------------------------------
+namespace {
+
+std::vector<double> numbers(const toml::table& root, const std::string& key, const std::string& path) {
+  const toml::array* array = root.at_path(key).as_array();
+  if (!array || array->empty()) throw Error(path + ": " + key + " must be a list of numbers");
+  std::vector<double> out;
+  for (const toml::node& item : *array) {
+    auto value = item.value<double>();
+    if (!value) throw Error(path + ": " + key + " must be a list of numbers");
+    out.push_back(*value);
+  }
+  if (!std::is_sorted(out.begin(), out.end()) || std::adjacent_find(out.begin(), out.end()) != out.end())
+    throw Error(path + ": " + key + " must rise strictly");
+  return out;
+}
+
+double number(const toml::table& root, const std::string& key, const std::string& path) {
+  auto value = root.at_path(key).value<double>();
+  if (!value) throw Error(path + ": " + key + " must be a number");
+  return *value;
+}
+
+std::pair<double, double> range(const toml::table& root, const std::string& key, const std::string& path) {
+  std::vector<double> pair = numbers(root, key, path);
+  if (pair.size() != 2) throw Error(path + ": " + key + " must hold two numbers");
+  return {pair[0], pair[1]};
+}
+
+}  // namespace
+
+CharacteriseSettings read_characterise_settings(const std::string& path) {
+  toml::table root;
+  try {
+    root = toml::parse_file(path);
+  } catch (const toml::parse_error& error) {
+    throw Error(path + ":" + std::to_string(error.source().begin.line) + ": " + std::string(error.description()));
+  }
+  CharacteriseSettings s;
+  s.path = path;
+  s.library = root["library"].value_or(std::string());
+  if (s.library.empty()) throw Error(path + ": library needs a name");
+
+  const toml::array* corners = root["corner"].as_array();
+  if (!corners || corners->empty()) throw Error(path + ": no [[corner]]");
+  for (const toml::node& node : *corners) {
+    const toml::table& table = *node.as_table();
+    Corner corner;
+    corner.name = table["name"].value_or(std::string());
+    corner.process = table["process"].value_or(std::string());
+    auto vdd = table["vdd"].value<double>();
+    auto temperature = table["temperature"].value<double>();
+    auto liberty = table["liberty"].value<std::string>();
+    if (corner.name.empty() || corner.process.empty() || !vdd || !temperature || !liberty)
+      throw Error(path + ": a corner needs name, process, vdd, temperature and liberty");
+    corner.vdd = *vdd;
+    corner.temperature = *temperature;
+    s.corners.push_back(corner);
+    s.liberty_names.push_back(*liberty);
+  }
+
+  s.slews = numbers(root, "tables.slews", path);
+  s.capped_slews = numbers(root, "tables.capped_slews", path);
+  s.loads = numbers(root, "tables.loads", path);
+  s.constraint_slews = numbers(root, "tables.constraint_slews", path);
+  s.capped_constraint_slews = numbers(root, "tables.capped_constraint_slews", path);
+  s.max_capacitance = number(root, "tables.max_capacitance", path);
+  s.capacitance_slew = number(root, "tables.capacitance_slew", path);
+  s.constraint_load = number(root, "tables.constraint_load", path);
+  s.step = number(root, "transient.step", path);
+  s.max_step = number(root, "transient.max_step", path);
+  s.fine_step = number(root, "transient.fine_step", path);
+  s.load_step = number(root, "transient.load_step", path);
+  s.settle = number(root, "transient.settle", path);
+  s.load_settle = number(root, "transient.load_settle", path);
+  s.tolerance = number(root, "search.tolerance", path);
+  s.share = number(root, "search.share", path);
+  s.least_tolerance = number(root, "search.least_tolerance", path);
+  s.pushout = number(root, "search.pushout", path);
+  s.setup = range(root, "search.setup", path);
+  s.hold = range(root, "search.hold", path);
+  s.pulse = range(root, "search.pulse", path);
+  s.limit = range(root, "search.limit", path);
+  s.far = number(root, "search.far", path);
+  s.seed = number(root, "search.seed", path);
+  s.search_settle = number(root, "search.settle", path);
+  return s;
+}
+
+namespace {
+
+// -----------------------------------------------------------------------------
+// Cell under test
+// -----------------------------------------------------------------------------
+struct CellUnderTest {
+  Recipe recipe;
+  Logic logic;
+  std::string netlist;              // absolute path of the extracted netlist
+  std::vector<std::string> ports;   // its order
+  std::vector<std::string> inputs;
+  double area = 0;
+};
+
+std::vector<std::string> subckt_ports(const std::string& path, const std::string& cell) {
+  std::ifstream in(path);
+  if (!in) throw Error("no extracted netlist " + path + " (run signoff extract first)");
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string keyword, name;
+    words >> keyword >> name;
+    std::transform(keyword.begin(), keyword.end(), keyword.begin(), ::tolower);
+    if (keyword != ".subckt" || name != cell) continue;
+    std::vector<std::string> ports;
+    for (std::string port; words >> port;) ports.push_back(port);
+    return ports;
+  }
+  throw Error(path + ": no .subckt " + cell);
+}
+
+double lef_area(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("no LEF " + path);
+  std::string word;
+  while (in >> word)
+    if (word == "SIZE") {
+      double width = 0, height = 0;
+      std::string by;
+      if (!(in >> width >> by >> height) || by != "BY") throw Error(path + ": unreadable SIZE");
+      return width * height;
+    }
+  throw Error(path + ": no SIZE");
+}
+
+CellUnderTest load_cell(const CharacteriseOptions& options, const std::string& name) {
+  CellUnderTest cell;
+  std::string folder = options.cells_folder;
+  cell.recipe = read_recipe(folder + "/" + name + ".toml", name);
+  check_recipe(cell.recipe, read_schematic(folder + "/" + name + ".spice", name));
+  if (!cell.recipe.logic) throw Error(cell.recipe.path + ": no [logic], so the cell cannot be characterised");
+  cell.logic = *cell.recipe.logic;
+  cell.netlist = fs::absolute(options.extracted + "/" + name + ".spice").string();
+  cell.ports = subckt_ports(cell.netlist, name);
+  for (const Pin& pin : cell.recipe.pins)
+    if (pin.direction == Direction::Input) cell.inputs.push_back(pin.name);
+  for (const Pin& pin : cell.recipe.pins)
+    if (std::find(cell.ports.begin(), cell.ports.end(), pin.name) == cell.ports.end())
+      throw Error(cell.netlist + ": pin " + pin.name + " is not a port");
+  cell.area = lef_area(options.lef + "/" + name + ".lef");
+  return cell;
+}
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), ::tolower);
+  return text;
+}
+
+std::string ns(double value) {
+  std::ostringstream out;
+  out << std::setprecision(9) << value << "n";
+  return out.str();
+}
+
+std::string plain(double value) {
+  std::ostringstream out;
+  out << std::setprecision(9) << value;
+  return out.str();
+}
+
+// -----------------------------------------------------------------------------
+// Decks
+// -----------------------------------------------------------------------------
+// Transients run this far past a point's stop, so that no measure ends on
+// the last time step, where ngspice finds nothing.
+const double run_over = 0.2;
+
+// A measure's vector shadows a node of the same name, so every figure takes a
+// prefix that no net carries.
+std::string vector_name(const std::string& figure) { return "m_" + figure; }
+
+// An input with a start level and a number of edges at alternate levels. Each
+// edge k starts at parameter PIN_tK (ns) and lasts PIN_r, the whole ramp.
+struct Wave {
+  std::string pin;
+  int level = 0;
+  int edges = 0;
+  bool pulse = false;  // see pulse_params
+};
+
+struct Point {
+  std::map<std::string, double> params;
+  double stop = 0;
+  double max_step = 0;                // the settings' own where 0
+  std::vector<std::string> measures;  // control lines
+  std::vector<std::string> figures;   // names that the measures define
+};
+
+struct Deck {
+  std::string title;
+  std::vector<Wave> waves;
+  std::map<std::string, int> levels;  // inputs held constant
+  std::optional<int> stored;          // output value that the .ic sets
+  std::vector<Point> points;
+};
+
+class Bench {
+ public:
+  Bench(const CellUnderTest& cell, const Corner& corner, const Ngspice& ngspice, const CharacteriseSettings& settings)
+      : cell_(cell), corner_(corner), ngspice_(ngspice), settings_(settings) {}
+
+  double vdd() const { return corner_.vdd; }
+  const CharacteriseSettings& settings() const { return settings_; }
+  const CellUnderTest& cell() const { return cell_; }
+
+  std::string text(const Deck& deck) const {
+    std::ostringstream out;
+    out << "* " << cell_.recipe.name << " " << deck.title << " at " << corner_.name << "\n"
+        << ngspice_.header(corner_) << ".include " << cell_.netlist << "\n\n";
+
+    // parameters, first point's values
+    std::map<std::string, double> first = deck.points.empty() ? std::map<std::string, double>{} : deck.points[0].params;
+    if (!first.empty()) {
+      out << ".param";
+      for (const auto& [name, value] : first) out << " " << name << "=" << plain(value);
+      out << "\n";
+    }
+
+    // supplies and inputs
+    out << "Vdd vdd 0 {vdd}\n";
+    for (const Wave& wave : deck.waves) {
+      std::string node = lower(wave.pin);
+      if (wave.pulse) {
+        std::string peak = wave.level ? "{vdd*(1-" + node + "_pk)}" : "{vdd*" + node + "_pk}";
+        out << "V" << node << " " << node << " 0 pwl(0 " << level(wave.level) << " {" << node << "_t0*1n} "
+            << level(wave.level) << " {(" << node << "_t0+" << node << "_rr)*1n} " << peak << " {(" << node << "_t0+"
+            << node << "_rr+" << node << "_pl)*1n} " << peak << " {(" << node << "_t0+2*" << node << "_rr+" << node
+            << "_pl)*1n} " << level(wave.level) << ")\n";
+        continue;
+      }
+      out << "V" << node << " " << node << " 0 pwl(0 " << level(wave.level);
+      int current = wave.level;
+      for (int edge = 0; edge < wave.edges; ++edge) {
+        std::string start = node + "_t" + std::to_string(edge);
+        int next = 1 - current;
+        out << " {" << start << "*1n} " << level(current) << " {(" << start << "+" << node << "_r)*1n} "
+            << level(next);
+        current = next;
+      }
+      out << ")\n";
+    }
+    for (const auto& [pin, value] : deck.levels) out << "V" << lower(pin) << " " << lower(pin) << " 0 " << level(value) << "\n";
+
+    // cell and load
+    out << "X1";
+    for (const std::string& port : cell_.ports) {
+      if (port == cell_.recipe.power) out << " vdd";
+      else if (port == cell_.recipe.ground) out << " 0";
+      else out << " " << lower(port);
+    }
+    out << " " << cell_.recipe.name << "\n";
+    out << "Cload " << lower(cell_.logic.output) << " 0 {cl*1p}\n";
+    if (deck.stored) {
+      out << ".ic";
+      for (const auto& [net, value] : cell_.logic.state) {
+        int stored = *deck.stored ? value : 1 - value;
+        std::string node = net == cell_.logic.output ? lower(net) : "x1." + lower(net);
+        out << " v(" << node << ")=" << level(stored);
+      }
+      out << "\n";
+    }
+
+    // one transient a point
+    out << "\n.control\n";
+    for (size_t index = 0; index < deck.points.size(); ++index) {
+      const Point& point = deck.points[index];
+      for (const auto& [name, value] : point.params) out << "alterparam " << name << " = " << plain(value) << "\n";
+      out << "reset\n"
+          << "tran " << ns(settings_.step) << " " << ns(point.stop + run_over) << " 0 "
+          << ns(point.max_step > 0 ? point.max_step : settings_.max_step) << "\n";
+      for (const std::string& name : point.figures) out << "let " << vector_name(name) << " = -1e30\n";
+      for (const std::string& line : point.measures) out << line << "\n";
+      for (const std::string& name : point.figures)
+        out << "echo \"ocring " << index << " " << name << " = $&" << vector_name(name) << "\"\n";
+      out << "destroy all\n";
+    }
+    out << "echo \"ocring end\"\nquit\n.endc\n.end\n";
+    return out.str();
+  }
+
+  SpiceLog run(const std::string& name, const Deck& deck) const { return run_text(name, text(deck)); }
+
+  SpiceLog run_text(const std::string& name, const std::string& deck) const {
+    return ngspice_.run(cell_.recipe.name + "/" + corner_.name + "/" + name, deck);
+  }
+
+  std::string header() const { return ngspice_.header(corner_); }
+
+  std::string level(int value) const { return value ? plain(corner_.vdd) : "0"; }
+
+ private:
+  const CellUnderTest& cell_;
+  const Corner& corner_;
+  const Ngspice& ngspice_;
+  const CharacteriseSettings& settings_;
+};
+
+// measure lines, times in ns
+struct Measures {
+  Point& point;
+  double vdd;
+
+  void cross(const std::string& name, const std::string& pin, double fraction, bool rise, double after) {
+    point.measures.push_back("meas tran " + vector_name(name) + " when v(" + lower(pin) + ")=" + plain(fraction * vdd) +
+                             (rise ? " rise=1" : " fall=1") + " td=" + ns(after));
+    point.figures.push_back(name);
+  }
+  void charge(const std::string& name, const std::string& source, double from, double to) {
+    point.measures.push_back("meas tran " + vector_name(name) + " integ i(" + source + ") from=" + ns(from) + " to=" + ns(to));
+    point.figures.push_back(name);
+  }
+  void average(const std::string& name, const std::string& source, double from, double to) {
+    point.measures.push_back("meas tran " + vector_name(name) + " avg i(" + source + ") from=" + ns(from) + " to=" + ns(to));
+    point.figures.push_back(name);
+  }
+  void value(const std::string& name, const std::string& pin, double at) {
+    point.measures.push_back("meas tran " + vector_name(name) + " find v(" + lower(pin) + ") at=" + ns(at));
+    point.figures.push_back(name);
+  }
+  void extreme(const std::string& name, const std::string& pin, bool maximum, double from, double to) {
+    point.measures.push_back("meas tran " + vector_name(name) + (maximum ? " max v(" : " min v(") + lower(pin) + ") from=" +
+                             ns(from) + " to=" + ns(to));
+    point.figures.push_back(name);
+  }
+};
+
+const double missing = -1e29;
+
+double figure(const SpiceLog& log, int point, const std::string& name, const std::string& what) {
+  double value = log.at(point, name);
+  if (value < missing) throw Error(what + ": measure " + name + " found no crossing at point " + std::to_string(point));
+  return value;
+}
+
+Table table2(const std::vector<double>& index_1, const std::vector<double>& index_2) {
+  Table table;
+  table.index_1 = index_1;
+  table.index_2 = index_2;
+  table.values.assign(index_1.size(), std::vector<double>(std::max<size_t>(1, index_2.size()), 0.0));
+  return table;
+}
+
+// -----------------------------------------------------------------------------
+// Delay, slew and energy tables
+// -----------------------------------------------------------------------------
+// One input makes one or two edges at every slew and load; the output
+// answers each edge in the direction given.
+struct DelayRun {
+  std::string title;
+  std::string pin;
+  int start = 0;
+  int edges = 2;
+  std::map<std::string, int> levels;
+  std::optional<int> stored;
+  std::vector<bool> output_rises;  // one an edge
+  std::vector<double> slews;
+};
+
+struct EdgeTables {
+  Table delay, slew, energy;
+};
+
+std::vector<EdgeTables> delay_tables(const Bench& bench, const DelayRun& run) {
+  const CharacteriseSettings& s = bench.settings();
+  double vdd = bench.vdd();
+  Deck deck;
+  deck.title = run.title;
+  deck.waves = {Wave{run.pin, run.start, run.edges}};
+  deck.levels = run.levels;
+  deck.stored = run.stored;
+  std::string node = lower(run.pin);
+  std::string output = bench.cell().logic.output;
+
+  for (double slew : run.slews)
+    for (double load : s.loads) {
+      Point point;
+      double ramp = slew / 0.6;
+      double wait = s.settle + s.load_settle * load;
+      point.params[node + "_r"] = ramp;
+      point.params["cl"] = load;
+      // a light load gives an output edge of a few ps, which a coarse step
+      // would measure long
+      point.max_step = std::clamp(s.load_step * load, s.fine_step, s.max_step);
+      std::vector<double> starts;
+      double t = 1.0;
+      for (int edge = 0; edge < run.edges; ++edge) {
+        starts.push_back(t);
+        point.params[node + "_t" + std::to_string(edge)] = t;
+        t += ramp + wait;
+      }
+      point.stop = t;
+      Measures m{point, vdd};
+      int level = run.start;
+      for (int edge = 0; edge < run.edges; ++edge) {
+        std::string e = std::to_string(edge);
+        bool input_rises = level == 0;
+        bool output_rises = run.output_rises[edge];
+        double end = edge + 1 < run.edges ? starts[edge + 1] : point.stop;
+        m.cross("in" + e, run.pin, 0.5, input_rises, starts[edge]);
+        m.cross("out" + e, output, 0.5, output_rises, starts[edge]);
+        m.cross("low" + e, output, 0.2, output_rises, starts[edge]);
+        m.cross("high" + e, output, 0.8, output_rises, starts[edge]);
+        m.charge("q" + e, "vdd", starts[edge], end);
+        m.average("leak" + e, "vdd", end - 0.5, end);
+        level = 1 - level;
+      }
+      deck.points.push_back(point);
+    }
+
+  SpiceLog log = bench.run(run.title, deck);
+  std::vector<EdgeTables> out(run.edges);
+  for (int edge = 0; edge < run.edges; ++edge) {
+    out[edge].delay = table2(run.slews, s.loads);
+    out[edge].slew = out[edge].delay;
+    out[edge].energy = out[edge].delay;
+  }
+  int index = 0;
+  for (size_t i = 0; i < run.slews.size(); ++i)
+    for (size_t j = 0; j < s.loads.size(); ++j, ++index) {
+      const Point& point = deck.points[index];
+      for (int edge = 0; edge < run.edges; ++edge) {
+        std::string e = std::to_string(edge);
+        std::string what = bench.cell().recipe.name + " " + run.title;
+        double in = figure(log, index, "in" + e, what) * 1e9;
+        double out_time = figure(log, index, "out" + e, what) * 1e9;
+        double low = figure(log, index, "low" + e, what) * 1e9;
+        double high = figure(log, index, "high" + e, what) * 1e9;
+        double start = point.params.at(node + "_t" + e);
+        double end = edge + 1 < run.edges ? point.params.at(node + "_t" + std::to_string(edge + 1)) : point.stop;
+        double energy = -vdd * figure(log, index, "q" + e, what) * 1e12;
+        double leakage = -vdd * figure(log, index, "leak" + e, what) * (end - start) * 1e-9 * 1e12;
+        energy -= leakage;
+        if (run.output_rises[edge]) energy -= s.loads[j] * vdd * vdd;
+        out[edge].delay.values[i][j] = out_time - in;
+        out[edge].slew.values[i][j] = std::abs(high - low);
+        out[edge].energy.values[i][j] = energy;
+      }
+    }
+  return out;
+}
+
+
+// -----------------------------------------------------------------------------
+// Constraint searches
+// -----------------------------------------------------------------------------
+// A pulse of 50 % width x from edges of the given ramp. One narrower than
+// the ramp is clipped to a triangle of the same slopes, whose peak falls short
+// of the rail, since a clock that slow cannot make it any other way.
+void pulse_params(Point& point, const std::string& node, double start, double ramp, double x) {
+  double rise = x >= ramp ? ramp : (ramp + x) / 2;
+  point.params[node + "_t0"] = start;
+  point.params[node + "_rr"] = rise;
+  point.params[node + "_pl"] = std::max(x - ramp, 1e-4);
+  point.params[node + "_pk"] = rise / ramp;
+}
+
+// Setup and hold move one data edge against the closing clock edge (a
+// flip-flop's rising CLK, a latch's falling GATE); a pulse holds the data and
+// opens the clock for a while. Every grid point searches on its own, and all
+// points of a round share one deck.
+enum class Check { Setup, Hold, Pulse };
+
+struct ConstraintRun {
+  std::string title;
+  Check check = Check::Setup;
+  int value = 1;           // level the data goes to, or the level a pulse stores
+  bool high_pulse = true;  // pulse only
+  std::vector<double> data_slews;
+  std::vector<double> clock_slews;
+};
+
+struct Judged {
+  bool pass = false;
+  std::optional<double> margin;
+};
+
+class ConstraintBench {
+ public:
+  ConstraintBench(const Bench& bench, const ConstraintRun& run) : bench_(bench), run_(run) {
+    const Logic& logic = bench.cell().logic;
+    latch_ = logic.kind == CellKind::Latch;
+    clock_ = logic.clock;
+    data_ = logic.data;
+    output_ = logic.output;
+  }
+
+  // value of each grid point, index_1 by data slew and index_2 by clock slew
+  Table search() {
+    const CharacteriseSettings& s = bench_.settings();
+    size_t rows = run_.data_slews.size(), columns = run_.clock_slews.size();
+
+    // references with settled data
+    if (run_.check != Check::Pulse && !(run_.check == Check::Hold && latch_)) {
+      std::vector<Request> requests;
+      for (size_t i = 0; i < rows; ++i)
+        for (size_t j = 0; j < columns; ++j) requests.push_back({i, j, s.far});
+      std::vector<Outcome> outcomes = evaluate(requests, "reference");
+      references_.assign(rows, std::vector<double>(columns, 0));
+      for (size_t k = 0; k < requests.size(); ++k) {
+        if (!outcomes[k].delay)
+          throw Error(bench_.cell().recipe.name + " " + run_.title + ": no output edge with settled data");
+        references_[requests[k].i][requests[k].j] = *outcomes[k].delay;
+      }
+    }
+
+    // The points of one data slew search in lock step. Each later row starts
+    // from a narrow bracket around the row before, which it widens if need be.
+    Table table = table2(run_.data_slews, run_.clock_slews);
+    int round = 0;
+    for (size_t i = 0; i < rows; ++i) {
+      std::vector<BracketSearch> searches;
+      for (size_t j = 0; j < columns; ++j) {
+        if (run_.check == Check::Pulse) {
+          searches.emplace_back(s.pulse, std::make_pair(s.pulse.first / 10, s.limit.second), s.tolerance);
+        } else if (i == 0) {
+          searches.emplace_back(run_.check == Check::Setup ? s.setup : s.hold, s.limit, s.tolerance);
+        } else {
+          double last = table.values[i - 1][j];
+          searches.emplace_back(std::make_pair(std::max(s.limit.first, last - s.seed), std::min(s.limit.second, last + s.seed)),
+                                s.limit, s.tolerance);
+        }
+        searches.back().tighten_near_zero(s.share, s.least_tolerance);
+      }
+      for (int row_round = 0; row_round < 40; ++row_round, ++round) {
+        std::vector<Request> requests;
+        for (size_t j = 0; j < columns; ++j)
+          for (double x : searches[j].pending()) requests.push_back({i, j, x});
+        if (requests.empty()) break;
+        std::vector<Outcome> outcomes = evaluate(requests, "round" + std::to_string(round));
+        for (size_t k = 0; k < requests.size(); ++k) {
+          Judged judged = judge(requests[k], outcomes[k]);
+          try {
+            searches[requests[k].j].report(requests[k].x, judged.pass, judged.margin);
+          } catch (const Error& error) {
+            throw Error(bench_.cell().recipe.name + " " + run_.title + " round " + std::to_string(round) +
+                        ", data slew " + plain(run_.data_slews[i]) + ", clock slew " +
+                        plain(run_.clock_slews[requests[k].j]) + ", at " + plain(requests[k].x) + " ns: " + error.what());
+          }
+        }
+      }
+      for (size_t j = 0; j < columns; ++j) {
+        if (!searches[j].done()) throw Error(bench_.cell().recipe.name + " " + run_.title + ": search did not finish");
+        table.values[i][j] = searches[j].result();
+      }
+    }
+    return table;
+  }
+
+ private:
+  struct Request {
+    size_t i, j;
+    double x;
+  };
+  struct Outcome {
+    std::optional<double> delay;  // output edge after the reference edge
+    double end = 0;               // output at the end
+    double deviation = 0;         // latch hold: largest swing towards the other rail
+  };
+
+  const Bench& bench_;
+  const ConstraintRun& run_;
+  bool latch_ = false;
+  std::string clock_, data_, output_;
+  std::vector<std::vector<double>> references_;
+
+  // level the output must settle at
+  int target() const {
+    if (run_.check == Check::Hold) return 1 - run_.value;
+    return run_.value;
+  }
+
+  std::vector<Outcome> evaluate(const std::vector<Request>& requests, const std::string& name) {
+    const CharacteriseSettings& s = bench_.settings();
+    double vdd = bench_.vdd();
+    std::string clock = lower(clock_), data = lower(data_);
+    bool pulse = run_.check == Check::Pulse;
+
+    Deck deck;
+    deck.title = run_.title + "_" + name;
+    int clock_start = latch_ ? 1 : 0;
+    if (pulse) clock_start = run_.high_pulse ? 0 : 1;
+    deck.waves.push_back(Wave{clock_, clock_start, pulse ? 2 : 1, pulse});
+    if (pulse) deck.levels[data_] = run_.value;
+    else deck.waves.push_back(Wave{data_, 1 - run_.value, 1});
+    for (const std::string& input : bench_.cell().inputs)
+      if (input != clock_ && input != data_) throw Error(bench_.cell().recipe.name + ": side input " + input + " is not handled");
+
+    // the state before the run is the old data, except where a flip-flop's
+    // hold must show its capture as an edge
+    int stored = 1 - target();
+    if (run_.check == Check::Hold && latch_) stored = target();
+    deck.stored = stored;
+
+    for (const Request& request : requests) {
+      Point point;
+      double clock_ramp = run_.clock_slews[request.j] / 0.6;
+      double data_ramp = pulse ? 0 : run_.data_slews[request.i] / 0.6;
+      double wait = s.search_settle + s.load_settle * s.constraint_load;
+
+      // clock edge at 0 and data edge at -x (setup) or +x (hold), then shifted
+      double clock_half = 0, data_half = 0;
+      if (run_.check == Check::Setup) data_half = -request.x;
+      if (run_.check == Check::Hold) data_half = request.x;
+      double earliest = std::min(clock_half - clock_ramp / 2, pulse ? 0.0 : data_half - data_ramp / 2);
+      double shift = 1.0 - earliest;
+      double clock_start_time = clock_half - clock_ramp / 2 + shift;
+      double data_start_time = data_half - data_ramp / 2 + shift;
+      double last_end = clock_start_time + clock_ramp;
+      if (pulse) {
+        pulse_params(point, clock, clock_start_time, clock_ramp, request.x);
+        last_end = clock_start_time + std::max(request.x, 0.0) + clock_ramp;
+      } else {
+        point.params[clock + "_r"] = clock_ramp;
+        point.params[clock + "_t0"] = clock_start_time;
+        point.params[data + "_r"] = data_ramp;
+        point.params[data + "_t0"] = data_start_time;
+        last_end = std::max(last_end, data_start_time + data_ramp);
+      }
+      point.params["cl"] = s.constraint_load;
+      point.stop = last_end + wait;
+
+      Measures m{point, vdd};
+      bool clock_rises = pulse ? run_.high_pulse : !latch_;
+      double first = pulse ? clock_start_time : std::min(clock_start_time, data_start_time);
+      m.cross("clk", clock_, 0.5, clock_rises, clock_start_time);
+      if (!pulse) m.cross("dat", data_, 0.5, run_.value == 1, data_start_time);
+      m.cross("out", output_, 0.5, target() == 1, first);
+      m.value("end", output_, point.stop);
+      if (run_.check == Check::Hold && latch_) m.extreme("swing", output_, target() == 0, first, point.stop);
+      deck.points.push_back(point);
+    }
+
+    SpiceLog log = bench_.run(deck.title, deck);
+    std::vector<Outcome> outcomes;
+    for (size_t k = 0; k < requests.size(); ++k) {
+      Outcome outcome;
+      int index = static_cast<int>(k);
+      double out = log.at(index, "out");
+      double reference = latch_ && run_.check == Check::Setup ? log.at(index, "dat") : log.at(index, "clk");
+      if (reference < missing) throw Error(bench_.cell().recipe.name + " " + deck.title + ": input edge not seen");
+      if (out > missing) outcome.delay = (out - reference) * 1e9;
+      outcome.end = figure(log, index, "end", bench_.cell().recipe.name + " " + deck.title);
+      if (run_.check == Check::Hold && latch_) {
+        double swing = figure(log, index, "swing", bench_.cell().recipe.name + " " + deck.title);
+        outcome.deviation = target() == 1 ? vdd - swing : swing;
+      }
+      outcomes.push_back(outcome);
+    }
+    return outcomes;
+  }
+
+  Judged judge(const Request& request, const Outcome& outcome) const {
+    double vdd = bench_.vdd();
+    Judged judged;
+    bool settled = std::abs(outcome.end - target() * vdd) < 0.1 * vdd;
+    if (run_.check == Check::Pulse) {
+      judged.pass = settled;
+      return judged;
+    }
+    if (run_.check == Check::Hold && latch_) {
+      double margin = 0.1 * vdd - outcome.deviation;
+      judged.pass = settled && margin > 0;
+      judged.margin = margin;
+      return judged;
+    }
+    if (!outcome.delay || !settled) return judged;
+    double limit = (1 + bench_.settings().pushout) * references_[request.i][request.j];
+    judged.margin = limit - *outcome.delay;
+    judged.pass = *judged.margin >= 0;
+    return judged;
+  }
+};
+
+// -----------------------------------------------------------------------------
+// Pin capacitance, passive energy and leakage
+// -----------------------------------------------------------------------------
+// charge drawn from the pin's driver over each edge, over the swing
+std::pair<double, double> pin_capacitance(const Bench& bench, const std::string& pin, const std::map<std::string, int>& levels,
+                                          std::optional<int> stored) {
+  const CharacteriseSettings& s = bench.settings();
+  double vdd = bench.vdd();
+  Deck deck;
+  deck.title = "capacitance_" + lower(pin);
+  deck.waves = {Wave{pin, 0, 2}};
+  deck.levels = levels;
+  deck.stored = stored;
+  Point point;
+  double ramp = s.capacitance_slew / 0.6;
+  double wait = s.settle + s.load_settle * s.constraint_load;
+  point.params[lower(pin) + "_r"] = ramp;
+  point.params[lower(pin) + "_t0"] = 1.0;
+  point.params[lower(pin) + "_t1"] = 1.0 + ramp + wait;
+  point.params["cl"] = s.constraint_load;
+  point.stop = 1.0 + 2 * (ramp + wait);
+  Measures m{point, vdd};
+  m.charge("rise", "v" + lower(pin), 1.0, 1.0 + ramp + wait);
+  m.charge("fall", "v" + lower(pin), 1.0 + ramp + wait, point.stop);
+  deck.points.push_back(point);
+  SpiceLog log = bench.run(deck.title, deck);
+  std::string what = bench.cell().recipe.name + " " + deck.title;
+  double rise = -figure(log, 0, "rise", what) / vdd * 1e12;
+  double fall = figure(log, 0, "fall", what) / vdd * 1e12;
+  if (rise <= 0 || fall <= 0) throw Error(bench.cell().recipe.name + ": pin " + pin + " draws no charge");
+  return {rise, fall};
+}
+
+// energy of an input's rising and falling edge that leaves the output still
+PassiveEnergy passive_energy(const Bench& bench, const std::string& pin, const std::map<std::string, int>& levels,
+                             int stored, const std::vector<double>& slews) {
+  const CharacteriseSettings& s = bench.settings();
+  double vdd = bench.vdd();
+  Deck deck;
+  deck.title = "passive_" + lower(pin);
+  deck.waves = {Wave{pin, 0, 2}};
+  deck.levels = levels;
+  deck.stored = stored;
+  double wait = s.settle + s.load_settle * s.constraint_load;
+  for (double slew : slews) {
+    Point point;
+    double ramp = slew / 0.6;
+    double second = 1.0 + ramp + wait;
+    point.params[lower(pin) + "_r"] = ramp;
+    point.params[lower(pin) + "_t0"] = 1.0;
+    point.params[lower(pin) + "_t1"] = second;
+    point.params["cl"] = s.constraint_load;
+    point.stop = second + ramp + wait;
+    Measures m{point, vdd};
+    m.charge("rise", "vdd", 1.0, second);
+    m.charge("fall", "vdd", second, point.stop);
+    m.average("leak", "vdd", point.stop - 0.5, point.stop);
+    m.extreme("high", bench.cell().logic.output, true, 0.5, point.stop);
+    m.extreme("low", bench.cell().logic.output, false, 0.5, point.stop);
+    deck.points.push_back(point);
+  }
+  SpiceLog log = bench.run(deck.title, deck);
+  PassiveEnergy out;
+  out.pin = pin;
+  out.rise_power = table2(slews, {});
+  out.fall_power = out.rise_power;
+  for (size_t i = 0; i < slews.size(); ++i) {
+    int index = static_cast<int>(i);
+    std::string what = bench.cell().recipe.name + " " + deck.title;
+    if (figure(log, index, "high", what) - figure(log, index, "low", what) > 0.1 * vdd)
+      throw Error(bench.cell().recipe.name + ": output moves while " + pin + " toggles in its passive run");
+    const Point& point = deck.points[i];
+    double second = point.params.at(lower(pin) + "_t1");
+    double leakage = -vdd * figure(log, index, "leak", what);
+    out.rise_power.values[i][0] = (-vdd * figure(log, index, "rise", what) - leakage * (second - 1.0) * 1e-9) * 1e12;
+    out.fall_power.values[i][0] = (-vdd * figure(log, index, "fall", what) - leakage * (point.stop - second) * 1e-9) * 1e12;
+  }
+  return out;
+}
+
+struct LeakageState {
+  std::map<std::string, int> inputs;
+  std::optional<int> stored;
+};
+
+std::string when_of(const std::map<std::string, int>& levels) {
+  std::string out;
+  for (const auto& [pin, value] : levels) {
+    if (!out.empty()) out += "&";
+    out += (value ? "" : "!") + pin;
+  }
+  return out;
+}
+
+std::vector<LeakageState> leakage_states(const CellUnderTest& cell) {
+  std::vector<LeakageState> states;
+  size_t count = cell.inputs.size();
+  for (size_t vector = 0; vector < (1u << count); ++vector) {
+    LeakageState state;
+    for (size_t k = 0; k < count; ++k) state.inputs[cell.inputs[k]] = (vector >> (count - 1 - k)) & 1;
+    if (cell.logic.kind == CellKind::Combinational) {
+      states.push_back(state);
+      continue;
+    }
+    bool transparent = cell.logic.kind == CellKind::Latch && state.inputs.at(cell.logic.clock) == 1;
+    for (int stored : {0, 1}) {
+      if (transparent && stored != state.inputs.at(cell.logic.data)) continue;
+      state.stored = stored;
+      states.push_back(state);
+    }
+  }
+  return states;
+}
+
+std::vector<Leakage> leakage(const Bench& bench) {
+  const CellUnderTest& cell = bench.cell();
+  std::vector<LeakageState> states = leakage_states(cell);
+  std::ostringstream deck;
+  deck << "* " << cell.recipe.name << " leakage\n" << bench.header() << ".include " << cell.netlist << "\n\n";
+  for (size_t k = 0; k < states.size(); ++k) {
+    std::string tag = std::to_string(k);
+    deck << "Vdd" << tag << " vdd" << tag << " 0 {vdd}\n";
+    for (const auto& [pin, value] : states[k].inputs)
+      deck << "V" << lower(pin) << tag << " " << lower(pin) << tag << " 0 " << bench.level(value) << "\n";
+    deck << "X" << tag;
+    for (const std::string& port : cell.ports) {
+      if (port == cell.recipe.power) deck << " vdd" << tag;
+      else if (port == cell.recipe.ground) deck << " 0";
+      else deck << " " << lower(port) << tag;
+    }
+    deck << " " << cell.recipe.name << "\n";
+    if (states[k].stored) {
+      deck << ".ic";
+      for (const auto& [net, value] : cell.logic.state) {
+        int level = *states[k].stored ? value : 1 - value;
+        std::string node = net == cell.logic.output ? lower(net) + tag : "x" + tag + "." + lower(net);
+        deck << " v(" << node << ")=" << bench.level(level);
+      }
+      deck << "\n";
+    }
+  }
+  const CharacteriseSettings& s = bench.settings();
+  deck << "\n.control\ntran " << ns(s.step) << " " << ns(s.settle + run_over) << " 0 " << ns(s.max_step) << "\n";
+  for (size_t k = 0; k < states.size(); ++k) {
+    std::string tag = std::to_string(k);
+    std::string output = lower(cell.logic.output) + tag;
+    deck << "meas tran m_leak" << tag << " avg i(vdd" << tag << ") from=" << ns(s.settle - 1) << " to=" << ns(s.settle) << "\n"
+         << "meas tran m_out" << tag << " find v(" << output << ") at=" << ns(s.settle) << "\n"
+         << "echo \"ocring " << k << " leak = $&m_leak" << tag << "\"\n"
+         << "echo \"ocring " << k << " out = $&m_out" << tag << "\"\n";
+  }
+  deck << "echo \"ocring end\"\nquit\n.endc\n.end\n";
+
+  SpiceLog log = bench.run_text("leakage", deck.str());
+  std::vector<Leakage> out;
+  for (size_t k = 0; k < states.size(); ++k) {
+    int index = static_cast<int>(k);
+    std::map<std::string, int> levels = states[k].inputs;
+    int expected = states[k].stored ? *states[k].stored : evaluate(cell.logic.function, levels);
+    std::string what = cell.recipe.name + " leakage";
+    if (std::abs(figure(log, index, "out", what) - expected * bench.vdd()) > 0.1 * bench.vdd())
+      throw Error(cell.recipe.name + ": output is not " + std::to_string(expected) + " in leakage state " + when_of(levels));
+    if (states[k].stored) levels[cell.logic.output] = *states[k].stored;
+    out.push_back(Leakage{when_of(levels), -bench.vdd() * figure(log, index, "leak", what) * 1e12});
+  }
+  return out;
+}
+
+// -----------------------------------------------------------------------------
+// Cell plan
+// -----------------------------------------------------------------------------
+// Each cell and corner is a list of tasks, each filling its own slot, and the
+// tables are put together once every task has run.
+struct CellJob {
+  CellUnderTest cell;
+  Corner corner;
+  std::unique_ptr<Bench> bench;
+
+  std::vector<std::pair<DelayRun, std::vector<EdgeTables>>> delays;
+  std::vector<std::pair<ConstraintRun, Table>> constraints;
+  std::vector<std::pair<std::string, std::pair<double, double>>> capacitances;
+  std::vector<PassiveEnergy> passive;
+  std::vector<Leakage> leakage;
+  bool with_passive = true;
+  bool with_leakage = true;
+};
+
+// keeps the runs whose titles start with one of `only`
+void narrow(CellJob& job, const std::vector<std::string>& only) {
+  if (only.empty()) return;
+  auto wanted = [&](const std::string& title) {
+    for (const std::string& prefix : only)
+      if (title.rfind(prefix, 0) == 0) return true;
+    return false;
+  };
+  auto drop = [&](auto& runs, auto title_of) {
+    runs.erase(std::remove_if(runs.begin(), runs.end(), [&](const auto& run) { return !wanted(title_of(run)); }),
+               runs.end());
+  };
+  drop(job.delays, [](const auto& run) { return run.first.title; });
+  drop(job.constraints, [](const auto& run) { return run.first.title; });
+  drop(job.capacitances, [](const auto& run) { return "capacitance_" + lower(run.first); });
+  job.with_passive = wanted("passive");
+  job.with_leakage = wanted("leakage");
+}
+
+std::vector<double> clock_slews(const CellJob& job, const std::vector<double>& plain_slews,
+                                const std::vector<double>& capped) {
+  double cap = job.cell.logic.clock_max_transition;
+  if (cap <= 0) return plain_slews;
+  if (std::abs(capped.back() - cap) > 1e-9)
+    throw Error(job.cell.recipe.path + ": clock_max_transition " + plain(cap) + " is not the last capped slew of the settings");
+  return capped;
+}
+
+void plan_cell(CellJob& job, const CharacteriseSettings& s) {
+  const Logic& logic = job.cell.logic;
+  std::vector<double> clock_table_slews = clock_slews(job, s.slews, s.capped_slews);
+  std::vector<double> clock_constraint_slews = clock_slews(job, s.constraint_slews, s.capped_constraint_slews);
+
+  if (logic.kind == CellKind::Combinational) {
+    for (const std::string& pin : function_pins(logic.function)) {
+      std::vector<std::string> others;
+      for (const std::string& input : job.cell.inputs)
+        if (input != pin) others.push_back(input);
+      for (size_t vector = 0; vector < (1u << others.size()); ++vector) {
+        std::map<std::string, int> levels;
+        for (size_t k = 0; k < others.size(); ++k) levels[others[k]] = (vector >> k) & 1;
+        std::map<std::string, int> low = levels, high = levels;
+        low[pin] = 0;
+        high[pin] = 1;
+        bool after_rise = evaluate(logic.function, high), after_fall = evaluate(logic.function, low);
+        if (after_rise == after_fall) continue;
+        DelayRun run;
+        run.title = "delay_" + lower(pin) + (levels.empty() ? "" : "_" + std::to_string(vector));
+        run.pin = pin;
+        run.levels = levels;
+        run.output_rises = {after_rise, after_fall};
+        run.slews = s.slews;
+        job.delays.push_back({run, {}});
+      }
+      std::map<std::string, int> levels;
+      for (const std::string& other : others) levels[other] = 0;
+      job.capacitances.push_back({pin, {}});
+    }
+    return;
+  }
+
+  bool latch = logic.kind == CellKind::Latch;
+  if (latch) {
+    DelayRun transparent;
+    transparent.title = "delay_" + lower(logic.data);
+    transparent.pin = logic.data;
+    transparent.levels = {{logic.clock, 1}};
+    transparent.output_rises = {true, false};
+    transparent.slews = s.slews;
+    job.delays.push_back({transparent, {}});
+  }
+  for (int value : {1, 0}) {
+    DelayRun edge;
+    edge.title = "delay_" + lower(logic.clock) + (value ? "_rise" : "_fall");
+    edge.pin = logic.clock;
+    edge.edges = 1;
+    edge.levels = {{logic.data, value}};
+    edge.stored = 1 - value;
+    edge.output_rises = {value == 1};
+    edge.slews = clock_table_slews;
+    job.delays.push_back({edge, {}});
+  }
+  for (Check check : {Check::Setup, Check::Hold})
+    for (int value : {1, 0}) {
+      ConstraintRun run;
+      run.check = check;
+      run.value = value;
+      run.title = std::string(check == Check::Setup ? "setup" : "hold") + (value ? "_rise" : "_fall");
+      run.data_slews = s.constraint_slews;
+      run.clock_slews = clock_constraint_slews;
+      job.constraints.push_back({run, {}});
+    }
+  for (bool high : latch ? std::vector<bool>{true} : std::vector<bool>{true, false})
+    for (int value : {1, 0}) {
+      ConstraintRun run;
+      run.check = Check::Pulse;
+      run.value = value;
+      run.high_pulse = high;
+      run.title = std::string(high ? "pulse_high" : "pulse_low") + (value ? "_store1" : "_store0");
+      run.data_slews.assign(1, 0.0);
+      run.clock_slews = clock_constraint_slews;
+      job.constraints.push_back({run, {}});
+    }
+  job.capacitances.push_back({logic.clock, {}});
+  job.capacitances.push_back({logic.data, {}});
+}
+
+std::vector<std::function<void()>> cell_tasks(CellJob& job) {
+  std::vector<std::function<void()>> tasks;
+  const Logic& logic = job.cell.logic;
+  bool storage = logic.kind != CellKind::Combinational;
+
+  // searches first, as they take longest
+  for (auto& entry : job.constraints)
+    tasks.push_back([&job, &entry]() { entry.second = ConstraintBench(*job.bench, entry.first).search(); });
+  for (auto& entry : job.delays)
+    tasks.push_back([&job, &entry]() { entry.second = delay_tables(*job.bench, entry.first); });
+  for (auto& entry : job.capacitances)
+    tasks.push_back([&job, &entry, storage, logic]() {
+      std::map<std::string, int> levels;
+      std::optional<int> stored;
+      if (storage) {
+        // data seen through an open clock, the clock with data and state at 0
+        if (entry.first == logic.data) levels[logic.clock] = logic.kind == CellKind::Latch ? 1 : 0;
+        else levels[logic.data] = 0;
+        stored = 0;
+      } else {
+        for (const std::string& input : job.cell.inputs)
+          if (input != entry.first) levels[input] = 0;
+      }
+      entry.second = pin_capacitance(*job.bench, entry.first, levels, stored);
+    });
+  if (storage && job.with_passive) {
+    job.passive.resize(2);
+    tasks.push_back([&job, logic]() {
+      const CharacteriseSettings& s = job.bench->settings();
+      std::vector<double> slews = clock_slews(job, s.slews, s.capped_slews);
+      job.passive[0] = passive_energy(*job.bench, logic.clock, {{logic.data, 0}}, 0, slews);
+    });
+    tasks.push_back([&job, logic]() {
+      // data toggles while the cell holds: a closed latch, a flip-flop's open master
+      job.passive[1] = passive_energy(*job.bench, logic.data, {{logic.clock, 0}}, 0, job.bench->settings().slews);
+    });
+  }
+  if (job.with_leakage) tasks.push_back([&job]() { job.leakage = leakage(*job.bench); });
+  return tasks;
+}
+
+// -----------------------------------------------------------------------------
+// Tables into Liberty cells
+// -----------------------------------------------------------------------------
+Arc delay_arc(const CellJob& job, const std::string& related, ArcKind kind, Sense sense,
+              const std::vector<const std::pair<DelayRun, std::vector<EdgeTables>>*>& runs) {
+  Arc arc;
+  arc.pin = job.cell.logic.output;
+  arc.related_pin = related;
+  arc.kind = kind;
+  arc.sense = sense;
+  for (const auto* run : runs)
+    for (size_t edge = 0; edge < run->second.size(); ++edge) {
+      const EdgeTables& tables = run->second[edge];
+      if (run->first.output_rises[edge]) {
+        arc.cell_rise = tables.delay;
+        arc.rise_transition = tables.slew;
+        arc.rise_power = tables.energy;
+      } else {
+        arc.cell_fall = tables.delay;
+        arc.fall_transition = tables.slew;
+        arc.fall_power = tables.energy;
+      }
+    }
+  return arc;
+}
+
+Table greater(const Table& a, const Table& b) {
+  Table out = a;
+  for (size_t i = 0; i < out.values.size(); ++i)
+    for (size_t j = 0; j < out.values[i].size(); ++j) out.values[i][j] = std::max(a.values[i][j], b.values[i][j]);
+  return out;
+}
+
+// a pulse table searched by clock slew alone, as Liberty's one-dimensional table
+Table pulse_table(const Table& searched) {
+  Table out;
+  out.index_1 = searched.index_2;
+  for (double value : searched.values.at(0)) out.values.push_back({value});
+  return out;
+}
+
+CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
+  const CellUnderTest& cell = job.cell;
+  const Logic& logic = cell.logic;
+  CellTiming out;
+  out.name = cell.recipe.name;
+  out.kind = logic.kind;
+  out.area = cell.area;
+  out.clock = logic.clock;
+  out.data = logic.data;
+  out.output = logic.output;
+
+  // pins
+  for (const std::string& input : cell.inputs) {
+    PinTiming pin;
+    pin.name = input;
+    pin.clock = input == logic.clock;
+    pin.max_transition = pin.clock && logic.clock_max_transition > 0 ? logic.clock_max_transition : s.slews.back();
+    for (const auto& [name, capacitance] : job.capacitances)
+      if (name == input) {
+        pin.rise_capacitance = capacitance.first;
+        pin.fall_capacitance = capacitance.second;
+      }
+    out.pins.push_back(pin);
+  }
+  PinTiming output;
+  output.name = logic.output;
+  output.input = false;
+  output.max_capacitance = s.max_capacitance;
+  output.function = logic.kind == CellKind::Combinational ? logic.function : "IQ";
+  out.pins.push_back(output);
+
+  // delays
+  if (logic.kind == CellKind::Combinational) {
+    for (const std::string& pin : function_pins(logic.function)) {
+      std::vector<Arc> candidates;
+      bool rises_with = false, falls_with = false;
+      for (const auto& entry : job.delays) {
+        if (entry.first.pin != pin) continue;
+        if (entry.first.output_rises[0]) rises_with = true;
+        else falls_with = true;
+        Arc arc = delay_arc(job, pin, ArcKind::Combinational, Sense::NonUnate, {&entry});
+        arc.when = when_of(entry.first.levels);
+        candidates.push_back(arc);
+      }
+      if (candidates.empty()) continue;
+      Sense sense = rises_with && falls_with ? Sense::NonUnate : rises_with ? Sense::PositiveUnate : Sense::NegativeUnate;
+      Arc arc = candidates.size() == 1 ? candidates[0] : slowest_side_state(candidates);
+      arc.when.clear();
+      arc.sense = sense;
+      out.arcs.push_back(arc);
+    }
+  } else {
+    std::vector<const std::pair<DelayRun, std::vector<EdgeTables>>*> clock_runs;
+    for (const auto& entry : job.delays) {
+      if (entry.first.pin == logic.data)
+        out.arcs.push_back(delay_arc(job, logic.data, ArcKind::Combinational, Sense::PositiveUnate, {&entry}));
+      else clock_runs.push_back(&entry);
+    }
+    out.arcs.push_back(delay_arc(job, logic.clock, ArcKind::RisingEdge, Sense::NonUnate, clock_runs));
+  }
+
+  // constraints
+  if (logic.kind != CellKind::Combinational) {
+    bool latch = logic.kind == CellKind::Latch;
+    for (Check check : {Check::Setup, Check::Hold}) {
+      Arc arc;
+      arc.pin = logic.data;
+      arc.related_pin = logic.clock;
+      if (check == Check::Setup) arc.kind = latch ? ArcKind::SetupFalling : ArcKind::SetupRising;
+      else arc.kind = latch ? ArcKind::HoldFalling : ArcKind::HoldRising;
+      for (const auto& [run, table] : job.constraints)
+        if (run.check == check) (run.value ? arc.rise_constraint : arc.fall_constraint) = table;
+      out.arcs.push_back(arc);
+    }
+    Arc pulse;
+    pulse.pin = logic.clock;
+    pulse.related_pin = logic.clock;
+    pulse.kind = ArcKind::MinPulseWidth;
+    for (const auto& [run, table] : job.constraints) {
+      if (run.check != Check::Pulse) continue;
+      Table& slot = run.high_pulse ? pulse.rise_constraint : pulse.fall_constraint;
+      Table flat = pulse_table(table);
+      slot = slot.empty() ? flat : greater(slot, flat);
+    }
+    out.arcs.push_back(pulse);
+  }
+
+  out.passive = job.passive;
+  out.leakage = job.leakage;
+  return out;
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Library
+// -----------------------------------------------------------------------------
+namespace {
+
+std::vector<std::function<void()>> ordered_tasks(std::vector<std::unique_ptr<CellJob>>& jobs) {
+  // the searches of every cell go ahead of the tables
+  std::vector<std::function<void()>> tasks, later;
+  for (auto& job : jobs) {
+    size_t searches = job->constraints.size();
+    std::vector<std::function<void()>> own = cell_tasks(*job);
+    tasks.insert(tasks.end(), own.begin(), own.begin() + searches);
+    later.insert(later.end(), own.begin() + searches, own.end());
+  }
+  tasks.insert(tasks.end(), later.begin(), later.end());
+  return tasks;
+}
+
+}  // namespace
+
+void characterise(const CharacteriseOptions& options) {
+  CharacteriseSettings settings = read_characterise_settings(options.settings);
+  Ngspice ngspice(options.work, pdk_root_from_environment());
+
+  std::vector<size_t> corners;
+  for (size_t k = 0; k < settings.corners.size(); ++k)
+    if (options.corners.empty() ||
+        std::find(options.corners.begin(), options.corners.end(), settings.corners[k].name) != options.corners.end())
+      corners.push_back(k);
+  if (corners.empty()) throw Error("no corner of " + settings.path + " was asked for");
+
+  std::vector<CellUnderTest> cells;
+  for (const std::string& name : options.cells) cells.push_back(load_cell(options, name));
+
+  std::vector<std::unique_ptr<CellJob>> jobs;
+  for (size_t corner : corners)
+    for (const CellUnderTest& cell : cells) {
+      auto job = std::make_unique<CellJob>();
+      job->cell = cell;
+      job->corner = settings.corners[corner];
+      job->bench = std::make_unique<Bench>(job->cell, job->corner, ngspice, settings);
+      plan_cell(*job, settings);
+      jobs.push_back(std::move(job));
+    }
+  run_pool(options.jobs, ordered_tasks(jobs));
+
+  fs::create_directories(options.out);
+  size_t index = 0;
+  for (size_t corner : corners) {
+    std::vector<CellTiming> timing;
+    for (size_t k = 0; k < cells.size(); ++k) timing.push_back(assemble(*jobs[index++], settings));
+    std::string name = settings.liberty_names[corner];
+    write_liberty(options.out + "/" + name + ".lib", name, settings.corners[corner], timing);
+    std::cout << "wrote " << options.out << "/" << name << ".lib\n";
+  }
+}
+
+CellTiming characterise_cell(const CharacteriseOptions& options, const CharacteriseSettings& settings,
+                             const std::string& cell, const Corner& corner, const std::vector<std::string>& only) {
+  Ngspice ngspice(options.work, pdk_root_from_environment());
+  std::vector<std::unique_ptr<CellJob>> jobs;
+  auto job = std::make_unique<CellJob>();
+  job->cell = load_cell(options, cell);
+  job->corner = corner;
+  job->bench = std::make_unique<Bench>(job->cell, job->corner, ngspice, settings);
+  plan_cell(*job, settings);
+  narrow(*job, only);
+  jobs.push_back(std::move(job));
+  run_pool(options.jobs, ordered_tasks(jobs));
+  return assemble(*jobs[0], settings);
+}
+
+}  // namespace ocring

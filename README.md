@@ -16,8 +16,9 @@ independent descriptions.
 ## Set-up
 
 On a Debian 13 machine with OR-Tools in /opt/or-tools, the IHP SG13G2 kit in
-$PDK_ROOT/ihp-sg13g2, KLayout 0.30.2 or newer and the `signoff` command on the
-path, two commands do all the work:
+$PDK_ROOT/ihp-sg13g2, and ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog,
+KLayout 0.30.2 or newer and the `signoff` command on the path, two commands do
+all the work:
 
     make          # installs missing packages, builds the generator and the library into build/
     make test     # unit tests, then the whole sign-off of the library
@@ -26,7 +27,10 @@ path, two commands do all the work:
 (cmake, g++, toml++, nlohmann-json, CLI11, GoogleTest, pytest and KLayout's
 Python module), through `sudo` when it does not run as root. It then generates
 the cells side by side, one solver thread each, and prints each cell's generate
-time. `.ci/run` installs from the same list and then runs `make test` with an
+time. It then extracts every cell with `signoff extract`, characterises the
+extracted netlists in ngspice at the typical and slow corners (`ocring
+characterise`, one ngspice run a core), and writes the Liberty files into
+build/lib and the Verilog models into build/verilog. `.ci/run` installs from the same list and then runs `make test` with an
 empty home. Debian 13's own KLayout package is 0.30.0, which the kit's LVS deck
 refuses, so the test of folded devices fails on a machine that has only that
 one.
@@ -44,11 +48,13 @@ release is cut while it holds a row.
 
 | path | contents |
 |---|---|
-| `cells/` | schematics and recipes of the cells |
+| `cells/` | schematics, recipes and Verilog bodies of the cells |
 | `tech/template.toml` | the row template in numbers, read by the generator |
+| `tech/characterise.toml` | corners, table indices and search settings of the characteriser |
 | `tools/` | package list and install script, stage timer |
-| `src/` | the generator: readers, placement and routing models, GDS, LEF and CDL writers |
+| `src/` | the generator (readers, placement and routing models, GDS, LEF and CDL writers) and the characteriser (ngspice runs, searches, Liberty and Verilog writers) |
 | `lef/` | committed LEF views, compared with the rebuilt ones by signoff |
+| `lib/` | committed Liberty at tt and ss, compared with the rebuilt ones by signoff |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | GoogleTest and pytest suites, test inputs in `tests/cases` |
 | `doc/` | datasheet, row template, generator and design review |
