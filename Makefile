@@ -13,11 +13,11 @@ SOURCES := CMakeLists.txt $(wildcard src/*.cpp src/*.h tests/unit/*.cpp)
 # The characteriser lives in the same program, so a change to it alone must
 # not send the cells through the solver again.
 TIMING_SOURCES := $(wildcard src/characterise.* src/ngspice.* src/search.* src/logic.* src/liberty.* \
-                    src/verilog.* src/race.* src/datasheet.* src/timing.h src/main.cpp)
+                    src/verilog.* src/race.* src/datasheet.* src/qcrit.* src/text.* src/timing.h src/main.cpp)
 GENERATOR       := $(filter-out $(TIMING_SOURCES),$(wildcard src/*.cpp src/*.h)) CMakeLists.txt
 
 CHARACTERISER   := $(wildcard src/characterise.* src/ngspice.* src/search.* src/logic.* src/liberty.* \
-                    src/recipe.* src/timing.h)
+                    src/recipe.* src/text.* src/timing.h)
 
 LIBERTY := $(BUILD)/lib/ocring_tt_1p20V_25C.lib $(BUILD)/lib/ocring_ss_1p08V_125C.lib
 

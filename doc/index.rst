@@ -14,6 +14,7 @@ ocring hardened cell library for IHP SG13G2
    generator
    design_review
    timing
+   upset
 
 1. Overview
 ===========

@@ -21,6 +21,7 @@
 #include "ngspice.h"
 #include "recipe.h"
 #include "template.h"
+#include "text.h"
 
 namespace ocring {
 
@@ -131,23 +132,6 @@ struct CellUnderTest {
   double area = 0;
 };
 
-std::vector<std::string> subckt_ports(const std::string& path, const std::string& cell) {
-  std::ifstream in(path);
-  if (!in) throw Error("no extracted netlist " + path + " (run signoff extract first)");
-  std::string line;
-  while (std::getline(in, line)) {
-    std::istringstream words(line);
-    std::string keyword, name;
-    words >> keyword >> name;
-    std::transform(keyword.begin(), keyword.end(), keyword.begin(), ::tolower);
-    if (keyword != ".subckt" || name != cell) continue;
-    std::vector<std::string> ports;
-    for (std::string port; words >> port;) ports.push_back(port);
-    return ports;
-  }
-  throw Error(path + ": no .subckt " + cell);
-}
-
 double lef_area(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw Error("no LEF " + path);
@@ -170,7 +154,7 @@ CellUnderTest load_cell(const CharacteriseOptions& options, const std::string& n
   if (!cell.recipe.logic) throw Error(cell.recipe.path + ": no [logic], so the cell cannot be characterised");
   cell.logic = *cell.recipe.logic;
   cell.netlist = fs::absolute(options.extracted + "/" + name + ".spice").string();
-  cell.ports = subckt_ports(cell.netlist, name);
+  cell.ports = subckt_ports(read_text(cell.netlist, "extracted netlist (run signoff extract first)"), name, cell.netlist);
   for (const Pin& pin : cell.recipe.pins)
     if (pin.direction == Direction::Input) cell.inputs.push_back(pin.name);
   for (const Pin& pin : cell.recipe.pins)
@@ -180,20 +164,9 @@ CellUnderTest load_cell(const CharacteriseOptions& options, const std::string& n
   return cell;
 }
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), ::tolower);
-  return text;
-}
-
 std::string ns(double value) {
   std::ostringstream out;
   out << std::setprecision(9) << value << "n";
-  return out.str();
-}
-
-std::string plain(double value) {
-  std::ostringstream out;
-  out << std::setprecision(9) << value;
   return out.str();
 }
 

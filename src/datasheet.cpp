@@ -16,6 +16,7 @@
 #include "characterise.h"
 #include "ngspice.h"
 #include "template.h"
+#include "text.h"
 
 namespace ocring {
 
@@ -24,12 +25,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const double nominal_tolerance = 1e-6;
-
-std::string plain(double value) {
-  std::ostringstream out;
-  out << std::setprecision(9) << value;
-  return out.str();
-}
 
 // no "-0.0" for a value that rounds to zero
 std::string fixed(double value, int digits) {

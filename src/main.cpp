@@ -8,6 +8,7 @@
 #include "characterise.h"
 #include "datasheet.h"
 #include "generate.h"
+#include "qcrit.h"
 #include "race.h"
 #include "verilog.h"
 
@@ -64,6 +65,14 @@ int main(int argc, char** argv) {
   datapoint->add_option("--liberty-folder", datasheet.liberty_folder, "folder of the corners' Liberty");
   datapoint->add_option("--settings", datasheet.settings, "corners and their Liberty names");
 
+  ocring::QcritOptions qcrit;
+  CLI::App* qcrit_bench = app.add_subcommand("qcrit", "signoff bench: critical charge of every storage node beside the kit's");
+  qcrit_bench->add_option("-j,--jobs", qcrit.jobs, "ngspice runs side by side");
+  qcrit_bench->add_option("--cells", qcrit.cells_folder, "folder of recipes");
+  qcrit_bench->add_option("--kit-nodes", qcrit.kit_nodes, "storage nodes of the kit cells");
+  qcrit_bench->add_option("--config", qcrit.config, "signoff configuration for signoff extract");
+  qcrit_bench->add_option("--extracted", qcrit.extracted, "folder of extracted netlists");
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (characterise->parsed()) {
@@ -72,6 +81,10 @@ int main(int argc, char** argv) {
     }
     if (verilog->parsed()) {
       ocring::write_verilog(liberty, cells, cells_folder, verilog_out);
+      return 0;
+    }
+    if (qcrit_bench->parsed()) {
+      ocring::run_qcrit(qcrit);
       return 0;
     }
     if (race_bench->parsed()) {

@@ -21,6 +21,7 @@
 #include <unistd.h>
 
 #include "template.h"
+#include "text.h"
 
 extern char** environ;
 
@@ -31,13 +32,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const char* kit_name = "ihp-sg13g2";
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
 
 std::string key(int point, const std::string& name) { return std::to_string(point) + " " + name; }
 
@@ -169,7 +163,7 @@ SpiceLog Ngspice::run(const std::string& name, const std::string& deck) const {
   }
   if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
     throw Error("ngspice failed on " + (folder / "deck.sp").string() + ", see " + log_path);
-  return parse_log(read_text(log_path), log_path);
+  return parse_log(read_text(log_path, "ngspice log"), log_path);
 }
 
 std::string pdk_root_from_environment() {

@@ -18,6 +18,7 @@
 #include "ngspice.h"
 #include "recipe.h"
 #include "template.h"
+#include "text.h"
 
 namespace ocring {
 
@@ -42,17 +43,6 @@ const double supply_tolerance = 0.001;  // V
 const double slew_tolerance   = 1e-6;   // ns
 const double no_figure        = -1e29;
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-std::string plain(double value) {
-  std::ostringstream out;
-  out << std::setprecision(9) << value;
-  return out.str();
-}
-
 std::string ns(double value) { return plain(value) + "n"; }
 
 // 0.0186 -> 0p0186
@@ -63,20 +53,6 @@ std::string tag(double value) {
   return text;
 }
 
-std::string read_text(const std::string& path, const std::string& what) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot open " + what + " " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-std::string environment(const std::string& name) {
-  const char* value = std::getenv(name.c_str());
-  if (!value || !*value) throw Error(name + " is not set; the race bench runs as a signoff command");
-  return value;
-}
-
 double number(const std::string& text, const std::string& what) {
   errno = 0;
   char* stop = nullptr;
@@ -84,22 +60,6 @@ double number(const std::string& text, const std::string& what) {
   if (text.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
     throw Error(what + " \"" + text + "\" is not a number");
   return value;
-}
-
-// ports of the cell's .subckt line, in order
-std::vector<std::string> subckt_ports(const std::string& text, const std::string& cell, const std::string& path) {
-  std::istringstream lines(text);
-  std::string line;
-  while (std::getline(lines, line)) {
-    std::istringstream words(line);
-    std::string keyword, name;
-    words >> keyword >> name;
-    if (lower(keyword) != ".subckt" || lower(name) != lower(cell)) continue;
-    std::vector<std::string> ports;
-    for (std::string port; words >> port;) ports.push_back(port);
-    return ports;
-  }
-  throw Error(path + ": no .subckt " + cell);
 }
 
 void check_template(const Liberty& liberty, const LibertyGroup& timing, const std::string& table) {
@@ -346,13 +306,13 @@ double run_case(const Setup& setup, const Ngspice& ngspice, const std::string& w
 }  // namespace
 
 void race(const RaceOptions& options) {
-  std::string corner_name = environment("SIGNOFF_CORNER");
-  std::string header_path = environment("SIGNOFF_HEADER");
-  std::string netlist_path = environment("SIGNOFF_NETLIST");
-  std::string work = environment("SIGNOFF_DIR");
+  std::string corner_name = bench_variable("SIGNOFF_CORNER");
+  std::string header_path = bench_variable("SIGNOFF_HEADER");
+  std::string netlist_path = bench_variable("SIGNOFF_NETLIST");
+  std::string work = bench_variable("SIGNOFF_DIR");
 
   Setup setup;
-  setup.vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
+  setup.vdd = number(bench_variable("SIGNOFF_VDD"), "SIGNOFF_VDD");
   setup.recipe = read_recipe(options.cells_folder + "/" + options.cell + ".toml", options.cell);
   if (!setup.recipe.logic || setup.recipe.logic->kind != CellKind::FlipFlop)
     throw Error(setup.recipe.path + ": the race bench needs a flip-flop with a [logic] table");
