@@ -24,7 +24,7 @@ LIBERTY := $(BUILD)/lib/ocring_tt_1p20V_25C.lib $(BUILD)/lib/ocring_ss_1p08V_125
 # cells are generated side by side, one solver thread each
 MAKEFLAGS += --jobs=$(JOBS)
 
-.PHONY: all library cells views datasheet unit signoff test clean
+.PHONY: all library cells views datasheet upset-table unit signoff test clean
 
 all: library
 
@@ -73,6 +73,10 @@ views: library
 datasheet: library
 	$(OCRING) datasheet --corner tt --out doc/tables/datapoint_tt.rst
 	$(OCRING) datasheet --corner ss --out doc/tables/datapoint_ss.rst
+
+# upset tables, from the benches of the last signoff run
+upset-table:
+	$(PYTHON) tools/upset_table.py --run $(BUILD)/signoff/ocring --out doc/tables/upset.rst
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -105,22 +105,9 @@ T1 and T2 take opposite phases, so the input never fights it. The caps of the
 five-track row took MN2 and MNT2 from 1.21 um and MP3 and MPT2 from 1.63 and
 1.73 um, which cost X about 0.5 fC at the slow corner.
 
-The figures below come from a schematic-level ngspice study of the committed
-netlists, run on 2026-12-20 with the plan's injection (double exponential, 5 ps
-and 50 ps, no load on any output, from ``.ic`` states, flip judged 2 ns after
-the pulse) at tt 1.20 V 25 C and ss 1.08 V 125 C. The study is not kept in the
-project and signs nothing off; the critical-charge rows stay open until ``ocring
-qcrit`` runs on the extracted netlists.
-
-==========================  ==============  ==============
-Node (value held)           tt Qcrit (fC)   ss Qcrit (fC)
-==========================  ==============  ==============
-sg13g2_dlhq_1 qint (1)      8.80            6.97
-ocring_dlhq_1 X (1)         22.28           16.96
-ocring_dlhq_1 F (0)         33.68           24.75
-ocring_dlhq_1 Q (1)         23.99           17.65
-Ratio of weakest nodes      2.53            2.43
-==========================  ==============  ==============
+The sizes were chosen in a schematic-level ngspice study with the injection of
+section 7.1. The critical charges of the extracted cell, beside
+sg13g2_dlhq_1's, are given in section 7.
 
 An earlier run of the same study put the latch's setup time at 112 ps against
 101 ps for sg13g2_dlhq_1 (typical corner, 10 fF on Q), and its D-to-Q delay at
@@ -190,20 +177,8 @@ through TS2 by IS3, so IS3's PMOS and TS2 stand at the caps. The clock inverter
 is larger than the latch's because it drives four gates, and narrowing it
 lengthens clock-to-Q without moving any stored charge.
 
-The study of section 3.3 gave the figures below, in the phase in which each
-node holds. The kit's reference node is net6 of sg13g2_dfrbp_1, which holds
-while CLK = 1; its net9 is 0.05 fC weaker at tt, and net6 gives the lower ratio.
-
-=========================  =======  ==============  ==============
-Node (value held)          Phase    tt Qcrit (fC)   ss Qcrit (fC)
-=========================  =======  ==============  ==============
-sg13g2_dfrbp_1 net6 (1)    CLK = 1  9.35            7.39
-ocring_dfq_1 XM (1)        CLK = 1  24.76           19.51
-ocring_dfq_1 XM (0)        CLK = 1  26.11           18.78
-ocring_dfq_1 XS (1)        CLK = 0  22.66           17.39
-ocring_dfq_1 QB (1)        CLK = 0  24.25           17.88
-Ratio of weakest nodes              2.42            2.35
-=========================  =======  ==============  ==============
+The critical charges of the extracted cell in each phase, beside
+sg13g2_dfrbp_1's, are given in section 7.
 
 At the typical corner, with 0.1 ns slews and 10 fF on Q, the same study put the
 setup time for D falling at 142 ps (captured) and 159 ps (clock-to-Q pushed out

@@ -69,5 +69,5 @@ Liberty, tt and ss        ``build/lib/``, committed in lib/           ``ocring c
 Verilog                   ``build/verilog/CELL.v``                    ``ocring verilog``
 ========================  ==========================================  ==================
 
-The routed block and the upset study are not built yet; their sign-off rows are
-open in ``signoff/pending``.
+The routed block is not built yet, and its sign-off row is open in
+``signoff/pending``.

@@ -153,3 +153,29 @@ sg13g2_dfrbp_1.
 .. include:: tables/datapoint_tt.rst
 
 .. include:: tables/datapoint_ss.rst
+
+6.7 Race benches
+----------------
+
+The single clock inverter of ocring_dfq_1 leaves master and slave both partly
+open while CLK ramps, so two benches hold the flip-flop at the 0.50 ns clock
+slew cap, at tt and ss, with no load and with 0.3 pF on Q. ``race_falling_edge``
+holds Q through a falling CLK edge with D at the other level.
+``ocring race ocring_dfq_1`` (bench ``race_hold``) reads the hold table of
+that corner's Liberty at the cap and moves D exactly the hold time after the
+rising edge, for both data edges, every data slew of the table, and Q either
+at the captured level already or at the other one. Its figure is the least
+distance of Q from the wrong rail over VDD, from the time Q settles within 1 %
+of the captured rail (or from the edge, where Q holds it already) to 8 ns after
+the edge, so a clean capture reads 0.99 and a lost one reads 0. Both rows
+require 0.9 and passed in the clean-clone CI run of the characterisation
+commit (least 0.988 for the falling edge at ss, 0.99 at the hold time).
+
+6.8 Sign-off and run time
+-------------------------
+
+In the clean-clone CI run of the characterisation commit, pinned to two
+processors (``taskset -c 0,1``), the characterisation of the three cells at
+both corners took 291 s against the 6 minutes allowed, and signoff passed
+logic (13 items), liberty (41) and arcs (123) at tt and ss. The CI output
+prints the stage's time on the line ``stage characterise``.

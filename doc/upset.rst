@@ -95,3 +95,48 @@ ss      5.40         1 and 0     5.39
 ``Qcrit.InjectedCurrentIntegratesToTheCharge`` measures the injected current's
 integral in ngspice at the bench's time step: 6.03 fC for 6 fC and 64.30 fC
 for 64 fC, within the 1 % that the test allows.
+
+7.4 Node spacing from the GDS
+-----------------------------
+
+``upset/spacing.py`` reads each cell's GDS in KLayout, builds the nets from
+Activ cut by GatPoly, Cont, Metal1, Via1 and Metal2, and names them by the
+generator's labels on the text layer (63/0). A label names the Metal1 under
+it, and Metal2 only where no Metal1 lies below, since a Metal2 wire may cross
+a labelled trunk. For every pair of every phase in the recipe's table, the
+script reports the least distance between the source and drain Activ of the
+nets on one side and those on the other, rounded down to 1 nm. A missing
+label, a label on two nets, a side with no diffusion, and a pair net that the
+extracted netlist lacks or that reaches no source or drain all stop the run.
+``tests/py/test_spacing.py`` draws its layouts at test time, among them two
+labelled diffusions 1.995 um and 2.005 um apart, just inside and just outside
+the rule, and holds the script to both figures.
+
+7.5 QA fault
+------------
+
+``tests/faults/pair_spacing.patch``, a deliberate test bug that signoff
+applies to a copy of the project, holds one pair of ocring_dlhq_1 at 1.995 um,
+one 5 nm grid step inside the rule. Gates stand on a 0.24 um grid and a signal
+diffusion ends 0.065, 0.56 or 0.63 um from its gate, so no placement alone
+gives that distance. The patch lowers the spacing objective's cap to 2.00 um,
+so that Q's NMOS drain ends 2.315 um from F, and draws a pair net at the
+right end of an NMOS island 0.32 um further out. The walls follow the longer
+island, so the faulted latch stays clean in DRC and LVS, and the spacing row
+must fail on its figure.
+
+7.6 Results
+-----------
+
+The tables below are written by ``make upset-table`` from the logs of the
+qcrit and spacing benches in ``signoff run signoff/ocring.toml`` on this
+revision, run on 2026-12-20. Both cells meet the specification's limit of two
+times the kit cell's weakest node at tt and ss, and miss the stretch goal of
+three. The latch's weakest node is X at 1 (24.6 fC at tt) against
+sg13g2_dlhq_1's qint at 1 (8.8 fC). The flip-flop's weakest are the slave's
+XS at 1 and QB at 1 while CLK = 0 (19.6 to 19.7 fC at ss) against
+sg13g2_dfrbp_1's net6 at 1 at tt and net2 at 0 at ss. Every pair stands more
+than twice the 2.00 um rule apart, and the faults check of the same run caught
+the spacing fault (1.995 um against the 2.00 um row).
+
+.. include:: tables/upset.rst

@@ -63,8 +63,8 @@ def node_rows(corners):
 def table(header, rows):
     widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(f"{item:<{width}}" for item, width in zip(header, widths)), rule]
-    lines += ["  ".join(f"{item:<{width}}" for item, width in zip(row, widths)) for row in rows]
+    lines = [rule, "  ".join(f"{item:<{width}}" for item, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(f"{item:<{width}}" for item, width in zip(row, widths)).rstrip() for row in rows]
     return "\n".join(lines + [rule])
 
 

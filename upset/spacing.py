@@ -49,7 +49,7 @@ def read_pairs(path):
 
 
 def figure_name(cell, phase, number):
-    return f"{cell}_{re.sub(r'[^A-Za-z0-9]', '', phase)}_pair{number}_um"
+    return f"{re.sub(r'[^A-Za-z0-9_]', '_', cell)}_{re.sub(r'[^A-Za-z0-9]', '', phase)}_pair{number}_um"
 
 
 # -----------------------------------------------------------------------------
@@ -175,11 +175,7 @@ class Cell:
             raise SpacingError(f"{self.path}: label {text} of the pair table is missing from the layout")
         nets = {}
         for point in points:
-            net = None
-            for metal, name in ((self.metal1, "Metal1"), (self.metal2, "Metal2")):
-                net = self.l2n.probe_net(metal, point)
-                if net is not None:
-                    break
+            net = self.l2n.probe_net(self.metal1, point) or self.l2n.probe_net(self.metal2, point)
             if net is None:
                 raise SpacingError(f"{self.path}: label {text} at ({self.um(point.x):.3f}, {self.um(point.y):.3f}) "
                                    "stands on no Metal1 or Metal2")

@@ -303,7 +303,10 @@ def test_netlist_holds_the_pair_nets(tmp_path):
 
 def test_netlist_without_a_pair_net_fails(tmp_path):
     two_diffusions(tmp_path, 2.005)
-    path = netlist(tmp_path, EXTRACTED.replace("B__2", "N1").replace("R0 B N1", "R0 N2 N1").replace(" B G ", " G "))
+    path = netlist(tmp_path, ".subckt trial_pair A G VDD VSS\n"
+                             "X0 A G VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n"
+                             "X1 VSS G N1 VSS sg13_lv_nmos w=0.6u l=0.13u\n"
+                             ".ends trial_pair\n")
     fails(tmp_path, "the extracted trial_pair has no net B", netlist=path)
 
 
