@@ -41,15 +41,6 @@ std::string squeezed(std::string text) {
   return text;
 }
 
-double number(const std::string& text, const std::string& what) {
-  errno = 0;
-  char* stop = nullptr;
-  double value = std::strtod(text.c_str(), &stop);
-  if (text.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
-    throw Error(what + " \"" + text + "\" is not a number");
-  return value;
-}
-
 std::string at(const Liberty& liberty, const LibertyGroup& group) {
   return liberty.path + ":" + std::to_string(group.line) + ": ";
 }
@@ -57,7 +48,7 @@ std::string at(const Liberty& liberty, const LibertyGroup& group) {
 double attribute(const Liberty& liberty, const LibertyGroup& group, const std::string& name) {
   const std::string* value = group.attribute(name);
   if (!value) throw Error(at(liberty, group) + "no " + name);
-  return number(*value, at(liberty, group) + name);
+  return parse_number(*value, at(liberty, group) + name);
 }
 
 // -----------------------------------------------------------------------------

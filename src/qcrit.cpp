@@ -360,7 +360,7 @@ std::string upset_name(const UpsetResult& r) {
 // -----------------------------------------------------------------------------
 void run_qcrit(const QcritOptions& options) {
   std::string corner = bench_variable("SIGNOFF_CORNER");
-  double vdd = std::stod(bench_variable("SIGNOFF_VDD"));
+  double vdd = parse_number(bench_variable("SIGNOFF_VDD"), "SIGNOFF_VDD");
   std::string header = read_text(bench_variable("SIGNOFF_HEADER"), "SIGNOFF_HEADER");
   std::string folder = bench_variable("SIGNOFF_DIR");
   std::string netlist = bench_variable("SIGNOFF_NETLIST");

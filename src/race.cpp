@@ -53,15 +53,6 @@ std::string tag(double value) {
   return text;
 }
 
-double number(const std::string& text, const std::string& what) {
-  errno = 0;
-  char* stop = nullptr;
-  double value = std::strtod(text.c_str(), &stop);
-  if (text.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
-    throw Error(what + " \"" + text + "\" is not a number");
-  return value;
-}
-
 void check_template(const Liberty& liberty, const LibertyGroup& timing, const std::string& table) {
   const std::vector<const LibertyGroup*> groups = timing.children(table);
   if (groups.empty()) throw Error(liberty.path + ":" + std::to_string(timing.line) + ": hold_rising has no " + table);
@@ -106,7 +97,7 @@ HoldColumn hold_at_cap(const Liberty& liberty, const std::string& cell, const st
                         " has no max_transition");
 
   HoldColumn out;
-  out.clock_slew = number(*cap, liberty.path + ": " + cell + " " + clock + " max_transition");
+  out.clock_slew = parse_number(*cap, liberty.path + ": " + cell + " " + clock + " max_transition");
   std::vector<const LibertyGroup*> timings = find_timing(find_pin(liberty, group, data), clock, "hold_rising");
   if (timings.size() != 1)
     throw Error(liberty.path + ": " + cell + " pin " + data + " has " + std::to_string(timings.size()) +
@@ -149,8 +140,8 @@ Waveform parse_waveform(const std::string& text, const std::string& path) {
       continue;
     }
     if (items.size() != 2) throw Error(at + "expected a time and one value");
-    double time = number(items[0], at + "time");
-    double value = number(items[1], at + "value");
+    double time = parse_number(items[0], at + "time");
+    double value = parse_number(items[1], at + "value");
     if (!out.time.empty() && time < out.time.back()) throw Error(at + "time runs backwards");
     out.time.push_back(time);
     out.value.push_back(value);
@@ -312,7 +303,7 @@ void race(const RaceOptions& options) {
   std::string work = bench_variable("SIGNOFF_DIR");
 
   Setup setup;
-  setup.vdd = number(bench_variable("SIGNOFF_VDD"), "SIGNOFF_VDD");
+  setup.vdd = parse_number(bench_variable("SIGNOFF_VDD"), "SIGNOFF_VDD");
   setup.recipe = read_recipe(options.cells_folder + "/" + options.cell + ".toml", options.cell);
   if (!setup.recipe.logic || setup.recipe.logic->kind != CellKind::FlipFlop)
     throw Error(setup.recipe.path + ": the race bench needs a flip-flop with a [logic] table");

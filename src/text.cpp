@@ -5,6 +5,8 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cerrno>
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
@@ -23,6 +25,15 @@ std::string plain(double value) {
   std::ostringstream out;
   out << std::setprecision(9) << value;
   return out.str();
+}
+
+double parse_number(const std::string& text, const std::string& what) {
+  errno = 0;
+  char* stop = nullptr;
+  double value = std::strtod(text.c_str(), &stop);
+  if (text.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
+    throw Error(what + " \"" + text + "\" is not a number");
+  return value;
 }
 
 std::string read_text(const std::string& path, const std::string& what) {
