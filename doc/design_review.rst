@@ -35,9 +35,9 @@ routing change that finding 11 forced.
      - CI came to 82 to 105 minutes on two cores against 60.
      - blocker
      - Secant constraint search, ``.ic`` starts, one upset run inside sign-off.
-     - Open: the stage times printed by ``.ci/run`` cover build, unit tests and
-       sign-off today; characterisation and the timed two-core run come with
-       the Liberty issue.
+     - The stage times printed by ``.ci/run``; the clean-clone run pinned to
+       two processors characterised the three cells at both corners in
+       291 s (section 6.8).
    * - 2
      - Gate heads off the Metal1 grid; Metal1 of two nets 0.095 apart.
      - major
@@ -49,18 +49,19 @@ routing change that finding 11 forced.
      - A spacing fault made by moving an island in the GDS is a crash.
      - major
      - The fault is a patch that holds one latch pair at 1.995 um.
-     - Open: comes with the spacing script of the upset study
-       (``library:fault:pair_spacing`` in ``signoff/pending``).
+     - The [[fault]] entry ``tests/faults/pair_spacing.patch``, caught by
+       signoff's faults check on spec row pair_spacing (section 7.5).
    * - 4
      - The charge hand check judged a flip unlike the bench.
      - major
      - A 10 fF node with an ideal comparator, 6.0 fC (tt) and 5.4 fC (ss).
-     - Open: comes with ``ocring qcrit`` (upset study).
+     - ``Qcrit.ComparatorFixtureFlipsAtHalfTheSupplyCharge`` (section 7.3).
    * - 5
      - PDK set in the deck is read after .spiceinit.
      - major
      - PDK and PDK_ROOT in each child's environment, own .spiceinit.
-     - Open: comes with ``ocring characterise`` (Liberty issue).
+     - ``NgspiceRun.KitModelsLoadWhileThePdkVariableNamesAnotherKit`` and
+       ``NgspiceRun.MissingKitNamesItsPath`` (PDK_ROOT pointed at nokit).
    * - 6
      - fill_1 broke Activ and pSD rules, alone and between two cells.
      - major
@@ -71,7 +72,8 @@ routing change that finding 11 forced.
      - The flip-flop race rule cannot hold at slow clock slews.
      - major
      - Hold at every clock slew, CLK max_transition 0.50 ns, race bench.
-     - Open: comes with the flip-flop.
+     - Spec rows race_hold_high, race_hold_low and race_hold_at_liberty at tt
+       and ss; signoff arcs on the hold tables (section 6.7).
    * - 8
      - A conflict limit does not bound CP-SAT's optimisation.
      - major
@@ -140,9 +142,10 @@ column says whether it is fixed, already handled, not built yet or still open.
      - major
      - Measure setup and every min_pulse_width with Q at its
        max_capacitance, judged by the state kept after closing.
-     - Still open, not built: characterisation comes with the Liberty issue
-       (``library:bench:constraint_load``). The review of section 5.7 ran the
-       flip-flop's case (R1) and found it real.
+     - Still open: the Liberty's constraints are taken with 1 fF on Q, as
+       signoff checks them, and the bench at 0.3 pF is not built
+       (``library:bench:constraint_load``). The reviews of sections 5.7 (R1)
+       and 5.8 (C1) ran the flip-flop's case and found it real.
    * - 2.2
      - The pairs left out F, which T2 joins to X in hold; I2 and I3 could
        share an island and put Q 0.64 um from F.
@@ -451,9 +454,10 @@ are below.
      - Eight bisection steps over 64 fC leave a 0.25 fC bracket, wider than
        the 2 % of 6.0 fC that the study's hand check allows.
      - major
-     - The bench must bisect further (ten steps or more) before the check is
-       written; the tolerance is not eased.
-     - Open: ``ocring:spec:qcrit_latch`` states it.
+     - Fixed: the bench bisects 11 steps after its bracket and reports the
+       bracket's middle, 0.03 fC over 0 to 64 fC; the tolerance is not eased.
+     - ``Qcrit.ComparatorFixtureFlipsAtHalfTheSupplyCharge`` (5.98 fC against
+       6.00 at tt, 5.39 against 5.40 at ss, section 7.3).
    * - R4
      - In the reset trial, the NMOS gated by M joins NM to FM whenever M = 1,
        and the one gated by XS joins NS to QB; a phase-only table cannot say
