@@ -365,25 +365,37 @@ void run_qcrit(const QcritOptions& options) {
   std::string folder = bench_variable("SIGNOFF_DIR");
   std::string netlist = bench_variable("SIGNOFF_NETLIST");
 
-  // The kit cells are extracted here, under a lock, as the corners of one
-  // signoff run may call this command side by side.
+  // The kit cells are extracted here, and their netlists copied into this
+  // run's folder under a lock, as the corners of one signoff run call this
+  // command side by side and each extraction rewrites the shared files.
   std::vector<std::string> ocring_cells{"ocring_dlhq_1", "ocring_dfq_1"};
+  std::vector<std::string> kit_cells{"sg13g2_dlhq_1", "sg13g2_dfrbp_1"};
+  std::string own_netlists = folder + "/kit";
   {
     fs::create_directories(options.extracted);
+    fs::create_directories(own_netlists);
     std::string lock_path = options.extracted + "/.qcrit.lock";
     int lock = ::open(lock_path.c_str(), O_CREAT | O_RDWR, 0644);
     if (lock < 0 || ::flock(lock, LOCK_EX) != 0) throw Error("cannot lock " + lock_path);
-    std::string command = "signoff extract " + options.config + " sg13g2_dlhq_1 sg13g2_dfrbp_1 > " + folder +
-                          "/extract.log 2>&1";
+    std::string command = "signoff extract " + options.config;
+    for (const std::string& cell : kit_cells) command += " " + cell;
+    command += " > " + folder + "/extract.log 2>&1";
     int status = std::system(command.c_str());
+    std::error_code copied;
+    for (const std::string& cell : kit_cells) {
+      if (status != 0 || copied) break;
+      fs::copy_file(options.extracted + "/" + cell + ".spice", own_netlists + "/" + cell + ".spice",
+                    fs::copy_options::overwrite_existing, copied);
+    }
     ::flock(lock, LOCK_UN);
     ::close(lock);
     if (status != 0) throw Error("signoff extract failed; see " + folder + "/extract.log");
+    if (copied) throw Error("cannot copy the kit netlists into " + own_netlists + ": " + copied.message());
   }
 
   std::vector<UpsetTarget> targets;
   for (const std::string& cell : ocring_cells) targets.push_back(recipe_target(options.cells_folder, cell, netlist));
-  std::vector<UpsetTarget> kit = read_kit_targets(options.kit_nodes, options.extracted);
+  std::vector<UpsetTarget> kit = read_kit_targets(options.kit_nodes, own_netlists);
   targets.insert(targets.end(), kit.begin(), kit.end());
 
   Ngspice ngspice(folder, pdk_root_from_environment());
