@@ -686,6 +686,20 @@ class ConstraintBench {
 // -----------------------------------------------------------------------------
 // Pin capacitance, passive energy and leakage
 // -----------------------------------------------------------------------------
+// an input that rises at 1 ns and falls once the rise has settled, with the
+// light load of the searches
+Point toggle_point(const CharacteriseSettings& s, const std::string& pin, double slew) {
+  Point point;
+  double ramp = slew / 0.6;
+  double wait = s.settle + s.load_settle * s.constraint_load;
+  point.params[lower(pin) + "_r"] = ramp;
+  point.params[lower(pin) + "_t0"] = 1.0;
+  point.params[lower(pin) + "_t1"] = 1.0 + ramp + wait;
+  point.params["cl"] = s.constraint_load;
+  point.stop = 1.0 + 2 * (ramp + wait);
+  return point;
+}
+
 // charge drawn from the pin's driver over each edge, over the swing
 std::pair<double, double> pin_capacitance(const Bench& bench, const std::string& pin, const std::map<std::string, int>& levels,
                                           std::optional<int> stored) {
@@ -696,17 +710,11 @@ std::pair<double, double> pin_capacitance(const Bench& bench, const std::string&
   deck.waves = {Wave{pin, 0, 2}};
   deck.levels = levels;
   deck.stored = stored;
-  Point point;
-  double ramp = s.capacitance_slew / 0.6;
-  double wait = s.settle + s.load_settle * s.constraint_load;
-  point.params[lower(pin) + "_r"] = ramp;
-  point.params[lower(pin) + "_t0"] = 1.0;
-  point.params[lower(pin) + "_t1"] = 1.0 + ramp + wait;
-  point.params["cl"] = s.constraint_load;
-  point.stop = 1.0 + 2 * (ramp + wait);
+  Point point = toggle_point(s, pin, s.capacitance_slew);
+  double second = point.params.at(lower(pin) + "_t1");
   Measures m{point, vdd};
-  m.charge("rise", "v" + lower(pin), 1.0, 1.0 + ramp + wait);
-  m.charge("fall", "v" + lower(pin), 1.0 + ramp + wait, point.stop);
+  m.charge("rise", "v" + lower(pin), 1.0, second);
+  m.charge("fall", "v" + lower(pin), second, point.stop);
   deck.points.push_back(point);
   SpiceLog log = bench.run(deck.title, deck);
   std::string what = bench.cell().recipe.name + " " + deck.title;
@@ -726,16 +734,9 @@ PassiveEnergy passive_energy(const Bench& bench, const std::string& pin, const s
   deck.waves = {Wave{pin, 0, 2}};
   deck.levels = levels;
   deck.stored = stored;
-  double wait = s.settle + s.load_settle * s.constraint_load;
   for (double slew : slews) {
-    Point point;
-    double ramp = slew / 0.6;
-    double second = 1.0 + ramp + wait;
-    point.params[lower(pin) + "_r"] = ramp;
-    point.params[lower(pin) + "_t0"] = 1.0;
-    point.params[lower(pin) + "_t1"] = second;
-    point.params["cl"] = s.constraint_load;
-    point.stop = second + ramp + wait;
+    Point point = toggle_point(s, pin, slew);
+    double second = point.params.at(lower(pin) + "_t1");
     Measures m{point, vdd};
     m.charge("rise", "vdd", 1.0, second);
     m.charge("fall", "vdd", second, point.stop);
@@ -924,8 +925,6 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
         run.slews = s.slews;
         job.delays.push_back({run, {}});
       }
-      std::map<std::string, int> levels;
-      for (const std::string& other : others) levels[other] = 0;
       job.capacitances.push_back({pin, {}});
     }
     return;
