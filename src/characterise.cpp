@@ -1183,8 +1183,24 @@ void characterise(const CharacteriseOptions& options) {
       corners.push_back(k);
   if (corners.empty()) throw Error("no corner of " + settings.path + " was asked for");
 
+  // cells with no MOS carry their area only and take no ngspice run
   std::vector<CellUnderTest> cells;
-  for (const std::string& name : options.cells) cells.push_back(load_cell(options, name));
+  std::vector<CellTiming> physical;
+  for (const std::string& name : options.cells) {
+    std::string folder = options.cells_folder;
+    Recipe recipe = read_recipe(folder + "/" + name + ".toml", name);
+    if (!recipe.mos_free()) {
+      cells.push_back(load_cell(options, name));
+      continue;
+    }
+    check_recipe(recipe, read_schematic(folder + "/" + name + ".spice", name));
+    CellTiming cell;
+    cell.name = name;
+    cell.area = lef_area(options.lef + "/" + name + ".lef");
+    cell.filler = recipe.cell_class == CellClass::Spacer;
+    cell.welltap = recipe.cell_class == CellClass::Welltap;
+    physical.push_back(cell);
+  }
 
   std::vector<std::unique_ptr<CellJob>> jobs;
   for (size_t corner : corners)
@@ -1203,6 +1219,7 @@ void characterise(const CharacteriseOptions& options) {
   for (size_t corner : corners) {
     std::vector<CellTiming> timing;
     for (size_t k = 0; k < cells.size(); ++k) timing.push_back(assemble(*jobs[index++], settings));
+    timing.insert(timing.end(), physical.begin(), physical.end());
     std::string name = settings.liberty_names[corner];
     write_liberty(options.out + "/" + name + ".lib", name, settings.corners[corner], timing);
     std::cout << "wrote " << options.out << "/" << name << ".lib\n";

@@ -147,6 +147,8 @@ std::string rst_table(const std::vector<std::vector<std::string>>& rows) {
 // -----------------------------------------------------------------------------
 DatapointCell inverter_point(const std::string& name) { return {name, "A", "Y", "combinational", "", "", "", ""}; }
 
+DatapointCell buffer_point(const std::string& name) { return {name, "A", "X", "combinational", "", "", "", ""}; }
+
 DatapointCell latch_point(const std::string& name) {
   return {name, "D", "Q", "combinational", "D", "GATE", "setup_falling", "hold_falling"};
 }
@@ -158,6 +160,7 @@ DatapointCell flip_flop_point(const std::string& name) {
 const std::vector<DatasheetPair>& datasheet_pairs() {
   static const std::vector<DatasheetPair> pairs{
       {inverter_point("ocring_inv_1"), inverter_point("sg13g2_inv_1")},
+      {buffer_point("ocring_buf_1"), buffer_point("sg13g2_buf_1")},
       {latch_point("ocring_dlhq_1"), latch_point("sg13g2_dlhq_1")},
       {flip_flop_point("ocring_dfq_1"), flip_flop_point("sg13g2_dfrbp_1")},
   };

@@ -28,6 +28,7 @@ struct DatapointCell {
 };
 
 DatapointCell inverter_point(const std::string& name);
+DatapointCell buffer_point(const std::string& name);
 DatapointCell latch_point(const std::string& name);
 DatapointCell flip_flop_point(const std::string& name);
 

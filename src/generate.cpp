@@ -12,6 +12,7 @@
 #include "cdl.h"
 #include "gds.h"
 #include "lef.h"
+#include "physical.h"
 
 namespace ocring {
 
@@ -46,6 +47,13 @@ Generated build_cell(const Template& tech, const Sources& sources, const std::st
   check_recipe(recipe, circuit);
 
   Generated g;
+  if (recipe.mos_free()) {
+    g.cell = physical_cell(circuit, recipe);
+    g.placement.sites = recipe.sites;
+    g.placement.width = recipe.sites * tech.site_width;
+    g.layout = physical_layout(tech, g.cell);
+    return g;
+  }
   g.cell = make_cell(tech, circuit, recipe);
   Budget budget(recipe.work.value_or(tech.work));
 

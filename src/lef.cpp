@@ -29,6 +29,15 @@ void rects(std::ostringstream& out, const char* layer, std::vector<Rect> list, c
     out << indent << "  RECT " << um(r.x1) << " " << um(r.y1) << " " << um(r.x2) << " " << um(r.y2) << " ;\n";
 }
 
+const char* lef_class(CellClass kind) {
+  switch (kind) {
+    case CellClass::Spacer: return "CORE SPACER";
+    case CellClass::Welltap: return "CORE WELLTAP";
+    case CellClass::Core: break;
+  }
+  return "CORE";
+}
+
 }  // namespace
 
 std::string site_lef(const Template& tech) {
@@ -54,7 +63,7 @@ std::string cell_lef(const Template& tech, const Cell& cell, const Layout& layou
       << "BUSBITCHARS \"[]\" ;\n"
       << "DIVIDERCHAR \"/\" ;\n\n"
       << "MACRO " << name << "\n"
-      << "  CLASS CORE ;\n"
+      << "  CLASS " << lef_class(cell.recipe.cell_class) << " ;\n"
       << "  ORIGIN 0 0 ;\n"
       << "  FOREIGN " << name << " 0 0 ;\n"
       << "  SIZE " << um(layout.width) << " BY " << um(layout.height) << " ;\n"

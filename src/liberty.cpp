@@ -190,6 +190,12 @@ void check_cell(const CellTiming& cell, const std::string& path, LibertyWriter& 
   std::string at = path + ": cell " + cell.name + ": ";
   if (!plain_name(cell.name)) throw Error(path + ": cell name \"" + cell.name + "\" is not a plain name");
   if (!std::isfinite(cell.area) || cell.area <= 0) throw Error(at + "area must be positive");
+  if (cell.filler && cell.welltap) throw Error(at + "is marked both fill and tap");
+  if (cell.filler || cell.welltap) {
+    if (!cell.pins.empty() || !cell.arcs.empty() || !cell.passive.empty() || !cell.leakage.empty())
+      throw Error(at + "a fill or tap cell carries no pins, arcs or leakage");
+    return;
+  }
   if (cell.pins.empty()) throw Error(at + "has no pins");
 
   // pins
@@ -265,6 +271,11 @@ void check_cell(const CellTiming& cell, const std::string& path, LibertyWriter& 
 void write_cell(std::ostringstream& out, const CellTiming& cell, LibertyWriter& writer) {
   out << "  cell (" << cell.name << ") {\n";
   out << "    area : " << number(cell.area) << ";\n";
+  if (cell.filler || cell.welltap) {
+    out << "    dont_touch : true;\n";
+    out << "    dont_use : true;\n";
+    if (cell.filler) out << "    is_filler_cell : true;\n";
+  }
 
   // leakage by state
   if (!cell.leakage.empty()) {

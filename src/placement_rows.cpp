@@ -93,7 +93,13 @@ void Model::build_devices() {
     shares_right_.push_back(new_bool());
   }
 
-  // diffusion sharing between neighbours in one row
+  // diffusion sharing between neighbours in one row; a recipe that keeps
+  // each device in its own ring still joins the fingers of one device
+  auto same_device = [&](int d, int e) {
+    for (const std::vector<int>& group : cell_.fingers)
+      if (std::count(group.begin(), group.end(), d) && std::count(group.begin(), group.end(), e)) return true;
+    return false;
+  };
   std::vector<sat::LinearExpr> left_sum(count), right_sum(count);
   for (Polarity row : {Polarity::N, Polarity::P}) {
     const std::vector<int>& devices = cell_.row(row);
@@ -104,6 +110,7 @@ void Model::build_devices() {
         const Device& b = cell_.device(e);
         for (const std::string& net : {a.source, a.drain}) {
           if (net != b.source && net != b.drain) continue;
+          if (!cell_.recipe.sharing && !cell_.nets.at(net).series && !same_device(d, e)) continue;
           sat::BoolVar share = new_bool();
           builder.AddImplication(share, net == a.drain ? flip_[d].Not() : flip_[d]);
           builder.AddImplication(share, net == b.source ? flip_[e].Not() : flip_[e]);

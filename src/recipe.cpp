@@ -70,19 +70,43 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
   if (!name) throw Error(path + ": [cell] needs name");
   if (*name != cell) throw Error(path + ": names cell " + *name + ", expected " + cell);
   recipe.name = *name;
+  static const std::set<std::string> cell_keys{"name", "function", "power", "ground", "folding", "sharing", "class", "sites"};
   if (const toml::table* head = root["cell"].as_table())
-    for (const auto& [key, value] : *head) {
-      std::string k(key.str());
-      if (k != "name" && k != "function" && k != "power" && k != "ground" && k != "folding")
-        throw Error(at(path, value) + "unknown key cell." + k);
-    }
+    for (const auto& [key, value] : *head)
+      if (!cell_keys.count(std::string(key.str()))) throw Error(at(path, value) + "unknown key cell." + std::string(key.str()));
   recipe.function = root["cell"]["function"].value_or(std::string());
   recipe.power = root["cell"]["power"].value_or(std::string("VDD"));
   recipe.ground = root["cell"]["ground"].value_or(std::string("VSS"));
-  if (const toml::node* folding = root["cell"]["folding"].node()) {
-    auto flag = folding->value<bool>();
-    if (!flag) throw Error(at(path, *folding) + "cell.folding must be true or false");
-    recipe.folding = *flag;
+  for (const char* key : {"folding", "sharing"})
+    if (const toml::node* node = root["cell"][key].node()) {
+      auto flag = node->value<bool>();
+      if (!node->is_boolean() || !flag) throw Error(at(path, *node) + "cell." + key + " must be true or false");
+      (std::string(key) == "folding" ? recipe.folding : recipe.sharing) = *flag;
+    }
+
+  // MOS-free cells: a class, a width in sites and nothing that needs a device
+  if (const toml::node* kind = root["cell"]["class"].node()) {
+    auto text = kind->value<std::string>();
+    if (text && *text == "core") recipe.cell_class = CellClass::Core;
+    else if (text && *text == "spacer") recipe.cell_class = CellClass::Spacer;
+    else if (text && *text == "welltap") recipe.cell_class = CellClass::Welltap;
+    else throw Error(at(path, *kind) + "cell.class must be core, spacer or welltap");
+  }
+  if (const toml::node* sites = root["cell"]["sites"].node()) {
+    auto count = sites->is_integer() ? sites->value<int64_t>() : std::nullopt;
+    if (!recipe.mos_free()) throw Error(at(path, *sites) + "cell.sites belongs to a spacer or welltap cell; a core cell's width is placed");
+    if (!count || *count < 1 || *count > 64) throw Error(at(path, *sites) + "cell.sites must be a whole number of sites from 1 to 64");
+    recipe.sites = static_cast<int>(*count);
+  }
+  if (recipe.mos_free()) {
+    std::string where = recipe.name + " is a cell with no MOS, so ";
+    if (recipe.sites == 0) throw Error(at(path, *root["cell"].node()) + where + "it needs cell.sites");
+    for (const char* key : {"folding", "sharing"})
+      if (const toml::node* node = root["cell"][key].node())
+        throw Error(at(path, *node) + where + "cell." + key + ", which concerns devices, does not apply");
+    for (const char* table : {"pins", "pair", "logic", "solver"})
+      if (const toml::node* node = root.get(table))
+        throw Error(at(path, *node) + where + "[" + table + "], which names pins, nets or devices, does not apply");
   }
 
   // pins in file order
@@ -201,6 +225,15 @@ void check_recipe(const Recipe& recipe, const Circuit& circuit) {
   }
   if (!is_port(recipe.power) || !is_port(recipe.ground))
     throw Error(where + ": " + circuit.name + " must have ports " + recipe.power + " and " + recipe.ground);
+
+  // a MOS-free cell holds its ports only, every other cell its devices
+  if (recipe.mos_free() && !circuit.devices.empty()) {
+    const Device& d = circuit.devices.front();
+    throw Error(circuit.path + ":" + std::to_string(d.line) + ": " + circuit.name + " is a cell with no MOS (" + where +
+                "), yet its schematic holds device " + d.name);
+  }
+  if (!recipe.mos_free() && circuit.devices.empty())
+    throw Error(circuit.path + ":" + std::to_string(circuit.line) + ": .subckt " + circuit.name + " holds no device");
 
   // bodies tie to the rails
   for (const Device& d : circuit.devices) {

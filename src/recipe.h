@@ -15,6 +15,9 @@ namespace ocring {
 
 enum class Direction { Input, Output, Power, Ground };
 
+// LEF class of the cell; spacer and welltap cells hold no MOS.
+enum class CellClass { Core, Spacer, Welltap };
+
 struct Pin {
   std::string name;
   Direction direction;
@@ -49,10 +52,14 @@ struct Recipe {
   std::string power = "VDD";
   std::string ground = "VSS";
   bool folding = true;    // devices above the island cap may be drawn as fingers
+  bool sharing = true;    // devices may share diffusion, and so a ring
+  CellClass cell_class = CellClass::Core;
+  int sites = 0;          // MOS-free cells only
   std::vector<SensitivePair> pairs;
   std::optional<double> work;
   std::optional<Logic> logic;
 
+  bool mos_free() const { return cell_class != CellClass::Core; }
   const Pin* pin(const std::string& net) const;
   // every net of the pair table, sorted, each once
   std::vector<std::string> pair_nets() const;

@@ -125,6 +125,7 @@ Circuit read_schematic(const std::string& path, const std::string& cell) {
       if (found) fail(logical.line, "second .subckt " + cell);
       inside = found = true;
       circuit.name = words[1];
+      circuit.line = logical.line;
       for (size_t i = 2; i < words.size(); ++i) {
         if (words[i].find('=') != std::string::npos) fail(logical.line, "parameters on the .subckt line are not supported");
         circuit.ports.push_back(words[i]);
@@ -197,7 +198,6 @@ Circuit read_schematic(const std::string& path, const std::string& cell) {
   }
   if (inside) throw Error(path + ": .subckt " + cell + " has no .ends");
   if (!found) throw Error(path + ": no .subckt " + cell);
-  if (circuit.devices.empty()) throw Error(path + ": .subckt " + cell + " holds no device");
   return circuit;
 }
 

@@ -29,6 +29,7 @@ struct Circuit {
   std::string path;
   std::vector<std::string> ports;
   std::vector<Device> devices;
+  int line = 0;  // of the .subckt
 
   std::vector<std::string> nets() const;  // sorted, ports and inner nets
 };

@@ -88,6 +88,8 @@ struct CellTiming {
   std::string name;
   CellKind kind = CellKind::Combinational;
   double area = 0;      // um2
+  bool filler = false;  // no MOS and no pins: fill cells
+  bool welltap = false; // no MOS and no pins: tap cells
   std::string clock;    // latch enable or flip-flop clock
   std::string data;
   std::string output;

@@ -41,8 +41,7 @@ std::string flat(const std::string& name, const std::string& shape, double value
          "\");\n        }\n";
 }
 
-// A latch whose tables are flat, so the point reads the values given.
-std::string latch_library(double setup_rise, double setup_fall, const std::string& time_unit = "1ns") {
+std::string library_head(const std::string& time_unit) {
   return "library (flat) {\n"
          "  time_unit : \"" + time_unit + "\";\n"
          "  voltage_unit : \"1V\";\n"
@@ -65,7 +64,12 @@ std::string latch_library(double setup_rise, double setup_fall, const std::strin
          "    variable_2 : related_pin_transition;\n"
          "    index_1 (\"0.01, 1.0\");\n"
          "    index_2 (\"0.01, 1.0\");\n"
-         "  }\n"
+         "  }\n";
+}
+
+// A latch whose tables are flat, so the point reads the values given.
+std::string latch_library(double setup_rise, double setup_fall, const std::string& time_unit = "1ns") {
+  return library_head(time_unit) +
          "  cell (latch) {\n"
          "    area : 10.5;\n"
          "    cell_leakage_power : 120;\n"
@@ -95,6 +99,31 @@ std::string latch_library(double setup_rise, double setup_fall, const std::strin
          "      internal_power () {\n"
          "        related_pin : \"D\";\n" +
          flat("rise_power", "energy_2x2", 0.004) + flat("fall_power", "energy_2x2", 0.003) +
+         "      }\n"
+         "    }\n"
+         "  }\n"
+         "}\n";
+}
+
+// A buffer with flat tables, its output named as given.
+std::string buffer_library(double rise, double fall, const std::string& output = "X") {
+  return library_head("1ns") +
+         "  cell (buffer) {\n"
+         "    area : 29.0304;\n"
+         "    cell_leakage_power : 92.5;\n"
+         "    pin (A) {\n"
+         "      direction : input;\n"
+         "    }\n"
+         "    pin (" + output + ") {\n"
+         "      direction : output;\n"
+         "      timing () {\n"
+         "        related_pin : \"A\";\n"
+         "        timing_type : combinational;\n" +
+         flat("cell_rise", "delay_2x2", rise) + flat("cell_fall", "delay_2x2", fall) +
+         "      }\n"
+         "      internal_power () {\n"
+         "        related_pin : \"A\";\n" +
+         flat("rise_power", "energy_2x2", 0.005) + flat("fall_power", "energy_2x2", 0.009) +
          "      }\n"
          "    }\n"
          "  }\n"
@@ -152,6 +181,60 @@ TEST(Datasheet, InverterHasNoConstraints) {
   EXPECT_FALSE(point.hold);
   EXPECT_GT(point.delay_rise, 0);
   EXPECT_GT(point.energy, 0);
+}
+
+// sg13g2_buf_1 of the typical kit Liberty, A to X, on the same grid as the
+// flip-flop's delay tables.
+TEST(Datasheet, KitBufferAgreesWithAHandInterpolation) {
+  Liberty kit = read_liberty(kit_typical);
+  Datapoint point = read_datapoint(kit, buffer_point("sg13g2_buf_1"));
+
+  double slew = (0.1 - 0.0966) / (0.174 - 0.0966);
+  double load = (0.02 - 0.001) / (0.0234 - 0.001);
+  double rise = bilinear(0.0829743, 0.149228, 0.103788, 0.170779, slew, load);
+  double fall = bilinear(0.0854813, 0.142136, 0.105421, 0.163464, slew, load);
+  double rise_energy = bilinear(0.00544305, 0.00577911, 0.00548104, 0.00572757, slew, load);
+  double fall_energy = bilinear(0.00537903, 0.0057855, 0.0054384, 0.005791, slew, load);
+
+  const double tight = 1e-6;
+  EXPECT_EQ(point.cell, "sg13g2_buf_1");
+  EXPECT_NEAR(point.area, 7.2576, tight);
+  EXPECT_NEAR(point.leakage, 110.317, tight);
+  EXPECT_NEAR(point.delay_rise, 1000 * rise, tight);
+  EXPECT_NEAR(point.delay_fall, 1000 * fall, tight);
+  EXPECT_NEAR(point.energy, 1000 * (rise_energy + fall_energy), tight);
+  EXPECT_FALSE(point.setup);
+  EXPECT_FALSE(point.hold);
+
+  EXPECT_GT(point.delay_rise, 120);
+  EXPECT_LT(point.delay_rise, 160);
+}
+
+TEST(Datasheet, BufferReadsItsFlatTables) {
+  Datapoint point = read_datapoint(parse_liberty(buffer_library(0.12, 0.11), "flat.lib"), buffer_point("buffer"));
+  EXPECT_NEAR(point.delay_rise, 120, 1e-9);
+  EXPECT_NEAR(point.delay_fall, 110, 1e-9);
+  EXPECT_NEAR(point.energy, 14, 1e-9);
+  EXPECT_NEAR(point.leakage, 92.5, 1e-9);
+  EXPECT_NEAR(point.area, 29.0304, 1e-9);
+  EXPECT_FALSE(point.setup);
+}
+
+TEST(Datasheet, BufferStandsAfterTheInverterBesideTheKitBuffer) {
+  const std::vector<DatasheetPair>& pairs = datasheet_pairs();
+  std::vector<std::string> own, kit;
+  for (const DatasheetPair& pair : pairs) {
+    own.push_back(pair.own.name);
+    kit.push_back(pair.kit.name);
+  }
+  EXPECT_EQ(own, (std::vector<std::string>{"ocring_inv_1", "ocring_buf_1", "ocring_dlhq_1", "ocring_dfq_1"}));
+  EXPECT_EQ(kit, (std::vector<std::string>{"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"}));
+  for (const DatapointCell& cell : {pairs[1].own, pairs[1].kit}) {
+    EXPECT_EQ(cell.input, "A");
+    EXPECT_EQ(cell.output, "X");
+    EXPECT_EQ(cell.delay_type, "combinational");
+    EXPECT_TRUE(cell.data.empty());
+  }
 }
 
 // -----------------------------------------------------------------------------
@@ -220,6 +303,34 @@ TEST(Datasheet, MissingArcTableOrUnitFails) {
             std::string::npos);
 
   EXPECT_NE(error_of([] { kit_liberty_path("/opt/pdk", "ff"); }).find("no kit Liberty for corner ff"), std::string::npos);
+}
+
+TEST(Datasheet, BufferWithoutItsArcFails) {
+  // an inverter's output pin is not a buffer's
+  EXPECT_NE(error_of([] { read_datapoint(parse_liberty(buffer_library(0.12, 0.11, "Y"), "flat.lib"), buffer_point("buffer")); })
+                .find("cell buffer has no pin X"),
+            std::string::npos);
+
+  std::string text = buffer_library(0.12, 0.11);
+  std::string other_input = text;
+  const std::string related = "related_pin : \"A\"";
+  other_input.replace(other_input.find(related), related.size(), "related_pin : \"B\"");
+  EXPECT_NE(error_of([&] { read_datapoint(parse_liberty(other_input, "flat.lib"), buffer_point("buffer")); })
+                .find("0 combinational groups against A"),
+            std::string::npos);
+
+  std::string two_powers = text;
+  size_t power = two_powers.find("      internal_power () {");
+  size_t power_end = two_powers.find("\n      }\n    }\n", power) + 9;
+  two_powers.insert(power, two_powers.substr(power, power_end - power));
+  EXPECT_NE(error_of([&] { read_datapoint(parse_liberty(two_powers, "flat.lib"), buffer_point("buffer")); })
+                .find("2 internal_power groups against A"),
+            std::string::npos);
+
+  std::string no_fall = text;
+  no_fall.replace(no_fall.find("cell_fall"), 9, "cell_zzzz");
+  EXPECT_NE(error_of([&] { read_datapoint(parse_liberty(no_fall, "flat.lib"), buffer_point("buffer")); }).find("no cell_fall"),
+            std::string::npos);
 }
 
 // -----------------------------------------------------------------------------

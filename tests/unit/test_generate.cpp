@@ -7,6 +7,8 @@
 #include <filesystem>
 #include <fstream>
 #include <iterator>
+#include <limits>
+#include <queue>
 
 #include <nlohmann/json.hpp>
 
@@ -14,12 +16,15 @@
 #include "gds.h"
 #include "generate.h"
 #include "lef.h"
+#include "physical.h"
 
 using namespace ocring;
 
 namespace {
 const std::string root = OCRING_SOURCE_DIR;
-const std::vector<std::string> library = {"ocring_inv_1", "ocring_dlhq_1", "ocring_dfq_1"};
+// fill and tap cells are drawn without placement, so they have no placement log
+const std::vector<std::string> library = {"ocring_inv_1", "ocring_buf_1",  "ocring_tiehi",
+                                          "ocring_tielo", "ocring_dlhq_1", "ocring_dfq_1"};
 
 const Template& tech() {
   static Template t = load_template(root + "/tech/template.toml");
@@ -130,6 +135,117 @@ Generated hand_pair(Coord n_a, Coord n_b, Coord p_a, Coord p_b) {
   }
   return g;
 }
+
+struct Point {
+  Coord x, y;
+};
+
+bool holds(const Rect& r, Point p) { return r.x1 <= p.x && p.x <= r.x2 && r.y1 <= p.y && p.y <= r.y2; }
+
+// Whether two points of Metal1 lie on one piece of a net's metal. Metal1 and
+// Metal2 rectangles join where they touch on their own layer, or where a Via1
+// of the net overlaps both.
+bool joined(const Layout& layout, const std::string& net, Point a, Point b) {
+  std::vector<Shape> metal;
+  for (const Shape& s : layout.shapes)
+    if (s.net == net && (s.layer == Layer::Metal1 || s.layer == Layer::Metal2)) metal.push_back(s);
+  std::vector<Rect> vias = layout.rects(Layer::Via1, net);
+  std::vector<size_t> parent(metal.size());
+  for (size_t i = 0; i < parent.size(); ++i) parent[i] = i;
+  std::function<size_t(size_t)> find = [&](size_t i) { return parent[i] == i ? i : parent[i] = find(parent[i]); };
+  for (size_t i = 0; i < metal.size(); ++i)
+    for (size_t j = i + 1; j < metal.size(); ++j) {
+      bool link = metal[i].layer == metal[j].layer && touches(metal[i].rect, metal[j].rect);
+      for (const Rect& via : vias)
+        if (metal[i].layer != metal[j].layer && overlaps(via, metal[i].rect) && overlaps(via, metal[j].rect))
+          link = true;
+      if (link) parent[find(i)] = find(j);
+    }
+  for (size_t i = 0; i < metal.size(); ++i)
+    for (size_t j = 0; j < metal.size(); ++j)
+      if (metal[i].layer == Layer::Metal1 && metal[j].layer == Layer::Metal1 && holds(metal[i].rect, a) &&
+          holds(metal[j].rect, b) && find(i) == find(j))
+        return true;
+  return false;
+}
+
+int device_named(const Cell& cell, const std::string& name) {
+  for (size_t d = 0; d < cell.circuit.devices.size(); ++d)
+    if (cell.circuit.devices[d].name == name) return static_cast<int>(d);
+  throw std::runtime_error("no device " + name + " in " + cell.name);
+}
+
+// Longest walk from any point of one piece of Activ to the nearest contact in
+// it, in nm, infinite where a point reaches none. The walk runs inside the
+// Activ on a 5 nm grid with eight-way steps, so it never reads short.
+double farthest_from_contact(const std::vector<Rect>& activ, const std::vector<Rect>& contacts) {
+  const Coord step = 5;
+  Rect box = activ.at(0);
+  for (const Rect& r : activ) box = bounding(box, r);
+  const int columns = static_cast<int>(box.width() / step), rows = static_cast<int>(box.height() / step);
+  auto inside = [&](int i, int j) {  // the grid square with corner (i, j)
+    if (i < 0 || j < 0 || i >= columns || j >= rows) return false;
+    Point centre{box.x1 + i * step + step / 2, box.y1 + j * step + step / 2};
+    for (const Rect& r : activ)
+      if (holds(r, centre)) return true;
+    return false;
+  };
+  auto node = [&](int i, int j) { return static_cast<size_t>(j) * (columns + 1) + i; };
+
+  std::vector<double> reach(static_cast<size_t>(columns + 1) * (rows + 1), std::numeric_limits<double>::infinity());
+  using Entry = std::pair<double, size_t>;
+  std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
+  for (int j = 0; j <= rows; ++j)
+    for (int i = 0; i <= columns; ++i) {
+      Point p{box.x1 + i * step, box.y1 + j * step};
+      bool in_activ = inside(i, j) || inside(i - 1, j) || inside(i, j - 1) || inside(i - 1, j - 1);
+      for (const Rect& c : contacts)
+        if (in_activ && holds(c, p)) {
+          reach[node(i, j)] = 0;
+          queue.push({0, node(i, j)});
+        }
+    }
+
+  // a straight step runs along the edge of a square inside, a diagonal one across it
+  while (!queue.empty()) {
+    auto [distance, here] = queue.top();
+    queue.pop();
+    if (distance > reach[here]) continue;
+    int i = static_cast<int>(here % (columns + 1)), j = static_cast<int>(here / (columns + 1));
+    for (int di = -1; di <= 1; ++di)
+      for (int dj = -1; dj <= 1; ++dj) {
+        int ni = i + di, nj = j + dj;
+        if ((di == 0 && dj == 0) || ni < 0 || nj < 0 || ni > columns || nj > rows) continue;
+        int si = std::min(i, ni), sj = std::min(j, nj);
+        bool open = di == 0   ? inside(i, sj) || inside(i - 1, sj)
+                    : dj == 0 ? inside(si, j) || inside(si, j - 1)
+                              : inside(si, sj);
+        if (!open) continue;
+        double next = distance + step * std::sqrt(static_cast<double>(di * di + dj * dj));
+        if (next < reach[node(ni, nj)]) {
+          reach[node(ni, nj)] = next;
+          queue.push({next, node(ni, nj)});
+        }
+      }
+  }
+
+  double farthest = 0;
+  for (int j = 0; j <= rows; ++j)
+    for (int i = 0; i <= columns; ++i)
+      if (inside(i, j) || inside(i - 1, j) || inside(i, j - 1) || inside(i - 1, j - 1))
+        farthest = std::max(farthest, reach[node(i, j)]);
+  return farthest;
+}
+
+// A fill or tap cell drawn straight from cells/, as the build draws it.
+Layout mos_free(const std::string& name) {
+  Circuit c = read_schematic(root + "/cells/" + name + ".spice", name);
+  Recipe r = read_recipe(root + "/cells/" + name + ".toml", name);
+  check_recipe(r, c);
+  return physical_layout(tech(), physical_cell(c, r));
+}
+
+bool crosses(const Rect& r, Coord low, Coord high) { return r.y1 < high && r.y2 > low; }
 }  // namespace
 
 // -----------------------------------------------------------------------------
@@ -226,6 +342,80 @@ TEST_P(TrialCell, PlacesAndRoutesClean) {
 
 INSTANTIATE_TEST_SUITE_P(Cases, TrialCell, testing::Values("trial_buffer", "trial_nand2", "trial_tgmux"));
 
+// Nine stacked gates and their end contacts fit a 5.50 um compartment with
+// its clearances; a tenth does not, and the start stage proves it.
+TEST(Generate, CompartmentTakesNineStackedGatesAndRefusesTen) {
+  Generated nine;
+  ASSERT_NO_THROW(nine = build_cell(tech(), sources(root + "/tests/cases"), "stack_nine"));
+  ASSERT_EQ(nine.placement.islands.size(), 2u);
+
+  std::string m = error_of([] { build_cell(tech(), sources(root + "/tests/cases"), "stack_ten"); });
+  EXPECT_NE(m.find("cell stack_ten, stage place"), std::string::npos) << m;
+  EXPECT_NE(m.find("start: INFEASIBLE"), std::string::npos) << m;
+}
+
+TEST(Generate, DiodeConnectedNmosIsPlacedAndRouted) {
+  Generated g;
+  ASSERT_NO_THROW(g = build_cell(tech(), sources(root + "/tests/cases"), "trial_tie"));
+  EXPECT_EQ(g.attempts, 1);
+  int diode = device_named(g.cell, "XMND"), load = device_named(g.cell, "XMP");
+  ASSERT_EQ(g.cell.device(diode).gate, "N");
+  ASSERT_EQ(g.cell.device(diode).drain, "N");
+
+  // the diode's gate head, its drain contacts and the PMOS gate head on one piece of N
+  Point drain{-1, -1};
+  for (const ContactColumn& c : contact_columns(tech(), g.cell, g.placement))
+    if (c.net == "N" && c.row == Polarity::N) drain = {c.x, c.contacts.front()};
+  ASSERT_EQ(drain.x, contact_x(g.placement, diode, Terminal::Drain));
+  Point diode_gate{g.placement.devices[diode].gate_x, tech().nmos_head};
+  Point load_gate{g.placement.devices[load].gate_x, tech().pmos_head};
+  EXPECT_TRUE(joined(g.layout, "N", diode_gate, drain));
+  EXPECT_TRUE(joined(g.layout, "N", diode_gate, load_gate));
+  EXPECT_FALSE(joined(g.layout, "Y", diode_gate, drain));
+}
+
+TEST(Generate, WithoutSharingEachIslandHoldsOneDevice) {
+  // copies of the buffer and the folded inverter whose recipes say sharing = false
+  std::string dir = testing::TempDir() + "/apart_case";
+  std::filesystem::create_directories(dir);
+  for (const char* cell : {"trial_buffer", "trial_fold"})
+    std::filesystem::copy_file(root + "/tests/cases/" + cell + ".spice", dir + "/" + cell + ".spice",
+                               std::filesystem::copy_options::overwrite_existing);
+  std::ofstream(dir + "/trial_buffer.toml") << "[cell]\nname = \"trial_buffer\"\nsharing = false\n[pins]\n"
+                                            << "A = \"input\"\nX = \"output\"\n";
+  std::ofstream(dir + "/trial_fold.toml") << "[cell]\nname = \"trial_fold\"\nsharing = false\n[pins]\n"
+                                          << "A = \"input\"\nY = \"output\"\n";
+
+  Generated buffer = build_cell(tech(), sources(dir), "trial_buffer");
+  ASSERT_TRUE(buffer.cell.fingers.empty());
+  EXPECT_EQ(buffer.placement.islands.size(), 4u);
+  for (const Island& island : buffer.placement.islands) EXPECT_EQ(island.devices.size(), 1u);
+
+  // the two fingers of the folded NMOS still share their diffusion
+  Generated fold = build_cell(tech(), sources(dir), "trial_fold");
+  ASSERT_EQ(fold.cell.fingers.size(), 1u);
+  EXPECT_EQ(fold.placement.islands.size(), 2u);
+  for (const Island& island : fold.placement.islands)
+    if (island.row == Polarity::N) EXPECT_EQ(island.devices, fold.cell.fingers[0]);
+    else EXPECT_EQ(island.devices.size(), 1u);
+}
+
+TEST(Generate, BufferWithDefaultSharingSharesItsRails) {
+  Generated g = build_cell(tech(), sources(root + "/tests/cases"), "trial_buffer");
+  // the solver puts each row in one island, the two devices meeting on their rail
+  ASSERT_EQ(g.placement.islands.size(), 2u);
+  for (const Island& island : g.placement.islands) {
+    ASSERT_EQ(island.devices.size(), 2u);
+    const PlacedDevice& left = g.placement.devices[island.devices[0]];
+    const PlacedDevice& right = g.placement.devices[island.devices[1]];
+    const Device& a = g.cell.device(island.devices[0]);
+    const Device& b = g.cell.device(island.devices[1]);
+    const std::string& shared = left.flipped ? a.source : a.drain;
+    EXPECT_EQ(shared, right.flipped ? b.drain : b.source);
+    EXPECT_EQ(shared, island.row == Polarity::N ? "VSS" : "VDD");
+  }
+}
+
 // The flip-flop with reset, at the budget that its recipe sets for a core cell.
 TEST(Generate, TrialFlipFlopWithResetPlacesWithinItsBudget) {
   Generated g;
@@ -278,6 +468,130 @@ TEST(Generate, FoldedNmosIsDrawnAsFingersOfOneIsland) {
 }
 
 // -----------------------------------------------------------------------------
+// Fill and tap cells, drawn from cells/ without placement
+// -----------------------------------------------------------------------------
+class MosFreeCell : public testing::TestWithParam<std::pair<std::string, int>> {};
+
+TEST_P(MosFreeCell, WidthIsItsSitesTimesTheSite) {
+  auto [name, sites] = GetParam();
+  Layout l = mos_free(name);
+  EXPECT_EQ(l.width, sites * to_nm(0.48));
+  EXPECT_EQ(l.height, to_nm(6.72));
+  EXPECT_EQ(l.rects(Layer::PrBoundary), (std::vector<Rect>{Rect{0, 0, l.width, l.height}}));
+}
+
+TEST_P(MosFreeCell, WallsAAndDCarryOneContactASiteOnThePinTracks) {
+  auto [name, sites] = GetParam();
+  Layout l = mos_free(name);
+  for (Coord wall : {to_nm(0.0), to_nm(6.72)}) {
+    std::vector<Coord> centres;
+    for (const Rect& c : l.rects(Layer::Cont))
+      if (crosses(c, wall - to_nm(0.15), wall + to_nm(0.15))) {
+        EXPECT_EQ((c.y1 + c.y2) / 2, wall);
+        centres.push_back((c.x1 + c.x2) / 2);
+      }
+    std::sort(centres.begin(), centres.end());
+    std::vector<Coord> tracks;
+    for (int k = 0; k < sites; ++k) tracks.push_back(to_nm(0.24) + k * to_nm(0.48));
+    EXPECT_EQ(centres, tracks) << name << " wall at " << wall;
+  }
+}
+
+TEST_P(MosFreeCell, ImplantBandAndWellSpanTheRow) {
+  Layout l = mos_free(GetParam().first);
+  std::vector<Rect> psd = l.rects(Layer::PSD), well = l.rects(Layer::NWell);
+  ASSERT_EQ(psd.size(), 1u);
+  EXPECT_EQ(psd[0].y1, to_nm(-0.18));
+  EXPECT_EQ(psd[0].y2, to_nm(2.88));
+  ASSERT_EQ(well.size(), 1u);
+  EXPECT_EQ(well[0].x1, to_nm(-0.24));
+  EXPECT_EQ(well[0].x2, l.width + to_nm(0.24));
+}
+
+TEST_P(MosFreeCell, EveryContactIsStrappedToItsRail) {
+  Layout l = mos_free(GetParam().first);
+  for (const Rect& c : l.rects(Layer::Cont)) {
+    const std::string net = c.y2 < l.height / 2 ? "VSS" : "VDD";
+    bool covered = false;
+    for (const Rect& m : l.rects(Layer::Metal1, net))
+      covered |= holds(m, {c.x1, c.y1}) && holds(m, {c.x2, c.y2});
+    EXPECT_TRUE(covered) << GetParam().first << " contact at y " << c.y1 << " has no " << net << " Metal1";
+  }
+  for (const char* net : {"VSS", "VDD"})
+    EXPECT_EQ(connected_groups(l.rects(Layer::Metal1, net)).size(), 1u) << GetParam().first << " " << net;
+}
+
+INSTANTIATE_TEST_SUITE_P(Cells, MosFreeCell,
+                         testing::Values(std::make_pair(std::string("ocring_fill_1"), 1),
+                                         std::make_pair(std::string("ocring_fill_2"), 2),
+                                         std::make_pair(std::string("ocring_fill_4"), 4),
+                                         std::make_pair(std::string("ocring_tap_1"), 2)));
+
+TEST(MosFree, FillHasNoActivOnWallsBAndC) {
+  for (const char* name : {"ocring_fill_1", "ocring_fill_2", "ocring_fill_4"})
+    for (const Rect& a : mos_free(name).rects(Layer::Activ)) {
+      EXPECT_FALSE(crosses(a, to_nm(2.55), to_nm(2.85))) << name;
+      EXPECT_FALSE(crosses(a, to_nm(3.33), to_nm(3.63))) << name;
+    }
+}
+
+TEST(MosFree, TapStripsStopShortOfTheWellEdge) {
+  Layout l = mos_free("ocring_tap_1");
+  std::vector<Rect> strips;
+  for (const Rect& a : l.rects(Layer::Activ))
+    if (a.width() < l.width) strips.push_back(a);
+  ASSERT_EQ(strips.size(), 2u);
+  std::sort(strips.begin(), strips.end(), [](const Rect& a, const Rect& b) { return a.y1 < b.y1; });
+  EXPECT_EQ(strips[0].y1, to_nm(-0.15));
+  EXPECT_EQ(strips[0].y2, to_nm(2.85));
+  EXPECT_EQ(strips[1].y1, to_nm(3.33));
+  EXPECT_EQ(strips[1].y2, to_nm(6.87));
+}
+
+TEST(MosFree, EveryTapTiePointLiesNearAContact) {
+  Layout l = mos_free("ocring_tap_1");
+  std::vector<Rect> activ = l.rects(Layer::Activ);
+  std::vector<std::vector<size_t>> pieces = connected_groups(activ);
+  ASSERT_EQ(pieces.size(), 2u);
+  for (const std::vector<size_t>& piece : pieces) {
+    std::vector<Rect> tie;
+    for (size_t i : piece) tie.push_back(activ[i]);
+    std::vector<Rect> contacts;
+    for (const Rect& c : l.rects(Layer::Cont))
+      for (const Rect& a : tie)
+        if (holds(a, {(c.x1 + c.x2) / 2, (c.y1 + c.y2) / 2})) {
+          contacts.push_back(c);
+          break;
+        }
+    EXPECT_GT(contacts.size(), 2u);
+    EXPECT_LE(farthest_from_contact(tie, contacts), 6000.0) << "tie at y " << tie[0].y1;
+  }
+}
+
+TEST(MosFree, ContactDistanceIsMeasuredInsideTheActiv) {
+  // a strip as wide as its one contact: its far end lies 6.00 um off, then 6.005
+  Rect contact{0, 0, 160, 160};
+  EXPECT_DOUBLE_EQ(farthest_from_contact({Rect{0, 0, 160, 6160}}, {contact}), 6000.0);
+  EXPECT_GT(farthest_from_contact({Rect{0, 0, 160, 6165}}, {contact}), 6000.0);
+  EXPECT_DOUBLE_EQ(farthest_from_contact({Rect{0, 0, 160, 6165}}, {contact}), 6005.0);
+
+  // a U whose far arm is 1 um away in a straight line, and 12 um away in Activ
+  std::vector<Rect> u{Rect{0, 0, 160, 6000}, Rect{1000, 0, 1160, 6000}, Rect{0, 0, 1160, 160}};
+  EXPECT_GT(farthest_from_contact(u, {Rect{0, 5840, 160, 6000}}), 12000.0);
+
+  // no contact, or a contact off the Activ
+  EXPECT_TRUE(std::isinf(farthest_from_contact({Rect{0, 0, 160, 1000}}, {})));
+  EXPECT_TRUE(std::isinf(farthest_from_contact({Rect{0, 0, 160, 1000}}, {Rect{500, 0, 660, 160}})));
+}
+
+TEST(MosFree, CoreRecipeIsNotDrawnWithoutMos) {
+  Circuit c = read_schematic(root + "/cells/ocring_inv_1.spice", "ocring_inv_1");
+  Recipe r = read_recipe(root + "/cells/ocring_inv_1.toml", "ocring_inv_1");
+  std::string m = error_of([&] { physical_layout(tech(), physical_cell(c, r)); });
+  EXPECT_NE(m.find("only a spacer or welltap cell"), std::string::npos) << m;
+}
+
+// -----------------------------------------------------------------------------
 // Refused inputs
 // -----------------------------------------------------------------------------
 TEST(Generate, GarbledSchematicNamesFileAndLine) {
@@ -297,6 +611,24 @@ TEST(Generate, DeviceAboveTheCapWithoutFoldingNamesTheCell) {
   EXPECT_NE(m.find("island cap"), std::string::npos) << m;
   EXPECT_NE(m.find("forbids folding"), std::string::npos) << m;
 }
+
+struct RailGateCase {
+  std::string cell, device;
+  int line;
+};
+
+class RailGate : public testing::TestWithParam<RailGateCase> {};
+
+TEST_P(RailGate, IsRefusedNamingCellAndDevice) {
+  const RailGateCase& c = GetParam();
+  std::string m = error_of([&] { build_cell(tech(), sources(root + "/tests/cases"), c.cell); });
+  std::string expected = c.cell + ".spice:" + std::to_string(c.line) + ": cell " + c.cell + ", device " + c.device +
+                         " has its gate on a rail";
+  EXPECT_NE(m.find(expected), std::string::npos) << m;
+}
+
+INSTANTIATE_TEST_SUITE_P(Rails, RailGate,
+                         testing::Values(RailGateCase{"gate_vdd", "XMN", 5}, RailGateCase{"gate_vss", "XMP", 6}));
 
 TEST(Generate, PairNetOnAnUncontactedStackNodeFails) {
   // NM lies between the two NMOS of the master's NAND stack, with no contact

@@ -414,6 +414,74 @@ TEST(Liberty, WriterRefusesBadInput) {
   EXPECT_NE(refuse({inverter()}, {"", "tt", 1.2, 25}).find("corner name"), std::string::npos);
 }
 
+namespace {
+// two sites of 0.48 um on the 6.72 um row
+CellTiming fill() {
+  CellTiming cell;
+  cell.name = "ocring_fill_2";
+  cell.area = 6.4512;
+  cell.filler = true;
+  return cell;
+}
+
+CellTiming tap() {
+  CellTiming cell = fill();
+  cell.name = "ocring_tap_1";
+  cell.filler = false;
+  cell.welltap = true;
+  return cell;
+}
+}  // namespace
+
+TEST(Liberty, WriterMarksFillAndTapCellsWithoutPins) {
+  Liberty lib = read_liberty(written({inverter(), fill(), tap()}, "physical.lib"));
+  for (const char* name : {"ocring_fill_2", "ocring_tap_1"}) {
+    const LibertyGroup& cell = find_cell(lib, name);
+    ASSERT_NE(cell.attribute("area"), nullptr) << name;
+    EXPECT_EQ(*cell.attribute("area"), "6.4512") << name;
+    ASSERT_NE(cell.attribute("dont_touch"), nullptr) << name;
+    EXPECT_EQ(*cell.attribute("dont_touch"), "true") << name;
+    ASSERT_NE(cell.attribute("dont_use"), nullptr) << name;
+    EXPECT_EQ(*cell.attribute("dont_use"), "true") << name;
+    EXPECT_TRUE(cell.children("pin").empty()) << name;
+    EXPECT_TRUE(cell.children("leakage_power").empty()) << name;
+    EXPECT_EQ(cell.attribute("cell_leakage_power"), nullptr) << name;
+  }
+  ASSERT_NE(find_cell(lib, "ocring_fill_2").attribute("is_filler_cell"), nullptr);
+  EXPECT_EQ(*find_cell(lib, "ocring_fill_2").attribute("is_filler_cell"), "true");
+  EXPECT_EQ(find_cell(lib, "ocring_tap_1").attribute("is_filler_cell"), nullptr);
+  const LibertyGroup& inv = find_cell(lib, "ocring_inv_1");
+  EXPECT_EQ(inv.attribute("dont_use"), nullptr);
+  EXPECT_EQ(inv.attribute("is_filler_cell"), nullptr);
+}
+
+TEST(Liberty, WriterRefusesFillOrTapCellsThatCarryTiming) {
+  auto refuse = [](const CellTiming& cell) {
+    return error_of([&] { write_liberty(temp("refused_physical.lib"), "ocring_tt", typical(), {cell}); });
+  };
+  CellTiming both = fill();
+  both.welltap = true;
+  EXPECT_NE(refuse(both).find("cell ocring_fill_2: is marked both fill and tap"), std::string::npos) << refuse(both);
+
+  CellTiming pinned = fill();
+  pinned.pins = {input("A")};
+  EXPECT_NE(refuse(pinned).find("cell ocring_fill_2: a fill or tap cell carries no pins"), std::string::npos)
+      << refuse(pinned);
+  CellTiming leaking = fill();
+  leaking.leakage = {{"", 10}};
+  EXPECT_NE(refuse(leaking).find("carries no pins, arcs or leakage"), std::string::npos) << refuse(leaking);
+  CellTiming tap_pinned = tap();
+  tap_pinned.pins = {output("Y", "1")};
+  EXPECT_NE(refuse(tap_pinned).find("cell ocring_tap_1: a fill or tap cell carries no pins"), std::string::npos)
+      << refuse(tap_pinned);
+
+  CellTiming flat = fill();
+  flat.area = 0;
+  EXPECT_NE(refuse(flat).find("area must be positive"), std::string::npos) << refuse(flat);
+  EXPECT_EQ(refuse(fill()), "");
+  EXPECT_EQ(refuse(tap()), "");
+}
+
 // -----------------------------------------------------------------------------
 // Side-state merge
 // -----------------------------------------------------------------------------

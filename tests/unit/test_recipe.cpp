@@ -117,3 +117,133 @@ TEST(Recipe, PortsPinsAndBodiesAgree) {
   EXPECT_THROW(check_recipe(r, wrong_body), Error);
   EXPECT_NO_THROW(check_recipe(r, c));
 }
+
+// -----------------------------------------------------------------------------
+// Cell class, sites and sharing
+// -----------------------------------------------------------------------------
+namespace {
+std::string write_text(const std::string& name, const std::string& text) {
+  std::string path = testing::TempDir() + "/" + name + ".toml";
+  std::ofstream(path) << text;
+  return path;
+}
+
+// a fill recipe: [cell] on line 1, its name on 2, the given lines from 3
+std::string write_fill(const std::string& name, const std::string& cell_lines, const std::string& rest = "") {
+  return write_text(name, "[cell]\nname = \"ocring_fill_2\"\n" + cell_lines + rest);
+}
+
+// an inverter recipe laid out the same way, with its pins after
+std::string write_inverter(const std::string& name, const std::string& cell_lines) {
+  return write_text(name, "[cell]\nname = \"ocring_inv_1\"\n" + cell_lines + "\n[pins]\nA = \"input\"\nY = \"output\"\n");
+}
+
+std::string check_error(const std::string& recipe, const std::string& cell, const std::string& schematic) {
+  try {
+    check_recipe(read_recipe(recipe, cell), read_schematic(schematic, cell));
+  } catch (const Error& e) {
+    return e.what();
+  }
+  return "";
+}
+
+std::string fill_error(const std::string& path) {
+  return check_error(path, "ocring_fill_2", root + "/cells/ocring_fill_2.spice");
+}
+
+std::string inverter_error(const std::string& path) {
+  return check_error(path, "ocring_inv_1", root + "/cells/ocring_inv_1.spice");
+}
+
+const std::string spacer = "class = \"spacer\"\nsites = 2\n";
+}  // namespace
+
+TEST(Recipe, LibraryFillAndTapRecipesRead) {
+  for (const char* cell : {"ocring_fill_1", "ocring_fill_2", "ocring_fill_4", "ocring_tap_1"}) {
+    Recipe r = read_recipe(root + "/cells/" + cell + ".toml", cell);
+    EXPECT_TRUE(r.mos_free()) << cell;
+    EXPECT_NO_THROW(check_recipe(r, read_schematic(root + "/cells/" + cell + ".spice", cell))) << cell;
+  }
+  EXPECT_EQ(read_recipe(root + "/cells/ocring_tap_1.toml", "ocring_tap_1").cell_class, CellClass::Welltap);
+  EXPECT_EQ(read_recipe(root + "/cells/ocring_tap_1.toml", "ocring_tap_1").sites, 2);
+  EXPECT_EQ(read_recipe(root + "/cells/ocring_fill_4.toml", "ocring_fill_4").cell_class, CellClass::Spacer);
+  EXPECT_FALSE(read_recipe(root + "/cells/ocring_buf_1.toml", "ocring_buf_1").sharing);
+  EXPECT_TRUE(read_recipe(root + "/cells/ocring_inv_1.toml", "ocring_inv_1").sharing);
+}
+
+TEST(Recipe, SpacerRefusesWhatConcernsDevices) {
+  struct Case {
+    std::string name, cell_lines, rest, message;
+  };
+  const std::string no_mos = "ocring_fill_2 is a cell with no MOS, so ";
+  const std::vector<Case> cases = {
+      {"spacer_pins", spacer, "[pins]\nA = \"input\"\n", ":5: " + no_mos + "[pins]"},
+      {"spacer_pair", spacer, "[[pair]]\nphase = \"A = 0\"\nsides = [[\"X\"], [\"Y\"]]\n", ":5: " + no_mos + "[pair]"},
+      {"spacer_logic", spacer, "[logic]\nkind = \"combinational\"\noutput = \"Y\"\nfunction = \"1\"\n",
+       ":5: " + no_mos + "[logic]"},
+      {"spacer_solver", spacer, "[solver]\nwork = 1.0\n", ":5: " + no_mos + "[solver]"},
+      {"spacer_folding", spacer + "folding = true\n", "", ":5: " + no_mos + "cell.folding"},
+      {"spacer_sharing", spacer + "sharing = false\n", "", ":5: " + no_mos + "cell.sharing"},
+  };
+  for (const Case& c : cases) {
+    std::string m = fill_error(write_fill(c.name, c.cell_lines, c.rest));
+    EXPECT_NE(m.find(c.name + ".toml" + c.message), std::string::npos) << c.name << ": " << m;
+  }
+  EXPECT_EQ(fill_error(write_fill("spacer_plain", spacer)), "");
+}
+
+TEST(Recipe, SpacerSchematicWithADeviceNamesItsLine) {
+  std::string m = check_error(root + "/tests/cases/fill_device.toml", "fill_device",
+                              root + "/tests/cases/fill_device.spice");
+  EXPECT_NE(m.find("fill_device.spice:5: fill_device is a cell with no MOS"), std::string::npos) << m;
+  EXPECT_NE(m.find("device XMC"), std::string::npos) << m;
+}
+
+TEST(Recipe, GarbledClassAndSitesNameFileAndLine) {
+  struct Case {
+    std::string name, cell_lines, message;
+  };
+  const std::string sites_range = "cell.sites must be a whole number of sites from 1 to 64";
+  const std::vector<Case> cases = {
+      {"class_misspelt", "class = \"spacr\"\nsites = 2\n", ":3: cell.class must be core, spacer or welltap"},
+      {"class_number", "class = 1\nsites = 2\n", ":3: cell.class must be core, spacer or welltap"},
+      {"sites_zero", "class = \"spacer\"\nsites = 0\n", ":4: " + sites_range},
+      {"sites_65", "class = \"spacer\"\nsites = 65\n", ":4: " + sites_range},
+      {"sites_text", "class = \"spacer\"\nsites = \"2\"\n", ":4: " + sites_range},
+      {"sites_fraction", "class = \"spacer\"\nsites = 1.5\n", ":4: " + sites_range},
+      {"sites_missing", "class = \"spacer\"\n", ":1: ocring_fill_2 is a cell with no MOS, so it needs cell.sites"},
+      {"tap_sites_missing", "class = \"welltap\"\n", ":1: ocring_fill_2 is a cell with no MOS, so it needs cell.sites"},
+  };
+  for (const Case& c : cases) {
+    std::string m = fill_error(write_fill(c.name, c.cell_lines));
+    EXPECT_NE(m.find(c.name + ".toml" + c.message), std::string::npos) << c.name << ": " << m;
+  }
+}
+
+TEST(Recipe, SitesAtTheirLimitsPass) {
+  for (int sites : {1, 64}) {
+    std::string path = write_fill("sites_" + std::to_string(sites), "class = \"spacer\"\nsites = " +
+                                                                        std::to_string(sites) + "\n");
+    EXPECT_EQ(fill_error(path), "") << sites;
+    EXPECT_EQ(read_recipe(path, "ocring_fill_2").sites, sites);
+  }
+}
+
+TEST(Recipe, CoreCellRefusesSitesAndAWordForSharing) {
+  std::string m = inverter_error(write_inverter("core_sites", "sites = 2\n"));
+  EXPECT_NE(m.find("core_sites.toml:3: cell.sites belongs to a spacer or welltap cell"), std::string::npos) << m;
+  m = inverter_error(write_inverter("core_class_sites", "class = \"core\"\nsites = 2\n"));
+  EXPECT_NE(m.find("core_class_sites.toml:4: cell.sites belongs to a spacer or welltap cell"), std::string::npos) << m;
+  m = inverter_error(write_inverter("core_sharing", "sharing = \"no\"\n"));
+  EXPECT_NE(m.find("core_sharing.toml:3: cell.sharing must be true or false"), std::string::npos) << m;
+
+  std::string apart = write_inverter("core_apart", "class = \"core\"\nsharing = false\n");
+  EXPECT_EQ(inverter_error(apart), "");
+  EXPECT_FALSE(read_recipe(apart, "ocring_inv_1").sharing);
+}
+
+TEST(Recipe, CoreSchematicWithNoDeviceNamesTheSubcktLine) {
+  // the fill cell's ports-only schematic under a recipe with no class
+  std::string m = fill_error(write_fill("core_empty", "function = \"fill\"\n"));
+  EXPECT_NE(m.find("ocring_fill_2.spice:4: .subckt ocring_fill_2 holds no device"), std::string::npos) << m;
+}
