@@ -9,8 +9,9 @@
 Widths, areas and drawn pair spacings in this section come from ``make`` on
 this revision of the sources (``build/report/CELL.json``, the same in every
 rebuild) and agree with signoff's figure ``CELL.area_um2`` of ``signoff run
-signoff/ocring.toml``. The kit's cells are measured from their LEF in
-``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef``, 3.78 um high.
+signoff/ocring.toml`` on the same build. The kit's cells are measured from the
+SIZE lines of their LEF in ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef``,
+3.78 um high.
 
 3.1 Area beside the kit
 -----------------------
@@ -18,14 +19,26 @@ signoff/ocring.toml``. The kit's cells are measured from their LEF in
 The ocring row is 6.72 um high against the kit's 3.78 um, and every island
 carries its own ring, so the hardened cells are larger than the kit's. The kit
 has no flip-flop without reset, so ocring_dfq_1 stands beside sg13g2_dfrbpq_1,
-whose reset it lacks.
+whose reset it lacks. The kit's LEF holds no tap cell (no macro of class
+``CORE WELLTAP``, and none named for a tap), so ocring_tap_1 has no kit cell
+beside it. The kit's fill cells are all ``CORE SPACER``, and sg13g2_decap_4 is
+as large as sg13g2_fill_4, so ocring_fill_4 is listed beside both. The fill
+cells keep the kit's widths, and their ratio is that of the row heights.
 
 ==============  =====  ==========  ==========  ===============  =========  =====
 Cell            Sites  Width (um)  Area (um2)  Kit cell         Kit (um2)  Ratio
 ==============  =====  ==========  ==========  ===============  =========  =====
 ocring_inv_1    5      2.40        16.13       sg13g2_inv_1     5.44       2.96
+ocring_buf_1    9      4.32        29.03       sg13g2_buf_1     7.26       4.00
+ocring_tiehi    5      2.40        16.13       sg13g2_tiehi     7.26       2.22
+ocring_tielo    5      2.40        16.13       sg13g2_tielo     7.26       2.22
 ocring_dlhq_1   20     9.60        64.51       sg13g2_dlhq_1    30.84      2.09
 ocring_dfq_1    38     18.24       122.57      sg13g2_dfrbpq_1  48.99      2.50
+ocring_tap_1    2      0.96        6.45        none
+ocring_fill_1   1      0.48        3.23        sg13g2_fill_1    1.81       1.78
+ocring_fill_2   2      0.96        6.45        sg13g2_fill_2    3.63       1.78
+ocring_fill_4   4      1.92        12.90       sg13g2_fill_4    7.26       1.78
+ocring_fill_4   4      1.92        12.90       sg13g2_decap_4   7.26       1.78
 ==============  =====  ==========  ==========  ===============  =========  =====
 
 The plan put the inverter at four sites (12.90 um2). The generator's placement
@@ -194,3 +207,130 @@ opposite and lets CLK fall at the 0.50 ns slew cap, with no load and 0.3 pF on
 Q. Its rows ``race_hold_high`` and ``race_hold_low`` in
 ``signoff/ocring.toml`` require V(Q) to stay within 10 % of VDD of its own rail,
 and ``signoff run`` checks them on the extracted netlist at tt and ss.
+
+3.5 ocring_buf_1
+----------------
+
+The buffer is two inverters in series. The first stage drives the inner net M
+from A, and the second drives X from M. Both stages take the sizes of
+sg13g2_buf_1, so the buffer has the kit buffer's drive. The recipe sets
+``sharing = false``, which keeps each of the four devices in its own ring, as
+in the inverter. With the default, the two stages could share their rail
+diffusion in each row. The pins are listed below.
+
+=====  =========  ============
+Pin    Direction  Function
+=====  =========  ============
+A      input
+X      output     X = A
+VDD    power
+VSS    ground
+=====  =========  ============
+
+The devices are listed below.
+
+======  ======  ======  =========  ==========  ==============
+Device  Stage   Type    W (um)     L (um)      Gate, drain
+======  ======  ======  =========  ==========  ==============
+XMN1    first   nmos    0.55       0.13        A, M
+XMP1    first   pmos    0.84       0.13        A, M
+XMN2    second  nmos    0.74       0.13        M, X
+XMP2    second  pmos    1.12       0.13        M, X
+======  ======  ======  =========  ==========  ==============
+
+The generator placed the first stage's gates at x = 1.20 um and the second's
+at x = 3.12 um, in nine sites. Its delay, energy and leakage beside
+sg13g2_buf_1, at 0.1 ns input slew and 20 fF, are given for tt and ss in
+section 6.6.
+
+3.6 ocring_tiehi and ocring_tielo
+---------------------------------
+
+Each tie cell drives its constant from the drain of one output device. The
+gate of that device is set by a diode-connected device of the other type,
+whose gate is joined to its own drain. In ocring_tiehi, XMND holds net N near
+VSS, which turns XMP on and holds L_HI at VDD. In ocring_tielo, XMPD holds
+net P near VDD, which turns XMN on and holds L_LO at VSS. No gate is wired to
+a rail or to the output pin. The kit's tie cells have four devices each. The
+pins of both cells are listed below.
+
+=====  =========  ==========================
+Pin    Direction  Function
+=====  =========  ==========================
+L_HI   output     L_HI = 1 (ocring_tiehi)
+L_LO   output     L_LO = 0 (ocring_tielo)
+VDD    power
+VSS    ground
+=====  =========  ==========================
+
+The devices of both cells are listed below. Each cell is drawn in five sites,
+with every device in its own ring.
+
+============  ======  ======  ======  ======  ==============
+Cell          Device  Type    W (um)  L (um)  Gate, drain
+============  ======  ======  ======  ======  ==============
+ocring_tiehi  XMND    nmos    0.50    0.13    N, N
+ocring_tiehi  XMP     pmos    1.12    0.13    N, L_HI
+ocring_tielo  XMPD    pmos    0.50    0.13    P, P
+ocring_tielo  XMN     nmos    0.74    0.13    P, L_LO
+============  ======  ======  ======  ======  ==============
+
+In Liberty the output pin has the function ``"1"`` or ``"0"`` and no timing
+arc, and the cell has one leakage value with no ``when`` condition, taken in
+its only state. The Verilog model assigns ``1'b1`` or ``1'b0`` to the output
+and has an empty specify block.
+
+3.7 Cells with no MOS
+---------------------
+
+The tap and fill cells are drawn by ``ocring generate`` straight from the
+template and a recipe of class ``welltap`` or ``spacer`` that gives the number
+of sites and no devices (section 4.1). Their schematics hold only the two rail
+ports, and their extracted netlists hold only the coupling between the rails.
+The LEF gives the fill cells ``CLASS CORE SPACER`` and the tap cell ``CLASS
+CORE WELLTAP``. In Liberty each carries its area, ``dont_touch`` and
+``dont_use`` and no pins, and the fill cells carry ``is_filler_cell`` as well.
+Their Verilog models are modules with no ports.
+
+3.8 ocring_fill_1, ocring_fill_2 and ocring_fill_4
+--------------------------------------------------
+
+The fill cells are one, two and four sites wide. Each carries the Metal1
+rails, walls A and D with one contact at every site, the NWell across the
+cell (x -0.24 to W + 0.24, y 3.09 to 7.11) and a pSD band over the whole NMOS
+region (x -0.16 to W + 0.16, y -0.18 to 2.88). There is no vertical wall and
+no wall B or C. In a row of fill, walls B and C would be tie strips with no
+contact, and a probe run of fill with such floating strips failed LU.d, LU.d1
+and NBL.e in a block (section 5.1, finding 10).
+
+3.9 ocring_tap_1
+----------------
+
+The tap cell is two sites wide and is drawn like ocring_fill_2, with two tie
+strips added on the cell's middle. A p+ strip rises from wall A into the NMOS
+band and an n+ strip falls from wall D into the PMOS band. Each strip is
+contacted along its length and strapped to its rail in Metal1, so a row gains
+substrate and well contacts at mid-height. The LEF lists the straps as further
+shapes of the VSS and VDD pins. The strips are given below, in um from the
+cell's lower left corner.
+
+============================  ==================================  ==========================
+Item                          Value                               Rule or reason
+============================  ==================================  ==========================
+Strip x                       0.33 to 0.63 (0.30 wide)            contact 0.16, Cnt.c 0.07
+p+ strip (VSS)                y -0.15 to 2.85                     NW.f 0.24, pSD.c1 0.03
+p+ strip contacts             7, y 0.34 to 2.38                   pitch 0.34
+VSS strap                     Metal1 0.16 wide, y 0 to 2.51       M1.c1 0.05 past a contact
+n+ strip (VDD)                y 3.33 to 6.87                      NW.e 0.24 inside the NWell
+n+ strip contacts             9, y 3.66 to 6.38                   pitch 0.34
+VDD strap                     Metal1 0.16 wide, y 3.53 to 6.72    M1.c1 0.05 past a contact
+Wall contacts                 x 0.24 and 0.72, on y 0 and 6.72    one a site
+============================  ==================================  ==========================
+
+The p+ strip ends at y 2.85, the top of wall B in a core cell, which is as far
+as NW.f and the pSD band allow. The n+ strip starts at y 3.33, the bottom of
+wall C. The latch-up rule asks for every tie Activ to lie within 6.0 um of a
+contact, measured inside the Activ. In the lone cell the farthest tie Activ,
+at the top corners of the p+ strip, lies about 0.40 um from a contact. Signoff
+runs the latch-up rules on the routed block and not on a lone cell, and the
+routed block is not built yet (``ocring:routed`` in ``signoff/pending``).

@@ -66,8 +66,9 @@ routing change that finding 11 forced.
      - fill_1 broke Activ and pSD rules, alone and between two cells.
      - major
      - Fill and tap cells without vertical walls, pSD over the NMOS band.
-     - Open: the fill and tap cells are not built; the numbers stand in
-       ``tech/template.toml``.
+     - Sign-off drc on ocring_fill_1, _2, _4 and ocring_tap_1 alone, and
+       sign-off abutment, whose rows hold a five-site cell on both sides of
+       ocring_fill_1 (read from the placed rows of its run, section 5.9).
    * - 7
      - The flip-flop race rule cannot hold at slow clock slews.
      - major
@@ -91,7 +92,10 @@ routing change that finding 11 forced.
      - Floating tie strips in fill failed LU.d, LU.d1 and NBL.e in a block.
      - major
      - Fill and tap cells carry walls A and D only, contacted every site.
-     - Open: fill and tap cells and the routed block are not built.
+     - ``MosFree.FillHasNoActivOnWallsBAndC`` and
+       ``MosFree.EveryTapTiePointLiesNearAContact`` on the drawn
+       cells. The rules themselves run only on the routed block, which is
+       open (``ocring:routed``).
    * - 11
      - A free-grid routing model found no latch routing in 458 s.
      - blocker
@@ -154,9 +158,9 @@ column says whether it is fixed, already handled, not built yet or still open.
        conducting device joins to a storage node on that node's side (F with
        X in the latch; FM, and XS while CLK = 1, in the flip-flop).
      - ``LibraryCell.EveryPairMeetsTheRuleInItsPhase``,
-       ``test_every_pair_net_is_labelled_once_on_metal``. The spacing script
-       and the injection list are open (``ocring:spec:pair_spacing``,
-       ``ocring:spec:qcrit_latch``), with the rule in their rows.
+       ``test_every_pair_net_is_labelled_once_on_metal``, and the spec rows
+       pair_spacing (spacing script) and qcrit_latch and qcrit_flip_flop
+       (injection list) of sign-off.
    * - 2.3
      - On a falling CLK edge at the 0.50 ns cap, master and slave overlap
        for about 0.35 ns with D opposite to Q.
@@ -173,8 +177,9 @@ column says whether it is fixed, already handled, not built yet or still open.
      - major
      - Binding rows are measured with no external load, on ocring and kit
        cells alike.
-     - Not built yet: the rule stands in the rows of ``signoff/ocring.toml``
-       and ``signoff/pending``, and the sizing study of section 3 followed it.
+     - The qcrit bench injects with no output load on the ocring and kit
+       cells alike, in spec rows qcrit_latch and qcrit_flip_flop of
+       sign-off at tt and ss.
 
 5.3 Review of the placement change
 ----------------------------------
@@ -548,3 +553,82 @@ setup, hold and pulse boundaries at ss within 4 ps of a 1 ps run, each on the
 pessimistic side, and its energies within 1 %. The seeded rows bracketed after
 one widening, and scans from -1.5 to 1.5 ns showed one boundary each. The
 budget came to 3.1 to 3.7 minutes on two cores for both corners.
+
+5.9 Review of revision 5
+------------------------
+
+Revision 5 of the plan (the block's first cells, the block and the placement
+that scales) was reviewed by a reviewer who had only the specification and
+the plan. The reviewer recomputed the budgets from the plan's own run times
+and ran one OpenROAD floorplan. Its findings, numbered as in that review, are
+below. Those that later work covers stay open with the part of the plan that
+will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The planned CI total of 44 minutes on two cores comes to 66 on a
+       machine busy enough to stretch it by half, against 60.
+     - major
+     - The planned total stays at 40 minutes or less (38), with the block
+       stage at 4 minutes from a kit-cell block whose flow steps took 42 s.
+     - The stage times of each clean-clone run held to two processors, in
+       the closing note of the issue that ran it. Open for the block stage,
+       which the routed block (plan section 7) adds.
+   * - 21
+     - At 15.7 s a unit, budgets of 20, 15 and 8 units take 314 s for the
+       reset flip-flop alone and 361 s on the best two-core split.
+     - major
+     - Budgets of 12, 8 and 4 units, together under 36, none above 18; a
+       spacing stage at the cap ends as proved.
+     - Open: the three placement steps and ocring_dfrq_1 (plan section 4.1),
+       with the generate stage time of a two-processor run and each cell's
+       work in its report.
+   * - 22
+     - Width first keeps the held step's 30 sites at 2.53 um and never
+       returns to today's flip-flop at 38 sites and 4.235 um.
+     - major
+     - A hard width limit in each recipe, and spacing first, then width,
+       then wiring, in every step.
+     - Open: [[goal]] rows on each cell's area and least spacing (plan
+       section 4.1).
+   * - 23
+     - The spacing fault's patch lengthens an island by a fixed 0.32 um,
+       which a new placement can turn into 1.92 um or into no fault at all.
+     - minor
+     - The patch draws the moved edge at the rule less 5 nm from the nearest
+       other-side diffusion, computed from the placement.
+     - Open: the patch is rewritten with the placement change (plan
+       section 4.1); today's patch is caught by sign-off's faults check.
+   * - 24
+     - Contacts on walls B and C of a compartment wider than 5.50 um block
+       three channel tracks in their column.
+     - minor
+     - None needed: the placement model keeps every island with its
+       clearances within 5.50 um, and the layout refuses a wider island.
+     - ``Generate.CompartmentTakesNineStackedGatesAndRefusesTen``: nine
+       stacked gates place, and ten are proved infeasible in the start stage.
+   * - 25
+     - The free full model needs 7.35 units to start the reset flip-flop,
+       more than any share of its budget.
+     - minor
+     - A held order with no solution is refused by a clause in the relaxed
+       model, which runs again within the attempts limit.
+     - Open: a case whose first held order has no solution (plan section
+       4.1).
+
+The block cells of revision 5 came after this review. ocring_fill_1, _2, _4
+and ocring_tap_1 are drawn on walls A and D only, with no vertical wall and
+the pSD band over the whole NMOS region, as finding 6 asks. The rows of
+sign-off's abutment check in the run that first took them (20 rows, read
+from its placed array by the cells' boundary widths) hold a five-site cell
+on both sides of ocring_fill_1, the case of finding 6, and passed the kit's
+DRC.
+

@@ -48,6 +48,24 @@ the placement that must stand in one island, in order, each sharing a source or
 drain with the next. A device that sits in a series stack is folded in the same
 way, which contacts the stack node and routes it as a channel net.
 
+``sharing = false`` in ``[cell]`` keeps every device in its own island, and so
+in its own ring, except for the fingers of one folded device and the devices
+of a series stack, which must share. ocring_buf_1 is drawn this way. A device
+whose gate is its own drain (the diode-connected device of the tie cells) is a
+channel net like any other, with its gate head and its drain joined in the
+channel. A gate wired straight to a rail is refused with the cell and the
+device named, because the template routes no rail into the channel.
+
+A recipe with ``class = "spacer"`` (fill) or ``class = "welltap"`` (tap) and
+``sites = N`` describes a cell with no MOS. Its schematic holds the two rails
+as ports and nothing else, and its recipe takes no pins, pairs, logic, solver
+budget, folding or sharing. A device in such a schematic, or any of those keys
+in such a recipe, stops the build with the file and line. The generator draws
+the cell straight from the template, with no model to solve: the rails, walls
+A and D with one contact a site, the NWell and the pSD band over the NMOS
+region, and for the tap a contacted tie strip in each band (section 3). The
+LEF gives such a cell ``CLASS CORE SPACER`` or ``CLASS CORE WELLTAP``.
+
 4.2 Placement model
 -------------------
 
@@ -183,9 +201,19 @@ of its budget (the same in every rebuild).
 Cell           Sites  Budget  Work (units)  Median (s)  Range (s)
 =============  =====  ======  ============  ==========  =============
 ocring_inv_1   5      10      0.004         0.23        0.23 to 0.24
+ocring_buf_1   9      10      0.006         0.33        0.32 to 0.68
+ocring_tiehi   5      10      0.002         0.20        0.18 to 0.27
+ocring_tielo   5      10      0.002         0.19        0.19 to 0.23
 ocring_dlhq_1  20     8       5.81          56.8        45.8 to 66.6
 ocring_dfq_1   38     15      11.57         132.3       121.7 to 145.1
+ocring_tap_1   2      none    none          0.03        0.03 to 0.04
+ocring_fill_4  4      none    none          0.05        0.03 to 0.08
 =============  =====  ======  ============  ==========  =============
+
+The buffer, tie, tap and fill rows were measured later, with the same
+method on processor 7, by ``farm-bench`` (five counted runs after one
+warm-up). The fill and tap cells take no solver work. ocring_fill_1 and _2
+are drawn by the same code as ocring_fill_4 and were not timed.
 
 About 10 s of wall time went into each unit of work on this machine. ``make``
 generates the cells side by side, one solver thread each, and ``.ci/run``

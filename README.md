@@ -11,7 +11,23 @@ Each cell is drawn from two hand-written sources, its schematic
 (`cells/CELL.spice`) and its recipe (`cells/CELL.toml`, with pins, storage nodes
 and sensitive pairs). `ocring generate` writes the GDS, the LEF and the CDL of
 the cell; the schematic is never derived from the layout, so LVS compares two
-independent descriptions.
+independent descriptions. The tap and fill cells hold no MOS: their recipes
+give a class (`welltap` or `spacer`) and a width in sites, their schematics
+hold only the two rails, and the generator draws them from the row template.
+
+The library holds these cells today:
+
+| cell | function |
+|---|---|
+| `ocring_inv_1` | Y = !A |
+| `ocring_buf_1` | X = A |
+| `ocring_tiehi`, `ocring_tielo` | constant 1 or 0 on L_HI or L_LO |
+| `ocring_dlhq_1` | D latch, transparent while GATE = 1 |
+| `ocring_dfq_1` | D flip-flop on the rising edge of CLK |
+| `ocring_tap_1` | substrate and NWell ties, two sites |
+| `ocring_fill_1`, `_2`, `_4` | fill, one, two and four sites |
+
+The cells still to come stand in `signoff/pending`.
 
 ## Set-up
 
