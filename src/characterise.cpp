@@ -146,11 +146,18 @@ double lef_area(const std::string& path) {
   throw Error(path + ": no SIZE");
 }
 
-CellUnderTest load_cell(const CharacteriseOptions& options, const std::string& name) {
-  CellUnderTest cell;
+// the recipe, read and checked against its schematic
+Recipe checked_recipe(const CharacteriseOptions& options, const std::string& name) {
   std::string folder = options.cells_folder;
-  cell.recipe = read_recipe(folder + "/" + name + ".toml", name);
-  check_recipe(cell.recipe, read_schematic(folder + "/" + name + ".spice", name));
+  Recipe recipe = read_recipe(folder + "/" + name + ".toml", name);
+  check_recipe(recipe, read_schematic(folder + "/" + name + ".spice", name));
+  return recipe;
+}
+
+CellUnderTest load_cell(const CharacteriseOptions& options, const Recipe& recipe) {
+  const std::string& name = recipe.name;
+  CellUnderTest cell;
+  cell.recipe = recipe;
   if (!cell.recipe.logic) throw Error(cell.recipe.path + ": no [logic], so the cell cannot be characterised");
   cell.logic = *cell.recipe.logic;
   cell.netlist = fs::absolute(options.extracted + "/" + name + ".spice").string();
@@ -1187,13 +1194,11 @@ void characterise(const CharacteriseOptions& options) {
   std::vector<CellUnderTest> cells;
   std::vector<CellTiming> physical;
   for (const std::string& name : options.cells) {
-    std::string folder = options.cells_folder;
-    Recipe recipe = read_recipe(folder + "/" + name + ".toml", name);
+    Recipe recipe = checked_recipe(options, name);
     if (!recipe.mos_free()) {
-      cells.push_back(load_cell(options, name));
+      cells.push_back(load_cell(options, recipe));
       continue;
     }
-    check_recipe(recipe, read_schematic(folder + "/" + name + ".spice", name));
     CellTiming cell;
     cell.name = name;
     cell.area = lef_area(options.lef + "/" + name + ".lef");
@@ -1231,7 +1236,7 @@ CellTiming characterise_cell(const CharacteriseOptions& options, const Character
   Ngspice ngspice(options.work, pdk_root_from_environment());
   std::vector<std::unique_ptr<CellJob>> jobs;
   auto job = std::make_unique<CellJob>();
-  job->cell = load_cell(options, cell);
+  job->cell = load_cell(options, checked_recipe(options, cell));
   job->corner = corner;
   job->bench = std::make_unique<Bench>(job->cell, job->corner, ngspice, settings);
   plan_cell(*job, settings);

@@ -162,24 +162,36 @@ std::vector<double> pair_spacings(const Template& tech, const Cell& cell, const 
   return out;
 }
 
-std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Placement& p) {
+std::vector<Shape> rail_shapes(const Template& tech, Coord width, int sites, const Recipe& recipe) {
   std::vector<Shape> out;
-  const Coord W = p.width, H = tech.height;
-  const std::string& vss = cell.recipe.ground;
-  const std::string& vdd = cell.recipe.power;
-  auto add = [&](Layer l, Rect r, const std::string& net = "") { out.push_back({l, r, net}); };
-  const Coord cont = tech.rule("Cnt.a");
-
-  add(Layer::PrBoundary, Rect{0, 0, W, H});
+  const Coord H = tech.height, cont = tech.rule("Cnt.a");
+  out.push_back({Layer::PrBoundary, Rect{0, 0, width, H}, ""});
 
   // rails and tie contacts, one a site
   Coord rail = tech.rail_width / 2;
-  add(Layer::Metal1, Rect{0, -rail, W, rail}, vss);
-  add(Layer::Metal1, Rect{0, H - rail, W, H + rail}, vdd);
-  for (int k = 0; k < p.sites; ++k) {
-    add(Layer::Cont, centred(tech.pin_track(k), (tech.wall_a.low + tech.wall_a.high) / 2, cont, cont));
-    add(Layer::Cont, centred(tech.pin_track(k), (tech.wall_d.low + tech.wall_d.high) / 2, cont, cont));
+  out.push_back({Layer::Metal1, Rect{0, -rail, width, rail}, recipe.ground});
+  out.push_back({Layer::Metal1, Rect{0, H - rail, width, H + rail}, recipe.power});
+  for (int k = 0; k < sites; ++k) {
+    out.push_back({Layer::Cont, centred(tech.pin_track(k), (tech.wall_a.low + tech.wall_a.high) / 2, cont, cont), ""});
+    out.push_back({Layer::Cont, centred(tech.pin_track(k), (tech.wall_d.low + tech.wall_d.high) / 2, cont, cont), ""});
   }
+  return out;
+}
+
+void add_rail_pins(const Template& tech, const Recipe& recipe, Layout& layout) {
+  const Coord W = layout.width, H = tech.height, rail = tech.rail_width / 2;
+  Coord mid = W / 2 / tech.grid * tech.grid;
+  layout.labels.push_back({Layer::Metal1Text, mid, 0, recipe.ground});
+  layout.labels.push_back({Layer::Metal1Text, mid, H, recipe.power});
+  layout.shapes.push_back({Layer::Metal1Pin, Rect{0, -rail, W, rail}, recipe.ground});
+  layout.shapes.push_back({Layer::Metal1Pin, Rect{0, H - rail, W, H + rail}, recipe.power});
+}
+
+std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Placement& p) {
+  std::vector<Shape> out = rail_shapes(tech, p.width, p.sites, cell.recipe);
+  const Coord W = p.width;
+  auto add = [&](Layer l, Rect r, const std::string& net = "") { out.push_back({l, r, net}); };
+  const Coord cont = tech.rule("Cnt.a");
 
   // horizontal walls and wells
   add(Layer::Activ, Rect{0, tech.wall_a.low, W, tech.wall_a.high});
@@ -400,13 +412,8 @@ Layout assemble(const Template& tech, const Cell& cell, const Placement& p, cons
     throw Error(text);
   }
 
-  // pin labels on the access pads, rail labels mid-cell
-  Coord mid = p.width / 2 / tech.grid * tech.grid;
-  layout.labels.push_back({Layer::Metal1Text, mid, 0, cell.recipe.ground});
-  layout.labels.push_back({Layer::Metal1Text, mid, tech.height, cell.recipe.power});
-  Coord rail = tech.rail_width / 2;
-  layout.shapes.push_back({Layer::Metal1Pin, Rect{0, -rail, p.width, rail}, cell.recipe.ground});
-  layout.shapes.push_back({Layer::Metal1Pin, Rect{0, tech.height - rail, p.width, tech.height + rail}, cell.recipe.power});
+  // rail labels mid-cell, pin labels on the access pads
+  add_rail_pins(tech, cell.recipe, layout);
   const Coord via = tech.rule("V1.a");
   for (const Pin& pin : cell.recipe.pins) {
     auto straight = routing.metal2_pin.find(pin.name);

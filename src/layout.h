@@ -46,6 +46,12 @@ std::vector<Diffusion> diffusions(const Template& tech, const Cell& cell, const 
 // Least distance between the diffusions of the two nodes of each sensitive pair, nm.
 std::vector<double> pair_spacings(const Template& tech, const Cell& cell, const Placement& placement);
 
+// Boundary, rails and one wall A and one wall D contact a site.
+std::vector<Shape> rail_shapes(const Template& tech, Coord width, int sites, const Recipe& recipe);
+
+// Rail pins and their labels, mid-cell.
+void add_rail_pins(const Template& tech, const Recipe& recipe, Layout& layout);
+
 // Rails, walls, wells, implants, islands, gates and contacts.
 std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Placement& placement);
 

@@ -31,29 +31,19 @@ Layout physical_layout(const Template& tech, const Cell& cell) {
   layout.cell = cell.name;
   layout.width = recipe.sites * tech.site_width;
   layout.height = tech.height;
+  layout.shapes = rail_shapes(tech, layout.width, recipe.sites, recipe);
   const Coord W = layout.width, H = tech.height;
   const std::string& vss = recipe.ground;
   const std::string& vdd = recipe.power;
   auto add = [&](Layer l, Rect r, const std::string& net = "") { layout.shapes.push_back({l, r, net}); };
   const Coord cont = tech.rule("Cnt.a"), half = cont / 2;
   const Coord enclosure = tech.rule("Cnt.c"), end = tech.rule("M1.c1");
-
-  add(Layer::PrBoundary, Rect{0, 0, W, H});
-
-  // rails, walls A and D and one contact a site
-  Coord rail = tech.rail_width / 2;
-  add(Layer::Metal1, Rect{0, -rail, W, rail}, vss);
-  add(Layer::Metal1, Rect{0, H - rail, W, H + rail}, vdd);
   Coord wall_a_mid = (tech.wall_a.low + tech.wall_a.high) / 2;
   Coord wall_d_mid = (tech.wall_d.low + tech.wall_d.high) / 2;
-  for (int k = 0; k < recipe.sites; ++k) {
-    add(Layer::Cont, centred(tech.pin_track(k), wall_a_mid, cont, cont));
-    add(Layer::Cont, centred(tech.pin_track(k), wall_d_mid, cont, cont));
-  }
+
+  // walls A and D, wells and implant, the pSD band as wide as an edge wall's
   add(Layer::Activ, Rect{0, tech.wall_a.low, W, tech.wall_a.high});
   add(Layer::Activ, Rect{0, tech.wall_d.low, W, tech.wall_d.high});
-
-  // wells and implant, the pSD band as wide as an edge wall's
   add(Layer::PSD, Rect{tech.psd_edge_wall.low, tech.psd_fill_band.low, W - tech.psd_edge_wall.low, tech.psd_fill_band.high});
   add(Layer::NWell, Rect{-tech.nwell_side, tech.nwell.low, W + tech.nwell_side, tech.nwell.high});
 
@@ -87,12 +77,7 @@ Layout physical_layout(const Template& tech, const Cell& cell) {
     throw Error(text);
   }
 
-  // rail pins and labels, as on every cell
-  Coord mid = W / 2 / tech.grid * tech.grid;
-  layout.labels.push_back({Layer::Metal1Text, mid, 0, vss});
-  layout.labels.push_back({Layer::Metal1Text, mid, H, vdd});
-  add(Layer::Metal1Pin, Rect{0, -rail, W, rail}, vss);
-  add(Layer::Metal1Pin, Rect{0, H - rail, W, H + rail}, vdd);
+  add_rail_pins(tech, recipe, layout);
   return layout;
 }
 
