@@ -332,5 +332,6 @@ as NW.f and the pSD band allow. The n+ strip starts at y 3.33, the bottom of
 wall C. The latch-up rule asks for every tie Activ to lie within 6.0 um of a
 contact, measured inside the Activ. In the lone cell the farthest tie Activ,
 at the top corners of the p+ strip, lies about 0.40 um from a contact. Signoff
-runs the latch-up rules on the routed block and not on a lone cell, and the
-routed block is not built yet (``ocring:routed`` in ``signoff/pending``).
+runs the latch-up rules on the routed block and not on a lone cell. In the
+block of section 8 every row starts and ends with ocring_tap_1 and holds
+stretches of fill, and the kit's deck reported no violation there.

@@ -94,8 +94,8 @@ routing change that finding 11 forced.
      - Fill and tap cells carry walls A and D only, contacted every site.
      - ``MosFree.FillHasNoActivOnWallsBAndC`` and
        ``MosFree.EveryTapTiePointLiesNearAContact`` on the drawn
-       cells. The rules themselves run only on the routed block, which is
-       open (``ocring:routed``).
+       cells, and signoff's routed check on ocring_demo (section 8), whose
+       rows hold stretches of fill between end taps.
    * - 11
      - A free-grid routing model found no latch routing in 458 s.
      - blocker
@@ -112,8 +112,8 @@ routing change that finding 11 forced.
      - A pin under its own Metal2 crossing had no access point.
      - major
      - Two access columns free of other Metal2, or a pin straight on Metal2.
-     - ``test_every_pin_has_two_access_points``; sign-off lef. The routed
-       block is open.
+     - ``test_every_pin_has_two_access_points``; sign-off lef; signoff's
+       routed check on ocring_demo (section 8).
    * - 14
      - Metal2 crossings needed pin-track columns the placement never asked
        for.
@@ -238,7 +238,8 @@ and with a relaxed channel model of its own, looser than the change.
        from them.
      - minor
      - The block's platform copy must put the core origin on 0.48 um.
-     - Open: the routed block (``ocring:routed``).
+     - The core origin of ocring_demo at 20.16 um (section 8.2), and
+       signoff's routed check on it.
 
 One change came after this review: a rail contact between two gates now takes
 three half steps (0.72 um) and is drawn midway, where the reviewed text gave it

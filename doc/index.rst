@@ -15,6 +15,7 @@ ocring hardened cell library for IHP SG13G2
    design_review
    timing
    upset
+   block
 
 1. Overview
 ===========
@@ -72,5 +73,6 @@ Verilog                   ``build/verilog/CELL.v``                    ``ocring v
 The tap and fill cells have every view as well. Their Liberty cells carry the
 area and no pins, and their Verilog models are modules with no ports.
 
-The routed block is not built yet, and its sign-off row is open in
-``signoff/pending``.
+``make`` also places and routes the demonstration block ``ocring_demo`` from
+these cells (section 8), and signoff's routed check runs the kit's DRC and LVS
+on its GDS.

@@ -1,0 +1,14 @@
+# -----------------------------------------------------------------------------
+# make_tracks.tcl  routing tracks on the ocring pin grid
+# -----------------------------------------------------------------------------
+# Metal1 and Metal2 on the cells' pin tracks, which hold in flipped rows too,
+# because a row is 16 Metal1 pitches high and every cell a whole number of sites
+make_tracks Metal1    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks Metal2    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+
+# upper metals as the kit's platform
+make_tracks Metal3    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.48
+make_tracks Metal4    -x_offset 0.0  -x_pitch 0.42 -y_offset 0.0  -y_pitch 0.42
+make_tracks Metal5    -x_offset 0.0  -x_pitch 3.48 -y_offset 0.0  -y_pitch 0.48
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0

@@ -1,0 +1,145 @@
+..
+   -----------------------------------------------------------------------------
+   block.rst  routed demonstration block
+   -----------------------------------------------------------------------------
+
+8. Routed block
+===============
+
+``ocring_demo`` is the hit register of a detector readout, built from the
+library's cells by OpenROAD flow scripts. Hits shift in on HIT at each rising
+edge of CLK through eight ocring_dfq_1, and a bank of eight ocring_dlhq_1
+copies the register while READ is high and holds it while READ is low. The
+held bits leave inverted on HITS_B, and ID carries a constant block identity
+from the tie cells. The RTL is ``block/ocring_demo.v``, its constraints are
+``block/ocring_demo.sdc`` and its flow settings ``block/config.mk``.
+
+The ports are listed below.
+
+==========  =========  ====================================================
+Port        Direction  Function
+==========  =========  ====================================================
+CLK         input      shift clock, 5 ns
+HIT         input      serial hit input, sampled on the rising edge of CLK
+READ        input      holding bank transparent while high
+HITS_B[7:0] output     held hits, inverted
+ID[1:0]     output     constant 2'b10
+==========  =========  ====================================================
+
+Synthesis picks the flip-flops, the latches (through the latch map), the
+inverters and the tie cells itself. It keeps no buffer on READ, which fans out
+to all eight latches, so the RTL instantiates ocring_buf_1 there. The flow adds
+its own buffers on the ports and in both clock trees.
+
+8.1 Constraints
+---------------
+
+CLK and READ are clocks of 5 ns. READ rises at 2.5 ns, so the latches open in
+the second half of each CLK cycle and take the register's outputs then. HIT
+arrives 1.0 ns after CLK, every output is required 1.0 ns before the next CLK
+edge, inputs rise and fall in 0.1 ns and outputs drive 20 fF.
+
+8.2 Platform copy
+-----------------
+
+``make`` writes ``build/platform`` after the library (``tools/block_platform.py``)
+and then runs the flow in ``build/block``. The copy takes the kit's technology
+LEF, KLayout technology and layer files, DRC deck, power-grid script, routing
+layer script, RC settings, extraction rules and metal-fill rules from the
+installed ihp-sg13g2 platform. The project's own files in ``block/platform``
+stand in for what differs, and the library's views are copied from ``build``.
+A missing file of either stops the copy with its path, and an earlier copy is
+kept. The settings that differ from the kit's platform are listed below.
+
+=======================  ================================================  =========================================
+Setting                  Value                                             Reason
+=======================  ================================================  =========================================
+Cells                    one LEF of ocring_site and every cell, tt         the site and cells are ocring's
+                         Liberty, every cell's GDS and the library CDL
+PLACE_SITE               ocring_site, 0.48 x 6.72 um                       the row template's site
+Metal1 and Metal2        x from 0.24 at 0.48, y from 0.21 at 0.42          every pin's Via1 lands on a track
+tracks
+Core origin              20.16, 20.16 (a multiple of 0.48 and of 0.42)     sites and Metal1 tracks stay on the
+                                                                           pin grid in flipped rows
+Tap and end cap          ocring_tap_1 at both row ends                     every compartment ties itself
+                         (``block/platform/tapcell.tcl``)
+FILL_CELLS               ocring_fill_4, _2, _1                             fill has no wall B or C
+TIEHI, TIELO             ocring_tiehi L_HI, ocring_tielo L_LO              the kit's names kit cells
+MIN_BUF, ABC driver      ocring_buf_1                                      as above
+LATCH_MAP_FILE           ``$_DLATCH_P_`` to ocring_dlhq_1                  as above
+DONT_USE_CELLS           ocring_tap_1 and the fill cells                   global placement reads it
+OR_SEED                  1                                                 the same block on every run
+=======================  ================================================  =========================================
+
+The power grid is the kit's script unchanged: Metal1 followpins 0.44 um wide
+on the rails, with the ring and straps on TopMetal1 and TopMetal2. The ring
+needs the 20 um between die and core, and the core of 67.2 x 67.2 um holds ten
+rows. The flow's own LVS target fails as installed and is not used. The flow
+leaves its logs in ``build/block/logs`` and its results in
+``build/block/results/ihp-sg13g2/ocring_demo/ocring``, whose ``6_final.odb``
+and ``6_final.gds`` signoff's routed check reads.
+
+8.3 Sign-off
+------------
+
+signoff's routed check requires every row cell of the library in the block as
+now drawn, and runs the kit's KLayout DRC deck (latch-up and nBuLay rules
+included) and LVS on the block's GDS. In ``signoff run signoff/ocring.toml
+--only routed`` on the first flow run, all ten cells were found as drawn, the
+DRC deck reported no violation and LVS matched 336 devices. The block held 257
+instances, 20 of them end taps, 196 fill and 41 logic. signoff does not time
+the block, or check its antennas or metal density. The flow's detailed router
+ended with no violation and found no antenna violation.
+
+8.4 Beside the kit
+------------------
+
+``make block-kit`` builds the same RTL and constraints on the installed
+ihp-sg13g2 platform with the kit's cells, outside CI. Only the ocring_buf_1
+instance differs, which ``block/kit_cells.v`` maps to sg13g2_buf_1. Both blocks
+use the same die, core and seed. ``make block-table`` runs
+``block/report.tcl`` in OpenROAD on each block's final database at tt and ss,
+with the block's own extracted parasitics, and writes the table below. Power
+is taken at tt with an activity of 0.2 on every input and the clocks as
+constrained.
+
+.. include:: tables/block.rst
+
+The ocring block needs 2.5 times the kit's cell area. The flip-flops and
+latches alone are 1497 um2 against the kit's 639 um2 (synthesis statistics of
+the same runs, where the kit's flip-flop is sg13g2_dfrbpq_1 with its reset
+tied off), because every device sits in its own ring on a 6.72 um row. At tt
+the worst setup path of both blocks runs from READ through a latch, an
+inverter and an output buffer to HITS_B, with 1.5 ns between READ rising and
+the output's required time. The ocring path is 0.14 ns longer, and 0.10 ns of
+that is its READ clock tree. The ocring block draws less power. Its
+flip-flops' internal power is less than half the kit's (5.4 against 11.7 uW
+each), while its clock nets switch about 2.5 times the kit's, so more of its
+power is in the clock tree.
+
+The figures of the table were checked at one point each, in the same run:
+
+* Worst setup slack at tt: the path report gives 5.00 - 1.00 - (2.50 + 0.29 +
+  0.20 + 0.04 + 0.12 + 0.01) = 0.84 ns, and the flow's own final report of the
+  same block gives 0.84 ns (0.98 ns for the kit's block, against 0.979).
+* Power: the leaf CLK buffer clkbuf_1_1__f_CLK drives four ocring_dfq_1 CLK
+  pins of 12.526 fF and 4.2 fF of wire, 54.3 fF in all. C V\ :sup:`2` f =
+  54.3 fF x 1.44 V\ :sup:`2` x 200 MHz = 15.64 uW, and OpenSTA reports
+  15.646 uW of switching power for that buffer.
+* Wire length: the detailed router's own total for the ocring block is 934 um,
+  and the per-net sum of the table is 932 um.
+* Core area: 67.2 x 67.2 um = 4515.84 um2 for ocring's ten rows of 6.72 um,
+  and 67.2 x 64.26 um = 4318.3 um2 for the kit's seventeen rows of 3.78 um.
+
+The routed block is shown below, drawn from its GDS by
+``tools/block_picture.py``.
+
+.. image:: block.png
+   :width: 90 %
+
+8.5 Run times
+-------------
+
+The block stage of ``make block-table`` took 98 s on eight processors, and
+the kit's block took about the same. The block stage of a clean-clone CI run
+held to two processors is given in the closing note of the issue that ran it.

@@ -33,7 +33,8 @@ The cells still to come stand in `signoff/pending`.
 
 On a Debian 13 machine with OR-Tools in /opt/or-tools, the IHP SG13G2 kit in
 $PDK_ROOT/ihp-sg13g2, and ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog,
-KLayout 0.30.2 or newer and the `signoff` command on the path, two commands do
+KLayout 0.30.2 or newer, OpenROAD and OpenROAD flow scripts (in $FLOW_HOME,
+default /opt/orfs/flow) and the `signoff` command on the path, two commands do
 all the work:
 
     make          # installs missing packages, builds the generator and the library into build/
@@ -46,7 +47,10 @@ the cells side by side, one solver thread each, and prints each cell's generate
 time. It then extracts every cell with `signoff extract`, characterises the
 extracted netlists in ngspice at the typical and slow corners (`ocring
 characterise`, one ngspice run a core), and writes the Liberty files into
-build/lib and the Verilog models into build/verilog. `.ci/run` installs from the same list and then runs `make test` with an
+build/lib and the Verilog models into build/verilog. Last, it copies the
+flow's ihp-sg13g2 platform into build/platform with the library's views and
+its own settings (`block/platform`), and places and routes the demonstration
+block `ocring_demo` there into build/block. `.ci/run` installs from the same list and then runs `make test` with an
 empty home. Debian 13's own KLayout package is 0.30.0, which the kit's LVS deck
 refuses, so the test of folded devices fails on a machine that has only that
 one.
@@ -60,6 +64,10 @@ everything that failed stands in `signoff/pending`, a row each with its reason,
 and that list also holds every part of the specification not built yet. No
 release is cut while it holds a row.
 
+Outside CI, `make block-kit` builds the same block on the kit's own cells and
+platform, and `make block-table` writes the datasheet's comparison of the two
+(doc/tables/block.rst) and the picture of the routed block (doc/block.png).
+
 ## Contents
 
 | path | contents |
@@ -67,7 +75,8 @@ release is cut while it holds a row.
 | `cells/` | schematics, recipes and Verilog bodies of the cells |
 | `tech/template.toml` | the row template in numbers, read by the generator |
 | `tech/characterise.toml` | corners, table indices and search settings of the characteriser |
-| `tools/` | package list and install script, stage timer |
+| `block/` | RTL, constraints and flow settings of the demonstration block, and the platform files that differ from the kit's |
+| `tools/` | package list and install script, stage timer, platform copy, block table and picture |
 | `src/` | the generator (readers, placement and routing models, GDS, LEF and CDL writers) and the characteriser (ngspice runs, searches, Liberty and Verilog writers) |
 | `lef/` | committed LEF views, compared with the rebuilt ones by signoff |
 | `lib/` | committed Liberty at tt and ss, compared with the rebuilt ones by signoff |
