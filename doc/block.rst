@@ -141,5 +141,7 @@ The routed block is shown below, drawn from its GDS by
 -------------
 
 The block stage of ``make block-table`` took 98 s on eight processors, and
-the kit's block took about the same. The block stage of a clean-clone CI run
-held to two processors is given in the closing note of the issue that ran it.
+the kit's block took about the same. In a clean-clone ``.ci/run`` held to two
+processors (``taskset -c 0,1``) on the commit that added the block, the block
+stage took 117 s, and signoff's routed check on it took 196 s of the signoff
+stage. The whole run took 1408 s.

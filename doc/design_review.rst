@@ -581,8 +581,8 @@ will cover them.
      - The planned total stays at 40 minutes or less (38), with the block
        stage at 4 minutes from a kit-cell block whose flow steps took 42 s.
      - The stage times of each clean-clone run held to two processors, in
-       the closing note of the issue that ran it. Open for the block stage,
-       which the routed block (plan section 7) adds.
+       the closing note of the issue that ran it. With the routed block
+       (section 8) the block stage took 117 s and the whole run 1408 s.
    * - 21
      - At 15.7 s a unit, budgets of 20, 15 and 8 units take 314 s for the
        reset flip-flop alone and 361 s on the best two-core split.
