@@ -9,16 +9,12 @@ PYTHON  ?= /usr/bin/python3
 JOBS    ?= $(shell nproc)
 STAGE   := tools/stage
 
-SOURCES := CMakeLists.txt $(wildcard src/*.cpp src/*.h tests/unit/*.cpp)
+SOURCES := CMakeLists.txt src/main.cpp $(wildcard src/*/*.cpp src/*/*.h tests/unit/*.cpp)
 
 # The characteriser lives in the same program, so a change to it alone must
 # not send the cells through the solver again.
-TIMING_SOURCES := $(wildcard src/characterise.* src/ngspice.* src/search.* src/logic.* src/liberty.* \
-                    src/verilog.* src/race.* src/datasheet.* src/qcrit.* src/text.* src/timing.h src/main.cpp)
-GENERATOR       := $(filter-out $(TIMING_SOURCES),$(wildcard src/*.cpp src/*.h)) CMakeLists.txt
-
-CHARACTERISER   := $(wildcard src/characterise.* src/ngspice.* src/search.* src/logic.* src/liberty.* \
-                    src/recipe.* src/text.* src/timing.h)
+GENERATOR     := CMakeLists.txt $(wildcard src/generator/* src/shared/*)
+CHARACTERISER := $(wildcard src/characteriser/* src/shared/*)
 
 LIBERTY := $(BUILD)/lib/ocring_tt_1p20V_25C.lib $(BUILD)/lib/ocring_ss_1p08V_125C.lib
 
@@ -59,7 +55,7 @@ $(BUILD)/extracted/stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=cells/%.spice)
 $(LIBERTY) &: $(BUILD)/extracted/stamp tech/characterise.toml $(CELLS:%=cells/%.toml) $(CHARACTERISER) | $(OCRING)
 	@$(STAGE) characterise $(OCRING) characterise $(CELLS) -j $(JOBS)
 
-$(BUILD)/verilog/stamp: $(LIBERTY) $(CELLS:%=cells/%.v) $(wildcard src/verilog.*) | $(OCRING)
+$(BUILD)/verilog/stamp: $(LIBERTY) $(CELLS:%=cells/%.v) $(wildcard src/characteriser/verilog.*) | $(OCRING)
 	$(OCRING) verilog $(CELLS) --liberty $(BUILD)/lib/ocring_tt_1p20V_25C.lib --out $(BUILD)/verilog
 	touch $@
 

@@ -471,7 +471,10 @@ are below.
      - minor
      - To be settled when ocring_dfrq_1 is built: list NM with FM and NS with
        QB, which needs a label on an uncontacted stack node.
-     - Open: ``library:cell:ocring_dfrq_1``.
+     - The generator labels a stack node of the pair table on its diffusion
+       (``Generate.PairNetOnAStackNodeIsLabelledOnItsDiffusion``), the
+       spacing bench reads such a label, and the reset trial's table lists
+       NM and NS. Open for ``library:cell:ocring_dfrq_1`` itself.
    * - R5
      - Folding a device of a series stack contacts its stack node, which then
        takes a channel track.
@@ -589,17 +592,17 @@ will cover them.
      - major
      - Budgets of 12, 8 and 4 units, together under 36, none above 18; a
        spacing stage at the cap ends as proved.
-     - Open: the three placement steps and ocring_dfrq_1 (plan section 4.1),
-       with the generate stage time of a two-processor run and each cell's
-       work in its report.
+     - Open: the three placement steps and ocring_dfrq_1 (plan section 4.1).
+       The steps were tried and not adopted (section 4.8).
    * - 22
      - Width first keeps the held step's 30 sites at 2.53 um and never
        returns to today's flip-flop at 38 sites and 4.235 um.
      - major
      - A hard width limit in each recipe, and spacing first, then width,
        then wiring, in every step.
-     - Open: [[goal]] rows on each cell's area and least spacing (plan
-       section 4.1).
+     - The [[goal]] rows on the area and least pair spacing of ocring_dlhq_1
+       and ocring_dfq_1 stand in the sign-off configuration. Open for the
+       objective itself, with the placement steps (section 4.8).
    * - 23
      - The spacing fault's patch lengthens an island by a fixed 0.32 um,
        which a new placement can turn into 1.92 um or into no fault at all.
@@ -607,7 +610,11 @@ will cover them.
      - The patch draws the moved edge at the rule less 5 nm from the nearest
        other-side diffusion, computed from the placement.
      - Open: the patch is rewritten with the placement change (plan
-       section 4.1); today's patch is caught by sign-off's faults check.
+       section 4.1); today's patch is caught by sign-off's faults check. A
+       patch that computes the moved edge from the placement was tried on
+       the three-step latch, where Q never ends an island that faces X or F,
+       so no island end could be moved to 1.995 um without steering the
+       placement by its seed.
    * - 24
      - Contacts on walls B and C of a compartment wider than 5.50 um block
        three channel tracks in their column.

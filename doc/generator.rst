@@ -37,9 +37,17 @@ flip-flop's table is given below as an example.
    sides = [["XS", "Q"], ["QB"]]
 
 The phase must name an input pin and a value of 0 or 1. A pair net that is not
-a net of the schematic, a rail, an uncontacted stack node, or a net on both
-sides of one pair stops the build with the recipe's file and line. Every net of
-the table is labelled on the text layer (63/0) over its channel metal.
+a net of the schematic, a rail, or a net on both sides of one pair stops the
+build with the recipe's file and line. Every net of the table is labelled on
+the text layer (63/0), over its channel metal or, for an uncontacted stack
+node, on its diffusion midway between the two gates of the stack. The spacing
+bench reads such a label as the diffusion under it.
+
+``[solver]`` gives the cell's budget of CP-SAT work (``work``) and its width
+limit in sites (``sites``, 1 to 64). Every library cell with devices gives a
+width limit. Today's model does not hold the limit as a constraint, so a
+placement wider than it stops the build with the cell's name after the
+placement (section 4.8 gives the reason).
 
 ``folding = false`` in ``[cell]`` refuses a device above its row's cap.
 Otherwise such a device becomes as many fingers as the cap asks, with widths on
@@ -211,8 +219,8 @@ ocring_fill_4  4      none    none          0.05        0.03 to 0.08
 =============  =====  ======  ============  ==========  =============
 
 The buffer, tie, tap and fill rows were measured later, with the same
-method on processor 7, by ``farm-bench`` (five counted runs after one
-warm-up). The fill and tap cells take no solver work. ocring_fill_1 and _2
+method on processor 7, as whole-process wall times of five counted runs after
+one warm-up. The fill and tap cells take no solver work. ocring_fill_1 and _2
 are drawn by the same code as ocring_fill_4 and were not timed.
 
 About 10 s of wall time went into each unit of work on this machine. ``make``
@@ -230,3 +238,36 @@ its name and the failing stage, for example ``cell trial_dfrq, stage place: no
 placement within the work budget (start: UNKNOWN, work 4.00014, ...)``. When
 the routing model finds no routing, the report names the clashes of the
 placement's own plan, which shows where the two models disagree.
+
+4.8 Placement steps on trial
+----------------------------
+
+The three placement steps of the plan (a relaxed step with no Metal2
+no-overlap that finds each row's order, a held step that solves the full model
+with that order held, and windows that free four devices of one row at a
+time), with the objective of pairs first, then width, then wiring, were built
+and tried on the library cells but are not in the generator yet. In those
+trials ocring_dlhq_1 placed at 19 sites in 1.1 of its 4 units (4.45 um between
+its pair sides), and ocring_dfq_1 at 37 or 38 sites in 7.5 to 7.8 of its 8
+units. The flip-flops of these trials had 0.078 to 0.88 fF between CLK and Q
+after extraction, against 0.015 fF in today's cell, from a CLK trunk or Metal2
+column beside Q's. Their passive-energy runs then moved
+Q by 0.111 V or more at ss with CLK toggling and D held, past the tenth of VDD
+(0.108 V) that the characteriser allows, and the build stopped. Today's cell
+moves Q by 0.1079 V there, a margin of 0.1 mV.
+
+The same happened with today's model and only a width bound added. The bound
+changed the search, the flip-flop placed at 33 sites with 0.54 fF between CLK
+and Q (a Metal1 run of 1.7 um at 0.26 um and a Metal2 run of 2.0 um at
+0.28 um), and Q moved by 0.187 V at ss. Neither a charge on a clock trunk next to
+a storage node's trunk (objective or hard constraint) nor a wider clearance at
+the trunk ends kept the two apart in every trial, because the Metal2 columns
+couple too. The routing model was tried as well, with the three steps: clock
+metal running within one track pitch of a storage node's for 0.5 um or more
+was charged 20 times its length, which added 216,342 option pairs on the latch
+and left the flip-flop's budget spent before its last attempt; as an exclusion
+at 1.0 um, it left the latch with no routing in four attempts. Until the
+placement keeps the clock's Metal1 and Metal2 away from the storage nodes, the
+width limit is checked after the placement. That rule is a change to the plan
+and waits for its review.
+

@@ -49,7 +49,15 @@ def read_pairs(path):
 
 
 def figure_name(cell, phase, number):
-    return f"{re.sub(r'[^A-Za-z0-9_]', '_', cell)}_{re.sub(r'[^A-Za-z0-9]', '', phase)}_pair{number}_um"
+    return f"{cell_word(cell)}_{re.sub(r'[^A-Za-z0-9]', '', phase)}_pair{number}_um"
+
+
+def cell_figure_name(cell):
+    return f"{cell_word(cell)}_least_um"
+
+
+def cell_word(cell):
+    return re.sub(r"[^A-Za-z0-9_]", "_", cell)
 
 
 # -----------------------------------------------------------------------------
@@ -166,19 +174,21 @@ class Cell:
     def um(self, value):
         return value * self.layout.dbu
 
-    # A label names the Metal1 under it, or the Metal2 where there is no
-    # Metal1. A label on a trunk can sit under a Metal2 crossing of another
-    # net, so the lower metal wins.
+    # A label names the Metal1 under it, else the Metal2, else the diffusion.
+    # A label on a trunk can sit under a Metal2 crossing of another net, so
+    # the lower metal wins. An uncontacted node of a series stack has no
+    # metal, and its label is drawn on its diffusion between the two gates.
     def net(self, text):
         points = self.labels.get(text)
         if not points:
             raise SpacingError(f"{self.path}: label {text} of the pair table is missing from the layout")
         nets = {}
         for point in points:
-            net = self.l2n.probe_net(self.metal1, point) or self.l2n.probe_net(self.metal2, point)
+            net = (self.l2n.probe_net(self.metal1, point) or self.l2n.probe_net(self.metal2, point)
+                   or self.l2n.probe_net(self.diffusion, point))
             if net is None:
                 raise SpacingError(f"{self.path}: label {text} at ({self.um(point.x):.3f}, {self.um(point.y):.3f}) "
-                                   "stands on no Metal1 or Metal2")
+                                   "stands on no Metal1 or Metal2 and on no diffusion")
             nets[net.cluster_id] = net
         if len(nets) > 1:
             raise SpacingError(f"{self.path}: label {text} lands on {len(nets)} different nets")
@@ -273,16 +283,16 @@ def main(argv=None):
         if args.netlist is not None:
             cross_check(args.netlist, read_netlist(args.netlist), measured)
 
-        figures = []
-        for name, pairs in measured.items():
-            figures += measure(args.gds / f"{name}.gds", pairs)
+        figures = {name: measure(args.gds / f"{name}.gds", pairs) for name, pairs in measured.items()}
     except SpacingError as error:
         print(f"spacing: {error}", file=sys.stderr)
         return 1
 
-    print(f"least_um = {min(value for _, value in figures):.3f}")
-    for name, value in figures:
-        print(f"{name} = {value:.3f}")
+    print(f"least_um = {min(value for pairs in figures.values() for _, value in pairs):.3f}")
+    for cell, pairs in figures.items():
+        print(f"{cell_figure_name(cell)} = {min(value for _, value in pairs):.3f}")
+        for name, value in pairs:
+            print(f"{name} = {value:.3f}")
     return 0
 
 

@@ -11,15 +11,17 @@ D       = "input"
 RESET_B = "input"
 Q       = "output"
 
-# The reset devices stand at the VSS end of their stacks, so NM and NS are held
-# at VSS while RESET_B = 1 and join no storage node.
+# The reset devices stand at the VSS end of their stacks. NM joins FM whenever
+# M = 1, and NS joins QB whenever XS = 1, so each stack node stands on the side
+# of the node it joins.
 [[pair]]
 phase = "CLK = 1"
-sides = [["XM", "FM"], ["M", "XS"]]
+sides = [["XM", "FM", "NM"], ["M", "XS"]]
 
 [[pair]]
 phase = "CLK = 0"
-sides = [["XS", "Q"], ["QB"]]
+sides = [["XS", "Q"], ["QB", "NS"]]
 
 [solver]
-work = 20.0
+work  = 12.0
+sites = 40

@@ -103,7 +103,8 @@ def test_just_inside_the_rule(tmp_path):
     two_diffusions(tmp_path, 1.995)
     result, figures = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["least_um = 1.995", f"{CELL}_CLK1_pair1_um = 1.995"]
+    assert result.stdout.splitlines() == ["least_um = 1.995", f"{CELL}_least_um = 1.995",
+                                          f"{CELL}_CLK1_pair1_um = 1.995"]
     assert figures["least_um"] == 1.995
 
 
@@ -160,6 +161,47 @@ def test_label_names_the_metal1_under_a_metal2_crossing(tmp_path):
     assert passes(tmp_path)["least_um"] == 2.2
 
 
+# Series stack on one island: A, two gates with the uncontacted node N between
+# them, then C. N stands 2.80 from B, A 3.40 and C 1.80.
+def stack(tmp_path, node_label=(0.965, 0.3), crossing=False):
+    drawing = Drawing()
+    drawing.box("Activ", 0.0, 0.0, 2.2, ISLAND)
+    drawing.box("GatPoly", 0.6, -0.18, 0.73, ISLAND + 0.18)
+    drawing.box("GatPoly", 1.2, -0.18, 1.33, ISLAND + 0.18)
+    drawing.contacted("A", 0.3, 0.3)
+    drawing.contacted("C", 1.9, 0.3)
+    drawing.label("N", *node_label)
+    drawing.diffusion("B", 4.0)
+    if crossing:
+        drawing.box("Metal1", 0.85, 0.2, 1.08, 1.5)
+        drawing.box("Metal1", 0.85, 1.2, 4.45, 1.5)
+        drawing.box("Metal1", 4.15, 0.15, 4.45, 1.5)
+    drawing.write(tmp_path)
+
+
+def test_label_on_an_uncontacted_node(tmp_path):
+    stack(tmp_path)
+    recipe(tmp_path, [("CLK = 1", ["N"], ["B"])])
+    assert passes(tmp_path) == {"least_um": 2.8, f"{CELL}_least_um": 2.8, f"{CELL}_CLK1_pair1_um": 2.8}
+
+
+def test_uncontacted_node_on_either_side(tmp_path):
+    stack(tmp_path)
+    recipe(tmp_path, [("CLK = 1", ["B"], ["N"]), ("CLK = 0", ["A"], ["N", "B"])])
+    figures = passes(tmp_path)
+    assert figures[f"{CELL}_CLK1_pair1_um"] == 2.8
+    assert figures[f"{CELL}_CLK0_pair2_um"] == 0.13
+    assert figures[f"{CELL}_least_um"] == 0.13
+
+
+def test_label_on_metal_over_a_diffusion_keeps_the_metal(tmp_path):
+    # a Metal1 of B crosses the node under the label, so the label names B,
+    # which stands 3.40 from A, and not the node, 0.13 from A
+    stack(tmp_path, crossing=True)
+    recipe(tmp_path, [("CLK = 1", ["N"], ["A"])])
+    assert passes(tmp_path)["least_um"] == 3.4
+
+
 @pytest.mark.parametrize("order", [[("CLK = 1", ["A"], ["B"]), ("CLK = 0", ["C"], ["D"])],
                                    [("CLK = 0", ["C"], ["D"]), ("CLK = 1", ["A"], ["B"])]])
 def test_least_of_two_pairs(tmp_path, order):
@@ -172,18 +214,57 @@ def test_least_of_two_pairs(tmp_path, order):
     recipe(tmp_path, order)
     figures = passes(tmp_path)
     assert figures["least_um"] == 2.2
+    assert figures[f"{CELL}_least_um"] == 2.2
     assert figures[f"{CELL}_CLK1_pair{1 + [p[0] for p in order].index('CLK = 1')}_um"] == 2.5
 
 
 @pytest.mark.parametrize("gaps", [(2.2, 2.5), (2.5, 2.2)])
 def test_least_of_two_cells(tmp_path, gaps):
-    for name, gap in zip(("trial_pair_a", "trial_pair_b"), gaps):
+    names = ("trial_pair_a", "trial_pair_b")
+    for name, gap in zip(names, gaps):
         drawing = Drawing(name)
         drawing.diffusion("A", 0.0)
         drawing.diffusion("B", ISLAND + gap)
         drawing.write(tmp_path)
         recipe(tmp_path, [("CLK = 1", ["A"], ["B"])], name)
-    assert passes(tmp_path)["least_um"] == 2.2
+    figures = passes(tmp_path)
+    assert figures["least_um"] == 2.2
+    for name, gap in zip(names, gaps):
+        assert figures[f"{name}_least_um"] == gap
+
+
+# Each cell has a near and a far pair, and the near gaps of the two cells
+# differ, so a greatest or a neighbour's least shows up as a wrong figure.
+@pytest.mark.parametrize("gaps", [((2.3, 3.1), (2.6, 2.9)), ((2.6, 2.9), (2.3, 3.1))])
+def test_least_of_each_cell(tmp_path, gaps):
+    names = ("trial_pair_a", "trial_pair_b")
+    for name, (near, far) in zip(names, gaps):
+        drawing = Drawing(name)
+        drawing.diffusion("A", 0.0)
+        drawing.diffusion("B", ISLAND + far)
+        drawing.diffusion("C", 0.0, 3.0)
+        drawing.diffusion("D", ISLAND + near, 3.0)
+        drawing.write(tmp_path)
+        recipe(tmp_path, [("CLK = 1", ["A"], ["B"]), ("CLK = 0", ["C"], ["D"])], name)
+    figures = passes(tmp_path)
+    expected = {"least_um": 2.3}
+    for name, (near, far) in zip(names, gaps):
+        expected |= {f"{name}_least_um": near, f"{name}_CLK1_pair1_um": far, f"{name}_CLK0_pair2_um": near}
+    assert figures == expected
+
+
+def test_cell_figure_follows_its_pairs(tmp_path):
+    for name, gap in (("trial_pair_a", 2.4), ("trial_pair_b", 2.7)):
+        drawing = Drawing(name)
+        drawing.diffusion("A", 0.0)
+        drawing.diffusion("B", ISLAND + gap)
+        drawing.write(tmp_path)
+        recipe(tmp_path, [("CLK = 1", ["A"], ["B"])], name)
+    result, _ = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["least_um = 2.400",
+                                          "trial_pair_a_least_um = 2.400", "trial_pair_a_CLK1_pair1_um = 2.400",
+                                          "trial_pair_b_least_um = 2.700", "trial_pair_b_CLK1_pair1_um = 2.700"]
 
 
 def test_cell_without_pairs_is_skipped(tmp_path):
@@ -192,7 +273,7 @@ def test_cell_without_pairs_is_skipped(tmp_path):
     drawing.diffusion("A", 0.0)
     drawing.write(tmp_path)
     recipe(tmp_path, [], "trial_plain")
-    assert passes(tmp_path) == {"least_um": 2.005, f"{CELL}_CLK1_pair1_um": 2.005}
+    assert passes(tmp_path) == {"least_um": 2.005, f"{CELL}_least_um": 2.005, f"{CELL}_CLK1_pair1_um": 2.005}
 
 
 # -----------------------------------------------------------------------------
@@ -215,6 +296,19 @@ def test_label_on_no_metal_fails(tmp_path):
     drawing.write(tmp_path)
     recipe(tmp_path, [("CLK = 1", ["A"], ["B", "E"])])
     fails(tmp_path, "label E at (10.000, 10.000) stands on no Metal1 or Metal2")
+
+
+def test_label_on_a_gate_fails(tmp_path):
+    # Activ under GatPoly is channel, not diffusion
+    stack(tmp_path, node_label=(0.665, 0.3))
+    recipe(tmp_path, [("CLK = 1", ["N"], ["B"])])
+    fails(tmp_path, "label N at (0.665, 0.300) stands on no Metal1 or Metal2 and on no diffusion")
+
+
+def test_label_beside_the_island_fails(tmp_path):
+    stack(tmp_path, node_label=(0.965, 0.7))
+    recipe(tmp_path, [("CLK = 1", ["N"], ["B"])])
+    fails(tmp_path, "label N at (0.965, 0.700) stands on no Metal1 or Metal2 and on no diffusion")
 
 
 def test_label_on_two_nets_fails(tmp_path):

@@ -246,6 +246,16 @@ Layout mos_free(const std::string& name) {
 }
 
 bool crosses(const Rect& r, Coord low, Coord high) { return r.y1 < high && r.y2 > low; }
+
+// A copy of a test case's schematic with a recipe written by the test.
+std::string case_with_recipe(const std::string& cell, const std::string& from, const std::string& recipe_text) {
+  std::string dir = testing::TempDir() + "/" + cell + "_case";
+  std::filesystem::create_directories(dir);
+  std::filesystem::copy_file(from + "/" + cell + ".spice", dir + "/" + cell + ".spice",
+                             std::filesystem::copy_options::overwrite_existing);
+  std::ofstream(dir + "/" + cell + ".toml") << recipe_text;
+  return dir;
+}
 }  // namespace
 
 // -----------------------------------------------------------------------------
@@ -267,6 +277,10 @@ TEST_P(LibraryCell, PlacesAndRoutesWithinItsBudget) {
   EXPECT_EQ(r["attempts"], 1) << "a first placement had no routing";
   EXPECT_GT(r["work"].get<double>(), 0.0);
   EXPECT_LE(r["work"].get<double>(), r["budget"].get<double>());
+
+  Recipe recipe = read_recipe(root + "/cells/" + GetParam() + ".toml", GetParam());
+  ASSERT_TRUE(recipe.width_limit.has_value()) << "every library recipe gives its width limit";
+  EXPECT_LE(r["sites"].get<int>(), *recipe.width_limit);
 }
 
 TEST_P(LibraryCell, EveryPairMeetsTheRuleInItsPhase) {
@@ -424,6 +438,19 @@ TEST(Generate, TrialFlipFlopWithResetPlacesWithinItsBudget) {
   std::vector<double> spacings = pair_spacings(tech(), g.cell, g.placement);
   ASSERT_EQ(spacings.size(), 2u);
   for (double s : spacings) EXPECT_GE(s, static_cast<double>(tech().pair_min_spacing));
+}
+
+TEST(Generate, WidthLimitOneSiteUnderStopsTheBuild) {
+  Recipe recipe = read_recipe(root + "/cells/ocring_inv_1.toml", "ocring_inv_1");
+  ASSERT_EQ(recipe.width_limit, 5);
+  std::ifstream in(root + "/cells/ocring_inv_1.toml");
+  std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+  text.replace(text.find("sites = 5"), 9, "sites = 4");
+  std::string dir = case_with_recipe("ocring_inv_1", root + "/cells", text);
+  std::string m = error_of([&] { build_cell(tech(), sources(dir), "ocring_inv_1"); });
+  EXPECT_NE(m.find("cell ocring_inv_1, stage place: the placement takes 5 sites, past its width limit of 4 sites"),
+            std::string::npos)
+      << m;
 }
 
 TEST(Generate, StageBelowTheWorkFloorStopsTheBuild) {
@@ -630,23 +657,32 @@ TEST_P(RailGate, IsRefusedNamingCellAndDevice) {
 INSTANTIATE_TEST_SUITE_P(Rails, RailGate,
                          testing::Values(RailGateCase{"gate_vdd", "XMN", 5}, RailGateCase{"gate_vss", "XMP", 6}));
 
-TEST(Generate, PairNetOnAnUncontactedStackNodeFails) {
-  // NM lies between the two NMOS of the master's NAND stack, with no contact
-  std::string dir = testing::TempDir() + "/stack_case";
-  std::filesystem::create_directories(dir);
-  std::filesystem::copy_file(root + "/tests/cases/trial_dfrq.spice", dir + "/trial_dfrq.spice",
-                             std::filesystem::copy_options::overwrite_existing);
-  {
-    std::ofstream recipe(dir + "/trial_dfrq.toml");
-    recipe << "[cell]\nname = \"trial_dfrq\"\n[pins]\nCLK = \"input\"\nD = \"input\"\nRESET_B = \"input\"\n"
-           << "Q = \"output\"\n[[pair]]\nphase = \"CLK = 1\"\nsides = [[\"XM\", \"FM\", \"NM\"], [\"M\", \"XS\"]]\n";
-  }
-  Circuit c = read_schematic(dir + "/trial_dfrq.spice", "trial_dfrq");
-  Recipe r = read_recipe(dir + "/trial_dfrq.toml", "trial_dfrq");
-  EXPECT_NO_THROW(check_recipe(r, c));
-  std::string m = error_of([&] { make_cell(tech(), c, r); });
-  EXPECT_NE(m.find("trial_dfrq.toml:8: cell trial_dfrq, pair net NM is an uncontacted stack node"), std::string::npos)
-      << m;
+TEST(Generate, PairNetOnAStackNodeIsLabelledOnItsDiffusion) {
+  // M lies between the two NMOS of the NAND stack, with no contact
+  std::string dir = case_with_recipe("trial_nand2", root + "/tests/cases",
+                                     "[cell]\nname = \"trial_nand2\"\n[pins]\nA = \"input\"\nB = \"input\"\n"
+                                     "Y = \"output\"\n[[pair]]\nphase = \"A = 0\"\nsides = [[\"M\"], [\"B\"]]\n");
+  Generated g;
+  ASSERT_NO_THROW(g = build_cell(tech(), sources(dir), "trial_nand2"));
+  const Label* label = nullptr;
+  for (const Label& l : g.layout.labels)
+    if (l.layer == Layer::Text && l.text == "M") label = &l;
+  ASSERT_NE(label, nullptr);
+
+  // midway between the two stacked gates, inside their shared diffusion
+  auto index = [&](const std::string& name) {
+    for (size_t d = 0; d < g.cell.circuit.devices.size(); ++d)
+      if (g.cell.device(static_cast<int>(d)).name == name) return static_cast<int>(d);
+    return -1;
+  };
+  int upper = index("XMN1"), lower = index("XMN2");
+  ASSERT_GE(upper, 0);
+  ASSERT_GE(lower, 0);
+  Coord a = g.placement.devices[upper].gate_x, b = g.placement.devices[lower].gate_x;
+  EXPECT_EQ(label->x, (a + b) / 2 / tech().grid * tech().grid);
+  Coord width = g.cell.device(upper).width;
+  EXPECT_GT(label->y, tech().nmos_top - width);
+  EXPECT_LT(label->y, tech().nmos_top);
 }
 
 TEST(Generate, WrongKitNameFails) {

@@ -247,3 +247,23 @@ TEST(Recipe, CoreSchematicWithNoDeviceNamesTheSubcktLine) {
   std::string m = fill_error(write_fill("core_empty", "function = \"fill\"\n"));
   EXPECT_NE(m.find("ocring_fill_2.spice:4: .subckt ocring_fill_2 holds no device"), std::string::npos) << m;
 }
+
+// the width limit of the placement, [solver] sites
+TEST(Recipe, WidthLimitAtItsBoundsPassesAndPastThemFails) {
+  for (int sites : {1, 64}) {
+    std::string path = write_text("limit_" + std::to_string(sites),
+                                  "[cell]\nname = \"ocring_inv_1\"\n\n[pins]\nA = \"input\"\nY = \"output\"\n\n[solver]\nsites = " +
+                                      std::to_string(sites) + "\n");
+    EXPECT_EQ(inverter_error(path), "") << sites;
+    EXPECT_EQ(read_recipe(path, "ocring_inv_1").width_limit, sites);
+  }
+  for (const char* value : {"0", "65", "5.5", "\"five\""}) {
+    std::string path = write_text(std::string("limit_bad_") + (value[0] == '"' ? "word" : value),
+                                  std::string("[cell]\nname = \"ocring_inv_1\"\n\n[pins]\nA = \"input\"\nY = \"output\"\n"
+                                              "\n[solver]\nsites = ") + value + "\n");
+    std::string m = inverter_error(path);
+    EXPECT_NE(m.find(".toml:9: solver.sites must be a whole number of sites from 1 to 64"), std::string::npos)
+        << value << ": " << m;
+  }
+  EXPECT_FALSE(read_recipe(root + "/tests/cases/trial_nand2.toml", "trial_nand2").width_limit.has_value());
+}

@@ -110,17 +110,12 @@ Cell make_cell(const Template& tech, const Circuit& schematic, const Recipe& rec
     if (!info.rail && !info.series && name != recipe.power && name != recipe.ground)
       info.channel = gate_count[name] > 0 || diffusion_count[name] > 0;
 
-  // sensitive pairs; a stack node has no contact to carry its label
+  // sensitive pairs; a stack node is labelled on its own diffusion
   for (const SensitivePair& pair : recipe.pairs) {
     PairSides p;
     p.phase = pair.phase;
     for (int s = 0; s < 2; ++s)
-      for (const std::string& net : pair.sides[s]) {
-        if (cell.nets.at(net).series)
-          throw Error(recipe.path + ":" + std::to_string(pair.line) + ": " + where + ", pair net " + net +
-                      " is an uncontacted stack node");
-        p.sides[s].insert(net);
-      }
+      for (const std::string& net : pair.sides[s]) p.sides[s].insert(net);
     cell.pairs.push_back(p);
   }
   return cell;

@@ -158,10 +158,18 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
   if (const toml::table* solver = root["solver"].as_table()) {
     for (const auto& [key, value] : *solver) {
       std::string k(key.str());
-      auto number = value.value<double>();
-      if (k != "work") throw Error(at(path, value) + "unknown key solver." + k);
-      if (!number || *number <= 0) throw Error(at(path, value) + "solver.work must be a positive number");
-      recipe.work = *number;
+      if (k == "work") {
+        auto number = value.value<double>();
+        if (!number || *number <= 0) throw Error(at(path, value) + "solver.work must be a positive number");
+        recipe.work = *number;
+      } else if (k == "sites") {
+        auto number = value.value_exact<int64_t>();
+        if (!number || *number < 1 || *number > 64)
+          throw Error(at(path, value) + "solver.sites must be a whole number of sites from 1 to 64");
+        recipe.width_limit = static_cast<int>(*number);
+      } else {
+        throw Error(at(path, value) + "unknown key solver." + k);
+      }
     }
   }
   // logic

@@ -397,6 +397,24 @@ std::vector<std::string> finish_metal(const Template& tech, std::vector<Shape>& 
   return faults;
 }
 
+namespace {
+
+Label stack_label(const Template& tech, const Cell& cell, const Placement& p, const std::string& net) {
+  for (const Island& island : p.islands) {
+    std::vector<Region> regs = regions(cell, p, island);
+    for (size_t i = 1; i + 1 < regs.size(); ++i) {
+      if (regs[i].net != net) continue;
+      Coord width = region_width(cell, regs[i]);
+      Coord y = island.row == Polarity::N ? tech.nmos_top - width / 2 : tech.pmos_bottom + width / 2;
+      Coord x = (p.devices[regs[i].left].gate_x + p.devices[regs[i].right].gate_x) / 2;
+      return {Layer::Text, x / tech.grid * tech.grid, y / tech.grid * tech.grid, net};
+    }
+  }
+  throw Error("cell " + cell.name + ": stack node " + net + " of the pair table is not between two gates");
+}
+
+}  // namespace
+
 Layout assemble(const Template& tech, const Cell& cell, const Placement& p, const Routing& routing) {
   Layout layout;
   layout.cell = cell.name;
@@ -435,8 +453,13 @@ Layout assemble(const Template& tech, const Cell& cell, const Placement& p, cons
     layout.labels.push_back({Layer::Metal1Text, it->second[0].x, it->second[0].y, pin.name});
   }
 
-  // every net of the pair table labelled on the text layer, on its channel metal
+  // every net of the pair table labelled on the text layer: a stack node on
+  // its diffusion between the two gates, any other net on its channel metal
   for (const std::string& net : cell.recipe.pair_nets()) {
+    if (cell.nets.at(net).series) {
+      layout.labels.push_back(stack_label(tech, cell, p, net));
+      continue;
+    }
     auto point = routing.label_point.find(net);
     if (point == routing.label_point.end())
       throw Error("cell " + cell.name + ": pair net " + net + " has no channel metal to label");

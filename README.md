@@ -77,7 +77,10 @@ platform, and `make block-table` writes the datasheet's comparison of the two
 | `tech/characterise.toml` | corners, table indices and search settings of the characteriser |
 | `block/` | RTL, constraints and flow settings of the demonstration block, and the platform files that differ from the kit's |
 | `tools/` | package list and install script, stage timer, platform copy, block table and picture |
-| `src/` | the generator (readers, placement and routing models, GDS, LEF and CDL writers) and the characteriser (ngspice runs, searches, Liberty and Verilog writers) |
+| `src/shared/` | what the programs share: template, schematic and recipe readers, logic, text |
+| `src/generator/` | the generator: placement and routing models, GDS, LEF and CDL writers |
+| `src/characteriser/` | the characteriser and its models: ngspice runs, searches, Liberty, Verilog, race benches, datasheet tables |
+| `src/upset/` | the critical-charge bench |
 | `lef/` | committed LEF views, compared with the rebuilt ones by signoff |
 | `lib/` | committed Liberty at tt and ss, compared with the rebuilt ones by signoff |
 | `signoff/` | sign-off configuration and the pending list |
