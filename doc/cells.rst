@@ -208,6 +208,16 @@ Q. Its rows ``race_hold_high`` and ``race_hold_low`` in
 ``signoff/ocring.toml`` require V(Q) to stay within 10 % of VDD of its own rail,
 and ``signoff run`` checks them on the extracted netlist at tt and ss.
 
+Q is a drain of TS2, whose gates are CLK and CN, so every clock edge couples
+onto Q inside the device. The characteriser's passive-energy run holds D at
+the stored value, toggles CLK with a 31 ps edge and puts 1 fF on Q, and stops
+the build if Q moves by more than a tenth of VDD. At ss the extracted cell
+moves Q by 0.1079 V against a limit of 0.108 V (the passive CLK run at ss of
+``make`` on commit c83a8fb, whose cells every later build has drawn
+byte-equal). Placements that added
+0.078 fF or more between CLK and Q failed this run (section 4.8), and the
+review of section 5.10 traced the margin to the circuit.
+
 3.5 ocring_buf_1
 ----------------
 

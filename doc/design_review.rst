@@ -640,3 +640,96 @@ from its placed array by the cells' boundary widths) hold a five-site cell
 on both sides of ocring_fill_1, the case of finding 6, and passed the kit's
 DRC.
 
+5.10 Review of the clock clearance
+----------------------------------
+
+The three placement steps of revision 5 were built and tried, and every
+flip-flop they placed failed its passive-energy run at ss (section 4.8). A
+change to section 4.1 was then proposed: a clearance between the clock net's
+trunk and Metal2 columns and those of every storage node, held in the full
+model, its trunk part in the relaxed step, and the same rule as exclusions in
+the routing model. A reviewer who had only the specification, the plan and
+the proposed change worked cases through it by hand. No model was run. The
+findings are listed below, and the change was not adopted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - K1
+     - The inverted clock (CN, GN) swings against CLK and is not named, so
+       it can take the track next to Q over the whole span.
+     - blocker
+     - Both clock phases are aggressors, and the victims narrow to Q and
+       any storage net that is also an output pin.
+     - Open
+   * - K2
+     - With CLK and CN kept away, storage nets keep two or three of the
+       five tracks, and the slave feedback gate puts a CLK gate column
+       0.48 um from its own XS and Q columns.
+     - blocker
+     - A recorded trial of ocring_dfq_1 and ocring_dfrq_1 under the rule,
+       within 38 and 40 sites at 8 and 12 units, before adoption.
+     - Open
+   * - K3
+     - The relaxed step sees no Metal2, keeps the same slave-gate alignment
+       in every order and spends the flip-flop's four attempts, with 0.2 to
+       0.5 units left after one pass.
+     - blocker
+     - Hold the Metal2 clearance in the relaxed step as pairwise
+       disjunctions on layer, levels and column gap.
+     - Open
+   * - K4
+     - Most of the 0.1079 V at ss comes from the slave feedback gate itself,
+       whose drain is Q, so a margin of 0.07 mV is about 0.001 fF of wiring
+       and no clearance can promise it.
+     - major
+     - Take the margin from the circuit (K5), and keep a narrowed clearance
+       as a guard.
+     - Open
+   * - K5
+     - A circuit fix is the better remedy.
+     - major
+     - Within 20 transistors: a stronger slave feedback inverter, or the
+       slave fed from XM so that Q is the loop inverter's output and stands
+       outside every transmission gate, with the pair table, race and
+       critical-charge benches rechecked. The ss passive run must then cover
+       the trials' 0.88 fF case.
+     - Open
+   * - K6
+     - Hard pairwise exclusions in the routing model are the form that
+       already left the latch unroutable.
+     - major
+     - The router takes the clock and storage tracks and columns from the
+       placement as fixed, or encodes the clearance through occupancy
+       literals, with the routing work recorded.
+     - Open
+   * - K7
+     - "Within two pin tracks" is not one predicate in both models.
+     - minor
+     - A centre gap of at least four half steps for trunks and the next pin
+       track for Metal2, in both models.
+     - Open
+   * - K8
+     - The passive run's load (1 fF) and edge (31 ps) are not tied to the
+       Liberty's smallest load and fastest slew in the plan.
+     - minor
+     - State both in the plan. The check stays as it is.
+     - Open
+   * - K9
+     - At 16 s a unit the 36-unit ceiling is 4.8 minutes on two cores,
+       against 4 minutes planned for the generate stage.
+     - minor
+     - Record each cell's spent units in the targets table.
+     - Open
+
+The reviewer found that the clearance keeps the relaxed step a relaxation of
+the full model, removes the two measured geometries for CLK, and touches
+neither the 2.00 um rule, the spacing fault nor determinism. The placement
+therefore stays as it was, and the next step is the circuit margin of K5.
+

@@ -268,6 +268,6 @@ was charged 20 times its length, which added 216,342 option pairs on the latch
 and left the flip-flop's budget spent before its last attempt; as an exclusion
 at 1.0 um, it left the latch with no routing in four attempts. Until the
 placement keeps the clock's Metal1 and Metal2 away from the storage nodes, the
-width limit is checked after the placement. That rule is a change to the plan
-and waits for its review.
+width limit is checked after the placement. A clearance rule of that kind was
+put to review and not adopted (section 5.10).
 
