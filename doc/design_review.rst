@@ -733,3 +733,22 @@ the full model, removes the two measured geometries for CLK, and touches
 neither the 2.00 um rule, the spacing fault nor determinism. The placement
 therefore stays as it was, and the next step is the circuit margin of K5.
 
+A probe after the review ran the characteriser's passive CLK deck at ss (first
+point, 31 ps edge, 1 fF on Q) in ngspice on the extracted ocring_dfq_1 of
+commit c83a8fb, edited by hand and kept out of the project. The swing of Q is
+given below against the limit of 0.108 V.
+
+================================================  ==========
+Netlist                                           Swing (V)
+================================================  ==========
+as extracted                                      0.1079
+0.88 fF added between CLK and Q                   0.1818
+IS3 NMOS 0.74 to 1.19 um                          0.0748
+IS3 NMOS 1.19 um and 0.88 fF between CLK and Q    0.1217
+================================================  ==========
+
+The first row repeats the characteriser's own figure. A wider IS3 NMOS alone
+gives 33 mV of margin on today's layout but does not cover the trials' worst
+coupling, so K5 needs more than that one device, and the layout effect of the
+wider device was not drawn.
+
