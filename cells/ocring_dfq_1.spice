@@ -36,7 +36,7 @@ XMNS2 QB XS VSS VSS sg13_lv_nmos w=1.19u l=0.13u ng=1 m=1
 XMPS2 QB XS VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1
 
 * IS3 output inverter, closing the slave loop through TS2
-XMNS3 Q QB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMNS3 Q QB VSS VSS sg13_lv_nmos w=1.19u l=0.13u ng=1 m=1
 XMPS3 Q QB VDD VDD sg13_lv_pmos w=1.61u l=0.13u ng=1 m=1
 
 * TS2 slave feedback gate, on while CLK = 0

@@ -176,7 +176,7 @@ IM3             MNM3, MPM3    0.80    1.40    M: rail, FM
 TM2             MNTM2, MPTM2  1.19    1.45    CLK (n), CN (p): FM, XM
 TS1             MNTS1, MPTS1  0.69    1.12    CLK (n), CN (p): M, XS
 IS2             MNS2, MPS2    1.19    1.13    XS: rail, QB
-IS3             MNS3, MPS3    0.74    1.61    QB: rail, Q
+IS3             MNS3, MPS3    1.19    1.61    QB: rail, Q
 TS2             MNTS2, MPTS2  1.19    1.61    CN (n), CLK (p): Q, XS
 ==============  ============  ======  ======  ==============================
 
@@ -186,7 +186,9 @@ trimmed where a node had charge to spare: MNM2 at 0.95 um raises IM2's
 threshold, which helps XM at 0; MNM3 at 0.80 um holds FM, and through TM2 XM, at
 0, the weakest master node of the first sizing; MPM3 and MPTM2 came down to 1.40
 and 1.45 um because XM at 1 had margin. The slave's weakest node is XS, held
-through TS2 by IS3, so IS3's PMOS and TS2 stand at the caps. The clock inverter
+through TS2 by IS3, so IS3's PMOS and TS2 stand at the caps. IS3's NMOS was
+later widened from 0.74 to 1.19 um to hold Q against the clock edges that TS2
+couples onto it (see below). The clock inverter
 is larger than the latch's because it drives four gates, and narrowing it
 lengthens clock-to-Q without moving any stored charge.
 
@@ -211,12 +213,12 @@ and ``signoff run`` checks them on the extracted netlist at tt and ss.
 Q is a drain of TS2, whose gates are CLK and CN, so every clock edge couples
 onto Q inside the device. The characteriser's passive-energy run holds D at
 the stored value, toggles CLK with a 31 ps edge and puts 1 fF on Q, and stops
-the build if Q moves by more than a tenth of VDD. At ss the extracted cell
-moves Q by 0.1079 V against a limit of 0.108 V (the passive CLK run at ss of
-``make`` on commit c83a8fb, whose cells every later build has drawn
-byte-equal). Placements that added
-0.078 fF or more between CLK and Q failed this run (section 4.8), and the
-review of section 5.10 traced the margin to the circuit.
+the build if Q moves by more than a tenth of VDD. With IS3's NMOS at 0.74 um
+the extracted cell moved Q by 0.1079 V at ss against a limit of 0.108 V, and
+placements that added 0.078 fF or more between CLK and Q failed (sections 4.8
+and 5.10). At 1.19 um, with the same placement, Q moves by 0.0745 V at ss and
+0.0571 V at tt (the characterise stage of ``make`` on the change that widened
+it).
 
 3.5 ocring_buf_1
 ----------------

@@ -700,7 +700,8 @@ findings are listed below, and the change was not adopted.
        outside every transmission gate, with the pair table, race and
        critical-charge benches rechecked. The ss passive run must then cover
        the trials' 0.88 fF case.
-     - Open
+     - Part: IS3's NMOS is now 1.19 um, and today's layout moves Q by
+       0.0745 V at ss. The 0.88 fF case still fails (probe below).
    * - K6
      - Hard pairwise exclusions in the routing model are the form that
        already left the latch unroutable.
@@ -749,6 +750,8 @@ IS3 NMOS 1.19 um and 0.88 fF between CLK and Q    0.1217
 
 The first row repeats the characteriser's own figure. A wider IS3 NMOS alone
 gives 33 mV of margin on today's layout but does not cover the trials' worst
-coupling, so K5 needs more than that one device, and the layout effect of the
-wider device was not drawn.
+coupling, so K5 needs more than that one device. The wider device was then
+built into ocring_dfq_1 (section 3.4): the generator placed it exactly as
+before, and the characteriser's own run gave 0.0745 V at ss, as the probe
+did.
 

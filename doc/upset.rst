@@ -129,12 +129,12 @@ must fail on its figure.
 -----------
 
 The tables below are written by ``make upset-table`` from the logs of the
-qcrit and spacing benches in ``signoff run signoff/ocring.toml`` on this
-revision, run on 2026-12-20. Both cells meet the specification's limit of two
+qcrit and spacing benches in ``signoff run signoff/ocring.toml`` on the
+revision that widened IS3's NMOS in ocring_dfq_1, run on 2026-12-20. Both cells meet the specification's limit of two
 times the kit cell's weakest node at tt and ss, and miss the stretch goal of
 three. The latch's weakest node is X at 1 (24.6 fC at tt) against
 sg13g2_dlhq_1's qint at 1 (8.8 fC). The flip-flop's weakest are the slave's
-XS at 1 and QB at 1 while CLK = 0 (19.6 to 19.7 fC at ss) against
+XS at 1 and QB at 1 while CLK = 0 (20.0 to 20.3 fC at ss) against
 sg13g2_dfrbp_1's net6 at 1 at tt and net2 at 0 at ss. Every pair stands more
 than twice the 2.00 um rule apart, and the faults check of the same run caught
 the spacing fault (1.995 um against the 2.00 um row).

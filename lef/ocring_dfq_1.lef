@@ -51,7 +51,7 @@ MACRO ocring_dfq_1
       LAYER Metal1 ;
         RECT 12.095 2.205 12.385 2.415 ;
         RECT 12.135 4.74 12.345 5.03 ;
-        RECT 12.16 0.96 12.32 1.56 ;
+        RECT 12.16 0.62 12.32 1.56 ;
         RECT 12.16 1.48 12.32 2.39 ;
         RECT 12.16 4.74 12.32 5.305 ;
         RECT 12.16 4.74 12.32 6.02 ;
