@@ -84,10 +84,10 @@ and ``6_final.gds`` signoff's routed check reads.
 
 signoff's routed check requires every row cell of the library in the block as
 now drawn, and runs the kit's KLayout DRC deck (latch-up and nBuLay rules
-included) and LVS on the block's GDS. In ``signoff run signoff/ocring.toml
---only routed`` on the first flow run, all ten cells were found as drawn, the
-DRC deck reported no violation and LVS matched 336 devices. The block held 257
-instances, 20 of them end taps, 196 fill and 41 logic. signoff does not time
+included) and LVS on the block's GDS. In the full ``signoff run`` of the
+revision that widened IS3's NMOS in ocring_dfq_1, all ten cells were found as
+drawn, the DRC deck reported no violation and LVS matched 336 devices. The
+block held 264 instances, 20 of them end taps, 203 fill and 41 logic. signoff does not time
 the block, or check its antennas or metal density. The flow's detailed router
 ended with no violation and found no antenna violation.
 
@@ -111,7 +111,7 @@ the same runs, where the kit's flip-flop is sg13g2_dfrbpq_1 with its reset
 tied off), because every device sits in its own ring on a 6.72 um row. At tt
 the worst setup path of both blocks runs from READ through a latch, an
 inverter and an output buffer to HITS_B, with 1.5 ns between READ rising and
-the output's required time. The ocring path is 0.14 ns longer, and 0.10 ns of
+the output's required time. The ocring path is 0.13 ns longer, and 0.09 ns of
 that is its READ clock tree. The ocring block draws less power. Its
 flip-flops' internal power is less than half the kit's (5.4 against 11.7 uW
 each), while its clock nets switch about 2.5 times the kit's, so more of its
@@ -119,15 +119,16 @@ power is in the clock tree.
 
 The figures of the table were checked at one point each, in the same run:
 
-* Worst setup slack at tt: the path report gives 5.00 - 1.00 - (2.50 + 0.29 +
-  0.20 + 0.04 + 0.12 + 0.01) = 0.84 ns, and the flow's own final report of the
-  same block gives 0.84 ns (0.98 ns for the kit's block, against 0.979).
+* Worst setup slack at tt: the path report gives 5.000 - 1.000 - (2.500 +
+  0.284 + 0.206 + 0.040 + 0.119 + 0.001) = 0.850 ns, and the flow's own final
+  report of the same block gives 0.85 ns (0.98 ns for the kit's block, against
+  0.979).
 * Power: the leaf CLK buffer clkbuf_1_1__f_CLK drives four ocring_dfq_1 CLK
-  pins of 12.526 fF and 4.2 fF of wire, 54.3 fF in all. C V\ :sup:`2` f =
-  54.3 fF x 1.44 V\ :sup:`2` x 200 MHz = 15.64 uW, and OpenSTA reports
-  15.646 uW of switching power for that buffer.
-* Wire length: the detailed router's own total for the ocring block is 934 um,
-  and the per-net sum of the table is 932 um.
+  pins of 12.525 fF and 4.3 fF of wire, 54.4 fF in all. C V\ :sup:`2` f =
+  54.4 fF x 1.44 V\ :sup:`2` x 200 MHz = 15.67 uW, and OpenSTA reports
+  15.678 uW of switching power for that buffer.
+* Wire length: the detailed router's own total for the ocring block is 924 um,
+  and the per-net sum of the table is 925 um.
 * Core area: 67.2 x 67.2 um = 4515.84 um2 for ocring's ten rows of 6.72 um,
   and 67.2 x 64.26 um = 4318.3 um2 for the kit's seventeen rows of 3.78 um.
 
@@ -140,8 +141,8 @@ The routed block is shown below, drawn from its GDS by
 8.5 Run times
 -------------
 
-The block stage of ``make block-table`` took 98 s on eight processors, and
-the kit's block took about the same. In a clean-clone ``.ci/run`` held to two
+The block stage of the first ``make block-table`` took 98 s on eight
+processors, and the kit's block took about the same. In a clean-clone ``.ci/run`` held to two
 processors (``taskset -c 0,1``) on the commit that added the block, the block
 stage took 117 s, and signoff's routed check on it took 196 s of the signoff
 stage. The whole run took 1408 s.
