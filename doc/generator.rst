@@ -253,8 +253,11 @@ units. The flip-flops of these trials had 0.078 to 0.88 fF between CLK and Q
 after extraction, against 0.015 fF in today's cell, from a CLK trunk or Metal2
 column beside Q's. Their passive-energy runs then moved
 Q by 0.111 V or more at ss with CLK toggling and D held, past the tenth of VDD
-(0.108 V) that the characteriser allows, and the build stopped. Today's cell
-moves Q by 0.1079 V there, a margin of 0.1 mV.
+(0.108 V) that the characteriser allows, and the build stopped. The cell of
+those trials, with IS3's NMOS at 0.74 um, moved Q by 0.1079 V there on today's
+placement, a margin of 0.1 mV. With that device at 1.19 um (section 3.4) it
+moves Q by 0.0745 V, but the probe of section 5.10 puts the trials' worst
+coupling at 0.1217 V, so the steps stay out.
 
 The same happened with today's model and only a width bound added. The bound
 changed the search, the flip-flop placed at 33 sites with 0.54 fF between CLK
