@@ -57,7 +57,7 @@ struct Recipe {
   int sites = 0;          // MOS-free cells only
   std::vector<SensitivePair> pairs;
   std::optional<double> work;
-  std::optional<int> width_limit;  // sites, a hard bound of every placement step
+  std::optional<int> width_limit;  // sites, checked after the placement
   std::optional<Logic> logic;
 
   bool mos_free() const { return cell_class != CellClass::Core; }
