@@ -63,10 +63,6 @@ Generated build_cell(const Template& tech, const Sources& sources, const std::st
   for (int attempt = 1; attempt <= tech.attempts; ++attempt) {
     g.attempts = attempt;
     g.placement = place(tech, g.cell, refused, budget);
-    // The model does not hold the limit yet, so it is checked here.
-    if (recipe.width_limit && g.placement.sites > *recipe.width_limit)
-      throw Error("cell " + name + ", stage place: the placement takes " + std::to_string(g.placement.sites) +
-                  " sites, past its width limit of " + std::to_string(*recipe.width_limit) + " sites");
     try {
       RouteProblem problem = route_problem(tech, g.cell, g.placement);
       g.routing = route(tech, problem, budget);

@@ -51,6 +51,7 @@ void Model::build() {
   }
   max_sites = static_cast<int>(need / 2) + 2;
   sites = new_int(1, max_sites);
+  if (cell_.recipe.width_limit) builder.AddLessOrEqual(sites, *cell_.recipe.width_limit);
 
   build_devices();
   build_channel();
@@ -58,9 +59,56 @@ void Model::build() {
 }
 
 void Model::hint(const sat::CpSolverResponse& r) {
+  // a response of a model with fewer variables hints the ones they share
   builder.ClearHints();
-  for (const sat::IntVar& v : all_ints_) builder.AddHint(v, sat::SolutionIntegerValue(r, v));
-  for (const sat::BoolVar& b : all_bools_) builder.AddHint(b, sat::SolutionBooleanValue(r, b));
+  int size = r.solution_size();
+  for (const sat::IntVar& v : all_ints_)
+    if (v.index() < size) builder.AddHint(v, sat::SolutionIntegerValue(r, v));
+  for (const sat::BoolVar& b : all_bools_)
+    if (b.index() < size) builder.AddHint(b, sat::SolutionBooleanValue(r, b));
+}
+
+sat::LinearExpr Model::objective() const {
+  int64_t width_weight = wiring_bound_;
+  int64_t spacing_weight = width_weight * (max_sites + 1);
+  return sat::LinearExpr::Term(spacing, -spacing_weight) + sat::LinearExpr::Term(sites, width_weight) + wiring;
+}
+
+Orders Model::order(const sat::CpSolverResponse& r) const {
+  Orders orders;
+  for (Polarity row : {Polarity::N, Polarity::P}) {
+    std::vector<int>& list = orders[row == Polarity::N ? 0 : 1];
+    list = cell_.row(row);
+    std::stable_sort(list.begin(), list.end(), [&](int a, int b) {
+      return sat::SolutionIntegerValue(r, gate_[a]) < sat::SolutionIntegerValue(r, gate_[b]);
+    });
+  }
+  return orders;
+}
+
+void Model::hold(const std::vector<int>& row, size_t begin, size_t end) {
+  for (size_t i = 0; i + 1 < row.size(); ++i) {
+    bool free = i >= begin && i + 1 < end;
+    if (!free) builder.AddGreaterOrEqual(gate_[row[i + 1]], sat::LinearExpr(gate_[row[i]]) + 1);
+  }
+  // the window's devices stay between its neighbours
+  for (size_t j = begin; j < end && j < row.size(); ++j) {
+    if (begin > 0) builder.AddGreaterOrEqual(gate_[row[j]], sat::LinearExpr(gate_[row[begin - 1]]) + 1);
+    if (end < row.size()) builder.AddLessOrEqual(sat::LinearExpr(gate_[row[j]]) + 1, gate_[row[end]]);
+  }
+}
+
+void Model::refuse_order(const Orders& orders) {
+  // at least one neighbour pair of either row must swap
+  std::vector<sat::BoolVar> swapped;
+  for (const std::vector<int>& row : orders)
+    for (size_t i = 0; i + 1 < row.size(); ++i) {
+      sat::BoolVar kept = new_bool();
+      builder.AddGreaterOrEqual(gate_[row[i + 1]], sat::LinearExpr(gate_[row[i]]) + 1).OnlyEnforceIf(kept);
+      builder.AddGreaterOrEqual(gate_[row[i]], sat::LinearExpr(gate_[row[i + 1]]) + 1).OnlyEnforceIf(kept.Not());
+      swapped.push_back(kept.Not());
+    }
+  builder.AddBoolOr(swapped);
 }
 
 void Model::refuse(const Nogood& nogood) {
@@ -180,48 +228,128 @@ std::string describe(const char* stage, const sat::CpSolverResponse& r) {
 
 }  // namespace
 
+std::vector<Window> window_schedule(const Orders& orders, int size) {
+  std::vector<Window> windows;
+  size_t span = static_cast<size_t>(std::max(size, 2));
+  size_t stride = std::max<size_t>(span / 2, 1);
+  for (int row = 0; row < 2; ++row) {
+    size_t count = orders[row].size();
+    if (count < 2) continue;
+    if (count <= span) {
+      windows.push_back({row, 0, count});
+      continue;
+    }
+    for (size_t begin = 0; begin + span < count; begin += stride) windows.push_back({row, begin, begin + span});
+    windows.push_back({row, count - span, count});
+  }
+  return windows;
+}
+
 Placement place(const Template& tech, const Cell& cell, const std::vector<Nogood>& refused, Budget& budget) {
-  Model m(tech, cell);
-  for (const Nogood& nogood : refused) m.refuse(nogood);
   std::vector<std::string> log;
-  auto stage = [&](const char* name, double share) {
+  std::string limit = cell.recipe.width_limit ? " within its width limit of " + std::to_string(*cell.recipe.width_limit) +
+                                                    " sites"
+                                              : "";
+  auto fail = [&](const std::string& why) {
+    std::string steps;
+    for (const std::string& line : log) steps += (steps.empty() ? "" : "; ") + line;
+    return Error("cell " + cell.name + ", stage place: " + why + " (" + steps + "; " + budget.describe() + ")");
+  };
+  // A step may spend its share of what is left; below the floor it is skipped,
+  // or stops the build where nothing can go on without it.
+  auto solve_step = [&](Model& m, const std::string& name, double share, bool needed, sat::CpSolverResponse& r) {
     double work = budget.left() * share;
-    if (work < tech.work_floor)
-      throw Error("cell " + cell.name + ", stage place: the work budget is spent before the " + name + " stage (" +
-                  budget.describe() + ")");
-    sat::CpSolverResponse r = solve(m.builder, tech, work);
+    if (work < tech.work_floor) {
+      log.push_back(name + ": skipped, " + std::to_string(work) + " units left for it");
+      if (needed)
+        throw Error("cell " + cell.name + ", stage place: the work budget is spent before the " + name + " step (" +
+                    budget.describe() + ")");
+      return false;
+    }
+    r = solve(m.builder, tech, work);
     budget.spend(r.deterministic_time());
-    log.push_back(describe(name, r));
-    if (!found(r))
-      throw Error("cell " + cell.name + ", stage place: no placement within the work budget (" + log.back() +
-                  ", " + budget.describe() + ")");
-    return r;
+    log.push_back(describe(name.c_str(), r));
+    return found(r);
+  };
+  auto prepare = [&](Model& m) {
+    for (const Nogood& nogood : refused) m.refuse(nogood);
   };
 
-  // stage 0: any placement, with no objective, to start the width stage from;
-  // a search that aims at the least width first can take far longer to find one
-  sat::CpSolverResponse start = stage("start", tech.start_share);
-  m.hint(start);
+  // relaxed step, then held step, refusing each held order that has no placement
+  std::vector<Orders> dead;
+  sat::CpSolverResponse best;
+  bool placed = false;
+  for (int attempt = 1; attempt <= tech.attempts && !placed; ++attempt) {
+    Model relaxed(tech, cell, true);
+    prepare(relaxed);
+    for (const Orders& orders : dead) relaxed.refuse_order(orders);
+    sat::CpSolverResponse start;
+    if (!solve_step(relaxed, "relaxed start", tech.relaxed_start_share, true, start)) {
+      if (start.status() == sat::CpSolverStatus::INFEASIBLE)
+        throw fail(dead.empty() ? "no placement" + limit : "no order left after " + std::to_string(dead.size()) +
+                                                                   " refused");
+      throw fail("no placement within the work budget");
+    }
+    relaxed.hint(start);
+    relaxed.builder.Minimize(relaxed.objective());
+    sat::CpSolverResponse improved;
+    const sat::CpSolverResponse& chosen =
+        solve_step(relaxed, "relaxed", tech.relaxed_share, false, improved) ? improved : start;
+    Orders orders = relaxed.order(chosen);
 
-  // stage 1: fewest sites
-  m.builder.Minimize(m.sites);
-  sat::CpSolverResponse first = stage("width", tech.width_share);
-  int64_t best_sites = sat::SolutionIntegerValue(first, m.sites);
+    Model held(tech, cell);
+    prepare(held);
+    for (const std::vector<int>& row : orders) held.hold(row);
+    held.hint(chosen);
+    sat::CpSolverResponse first;
+    if (!solve_step(held, "held start", tech.held_start_share, true, first)) {
+      // only an order proved to have no placement is refused, so the relaxed
+      // model loses no placement of the full one
+      if (first.status() != sat::CpSolverStatus::INFEASIBLE)
+        throw fail("the held order found no placement within its share");
+      dead.push_back(orders);
+      continue;
+    }
+    held.hint(first);
+    held.builder.Minimize(held.objective());
+    sat::CpSolverResponse better;
+    best = solve_step(held, "held", tech.held_share, false, better) ? better : first;
+    placed = true;
+  }
+  if (!placed) throw fail("no held order placed in " + std::to_string(tech.attempts) + " attempts");
 
-  // stage 2: widest pair spacing, at most one site wider
-  m.builder.AddLessOrEqual(m.sites, best_sites + 1);
-  m.hint(first);
-  m.builder.Maximize(m.spacing);
-  sat::CpSolverResponse second = stage("spacing", tech.spacing_share);
-  int64_t best_spacing = sat::SolutionIntegerValue(second, m.spacing);
+  // window step: one window of one row at a time may change its order
+  Model probe(tech, cell);
+  prepare(probe);
+  Orders orders = probe.order(best);
+  sat::LinearExpr objective = probe.objective();
+  auto score = [&](const sat::CpSolverResponse& r) { return sat::SolutionIntegerValue(r, objective); };
+  std::vector<Window> windows = window_schedule(orders, tech.window);
+  double pool = budget.left() * tech.window_share;
+  for (size_t k = 0; k < windows.size(); ++k) {
+    const Window& w = windows[k];
+    Model m(tech, cell);
+    prepare(m);
+    for (int row = 0; row < 2; ++row) {
+      if (row == w.row) m.hold(orders[row], w.begin, w.end);
+      else m.hold(orders[row]);
+    }
+    m.hint(best);
+    m.builder.Minimize(m.objective());
+    double share = pool / static_cast<double>(windows.size() - k) / std::max(budget.left(), 1e-9);
+    std::string name = "window " + std::string(w.row == 0 ? "N" : "P") + " " + std::to_string(w.begin) + "-" +
+                       std::to_string(w.end - 1);
+    sat::CpSolverResponse r;
+    double before = budget.spent();
+    if (solve_step(m, name, std::min(share, 1.0), false, r) &&
+        score(r) < score(best)) {
+      best = r;
+      orders = m.order(best);
+    }
+    pool -= budget.spent() - before;
+  }
 
-  // stage 3: narrowest, then shortest wiring, at that spacing
-  m.builder.AddGreaterOrEqual(m.spacing, best_spacing);
-  m.hint(second);
-  m.builder.Minimize(sat::LinearExpr::Term(m.sites, 100000) + m.wiring);
-  sat::CpSolverResponse third = stage("wiring", tech.wiring_share);
-
-  Placement p = m.extract(third);
+  Placement p = probe.extract(best);
   p.log = log;
   return p;
 }

@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 #pragma once
 
+#include <array>
 #include <map>
 #include <set>
 #include <string>
@@ -73,6 +74,15 @@ class Budget {
   double total_, spent_ = 0.0;
 };
 
+// One window of the last placement step: devices begin to end - 1 of the
+// NMOS (0) or PMOS (1) row's order.
+struct Window {
+  int row;
+  size_t begin, end;
+};
+std::vector<Window> window_schedule(const std::array<std::vector<int>, 2>& orders, int size);
+
+// Relaxed, held and window steps, all within the cell's one budget.
 Placement place(const Template& tech, const Cell& cell, const std::vector<Nogood>& refused, Budget& budget);
 
 }  // namespace ocring

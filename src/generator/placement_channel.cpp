@@ -161,6 +161,8 @@ void Model::build_channel() {
       levels.push_back(builder.NewOptionalFixedSizeIntervalVar(0, top, present));
     }
   }
+  wiring_bound_ = static_cast<int64_t>(nets.size()) * (last + 1) + 3 * static_cast<int64_t>(terms_.size()) + 1;
+  if (relaxed_) return;
   sat::NoOverlap2DConstraint boxes = builder.AddNoOverlap2D();
   for (size_t i = 0; i < columns.size(); ++i) boxes.AddRectangle(columns[i], levels[i]);
 }

@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 #pragma once
 
+#include <array>
 #include <functional>
 #include <map>
 #include <string>
@@ -56,9 +57,16 @@ struct Sides {
   int64_t pulled_end;   // the same when a Metal1 riser is drawn at its least offset
 };
 
+// Device order of the NMOS and the PMOS row, left to right.
+using Orders = std::array<std::vector<int>, 2>;
+
 class Model {
  public:
-  Model(const Template& tech, const Cell& cell) : tech_(tech), cell_(cell) { build(); }
+  // The relaxed model leaves out the channel's Metal2 no-overlap. Both build
+  // their variables in the same order, so a response of one hints the other.
+  Model(const Template& tech, const Cell& cell, bool relaxed = false) : tech_(tech), cell_(cell), relaxed_(relaxed) {
+    build();
+  }
 
   sat::CpModelBuilder builder;
   sat::IntVar sites, spacing;
@@ -69,10 +77,19 @@ class Model {
   void hint(const sat::CpSolverResponse& r);
   void refuse(const Nogood& nogood);
 
+  // pairs first, then width, then wiring, as one expression to minimise
+  sat::LinearExpr objective() const;
+  Orders order(const sat::CpSolverResponse& r) const;
+  // holds a row's order, except among the devices from begin to end
+  void hold(const std::vector<int>& row, size_t begin = 0, size_t end = 0);
+  void refuse_order(const Orders& orders);
+
  private:
   const Template& tech_;
   const Cell& cell_;
+  bool relaxed_;
   Steps steps_;
+  int64_t wiring_bound_ = 0;
 
   std::vector<sat::IntVar> gate_, stretch_;
   std::vector<sat::BoolVar> flip_, pad_, shares_left_, shares_right_, flip_left_, flip_right_;

@@ -158,10 +158,12 @@ Template load_template(const std::string& path) {
   t.work = in.number("solver.work");
   t.work_floor = in.number("solver.work_floor");
   t.linearization = in.integer("solver.linearization");
-  t.start_share = in.number("solver.start_share");
-  t.width_share = in.number("solver.width_share");
-  t.spacing_share = in.number("solver.spacing_share");
-  t.wiring_share = in.number("solver.wiring_share");
+  t.relaxed_start_share = in.number("solver.relaxed_start_share");
+  t.relaxed_share = in.number("solver.relaxed_share");
+  t.held_start_share = in.number("solver.held_start_share");
+  t.held_share = in.number("solver.held_share");
+  t.window_share = in.number("solver.window_share");
+  t.window = in.integer("solver.window");
   t.attempts = in.integer("solver.attempts");
 
   // layers
@@ -193,7 +195,8 @@ Template load_template(const std::string& path) {
   for (Coord track : t.tracks) on_grid(track, "a channel track");
   if (t.tracks.empty()) throw Error(path + ": channel.tracks is empty");
   if (t.workers != 1) throw Error(path + ": solver.workers must be 1 for a repeatable build");
-  for (double share : {t.start_share, t.width_share, t.spacing_share, t.wiring_share})
+  if (t.window < 2) throw Error(path + ": solver.window must hold two devices or more");
+  for (double share : {t.relaxed_start_share, t.relaxed_share, t.held_start_share, t.held_share, t.window_share})
     if (share <= 0.0 || share > 1.0) throw Error(path + ": a solver share must lie in (0, 1]");
   if (t.work <= 0.0 || t.attempts < 1) throw Error(path + ": solver.work and solver.attempts must be positive");
   return t;

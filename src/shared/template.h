@@ -58,8 +58,8 @@ struct Template {
   std::map<std::string, Coord> rules;
 
   // solver
-  int seed, workers, attempts, linearization;
-  double work, start_share, width_share, spacing_share, wiring_share, work_floor;
+  int seed, workers, attempts, linearization, window;
+  double work, work_floor, relaxed_start_share, relaxed_share, held_start_share, held_share, window_share;
 
   // GDS layer and datatype
   std::map<Layer, std::pair<int, int>> layers;

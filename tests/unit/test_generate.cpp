@@ -267,11 +267,12 @@ class LibraryCell : public testing::TestWithParam<std::string> {};
 
 TEST_P(LibraryCell, PlacesAndRoutesWithinItsBudget) {
   nlohmann::json r = report(GetParam());
-  const std::vector<std::string> stages = {"start", "width", "spacing", "wiring"};
-  ASSERT_EQ(r["placement_log"].size(), stages.size());
-  for (size_t i = 0; i < stages.size(); ++i) {
+  const std::vector<std::string> steps = {"relaxed start", "relaxed", "held start", "held"};
+  ASSERT_GT(r["placement_log"].size(), steps.size());
+  for (size_t i = 0; i < r["placement_log"].size(); ++i) {
     std::string text = r["placement_log"][i].get<std::string>();
-    EXPECT_EQ(text.rfind(stages[i] + ": ", 0), 0u) << text;
+    std::string step = i < steps.size() ? steps[i] : "window";
+    EXPECT_EQ(text.rfind(step + (i < steps.size() ? ": " : " "), 0), 0u) << text;
     EXPECT_TRUE(text.find("OPTIMAL") != std::string::npos || text.find("FEASIBLE") != std::string::npos) << text;
   }
   EXPECT_EQ(r["attempts"], 1) << "a first placement had no routing";
@@ -440,7 +441,48 @@ TEST(Generate, TrialFlipFlopWithResetPlacesWithinItsBudget) {
   for (double s : spacings) EXPECT_GE(s, static_cast<double>(tech().pair_min_spacing));
 }
 
-TEST(Generate, WidthLimitOneSiteUnderStopsTheBuild) {
+// -----------------------------------------------------------------------------
+// Placement steps
+// -----------------------------------------------------------------------------
+TEST(Placement, WindowScheduleTakesAShortRowWhole) {
+  std::vector<Window> w = window_schedule({std::vector<int>{4, 7}, std::vector<int>{5}}, 4);
+  ASSERT_EQ(w.size(), 1u);
+  EXPECT_EQ(w[0].row, 0);
+  EXPECT_EQ(w[0].begin, 0u);
+  EXPECT_EQ(w[0].end, 2u);
+}
+
+TEST(Placement, WindowScheduleOverlapsHalfAWindowAndEndsOnTheLastDevice) {
+  std::vector<int> ten{0, 1, 2, 3, 4, 5, 6, 7, 8, 9}, five{10, 11, 12, 13, 14};
+  std::vector<Window> w = window_schedule({ten, five}, 4);
+  std::vector<std::tuple<int, size_t, size_t>> got;
+  for (const Window& x : w) got.emplace_back(x.row, x.begin, x.end);
+  std::vector<std::tuple<int, size_t, size_t>> want{{0, 0, 4}, {0, 2, 6}, {0, 4, 8}, {0, 6, 10}, {1, 0, 4}, {1, 1, 5}};
+  EXPECT_EQ(got, want);
+}
+
+TEST(Placement, SmallCellRunsOneWindowARow) {
+  Generated g = build_cell(tech(), sources(root + "/tests/cases"), "trial_buffer");
+  std::vector<std::string> windows;
+  for (const std::string& line : g.placement.log)
+    if (line.rfind("window ", 0) == 0) windows.push_back(line.substr(0, line.find(':')));
+  EXPECT_EQ(windows, (std::vector<std::string>{"window N 0-1", "window P 0-1"}));
+}
+
+TEST(Placement, HeldOrderWithNoPlacementIsRefusedAndTheNextIsPlaced) {
+  Generated g = build_cell(tech(), sources(root + "/tests/cases"), "trial_refused_order");
+  std::vector<std::string> steps;
+  for (const std::string& line : g.placement.log)
+    if (line.rfind("window ", 0) != 0) steps.push_back(line.substr(0, line.find(',')));
+  ASSERT_GE(steps.size(), 5u);
+  EXPECT_EQ(steps[0].rfind("relaxed start: ", 0), 0u);
+  EXPECT_EQ(steps[2], "held start: INFEASIBLE");
+  EXPECT_EQ(steps[3].rfind("relaxed start: ", 0), 0u);
+  EXPECT_TRUE(steps[5] == "held start: OPTIMAL" || steps[5] == "held start: FEASIBLE") << steps[5];
+  EXPECT_EQ(g.placement.sites, 10);
+}
+
+TEST(Placement, WidthLimitOneSiteUnderStopsTheBuild) {
   Recipe recipe = read_recipe(root + "/cells/ocring_inv_1.toml", "ocring_inv_1");
   ASSERT_EQ(recipe.width_limit, 5);
   std::ifstream in(root + "/cells/ocring_inv_1.toml");
@@ -448,26 +490,26 @@ TEST(Generate, WidthLimitOneSiteUnderStopsTheBuild) {
   text.replace(text.find("sites = 5"), 9, "sites = 4");
   std::string dir = case_with_recipe("ocring_inv_1", root + "/cells", text);
   std::string m = error_of([&] { build_cell(tech(), sources(dir), "ocring_inv_1"); });
-  EXPECT_NE(m.find("cell ocring_inv_1, stage place: the placement takes 5 sites, past its width limit of 4 sites"),
-            std::string::npos)
+  EXPECT_NE(m.find("cell ocring_inv_1, stage place: no placement within its width limit of 4 sites"), std::string::npos)
       << m;
 }
 
 TEST(Generate, StageBelowTheWorkFloorStopsTheBuild) {
-  // the start stage takes a fifth of the budget; the floor is 0.05 units
+  // the relaxed start takes half the budget; the floor is 0.05 units
   Circuit c = read_schematic(root + "/tests/cases/trial_fold.spice", "trial_fold");
   Recipe r = read_recipe(root + "/tests/cases/trial_fold.toml", "trial_fold");
   Cell cell = make_cell(tech(), c, r);
-  ASSERT_DOUBLE_EQ(tech().start_share, 0.20);
+  ASSERT_DOUBLE_EQ(tech().relaxed_start_share, 0.50);
   ASSERT_DOUBLE_EQ(tech().work_floor, 0.05);
-  Budget short_budget(0.245);
+  Budget short_budget(0.099);
   std::string m = error_of([&] { place(tech(), cell, {}, short_budget); });
-  EXPECT_NE(m.find("cell trial_fold, stage place: the work budget is spent before the start stage"), std::string::npos)
+  EXPECT_NE(m.find("cell trial_fold, stage place: the work budget is spent before the relaxed start step"),
+            std::string::npos)
       << m;
-  Budget at_floor(0.25);
+  Budget at_floor(0.101);
   Placement p;
   ASSERT_NO_THROW(p = place(tech(), cell, {}, at_floor));
-  EXPECT_LE(at_floor.spent(), 0.25);
+  EXPECT_LE(at_floor.spent(), 0.101);
 }
 
 TEST(Generate, FoldedNmosIsDrawnAsFingersOfOneIsland) {
