@@ -4,3 +4,11 @@
 module ocring_buf_1 (input A, output X);
   sg13g2_buf_1 cell (.A(A), .X(X));
 endmodule
+
+module ocring_inv_1 (input A, output Y);
+  sg13g2_inv_1 cell (.A(A), .Y(Y));
+endmodule
+
+module ocring_dfrq_1 (input CLK, input D, input RESET_B, output Q);
+  sg13g2_dfrbp_1 cell (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q), .Q_N());
+endmodule

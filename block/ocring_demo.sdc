@@ -5,13 +5,23 @@ current_design ocring_demo
 
 set clk_period 5.0
 
-create_clock -name CLK  -period $clk_period [get_ports CLK]
+create_clock -name CLK -period $clk_period [get_ports CLK]
 
-# READ opens the holding bank in the second half of each cycle
-create_clock -name READ -period $clk_period -waveform {2.5 5.0} [get_ports READ]
+# The counter's last bit opens the holding bank for four cycles in eight. On
+# the kit's cells each ocring cell is a wrapper, so flattening puts its pin
+# one instance further down.
+set read_pin [get_pins -quiet phase3/Q]
+if {[llength $read_pin] == 0} {
+  set read_pin [get_pins phase3.cell/Q]
+}
+create_generated_clock -name READ -source [get_ports CLK] -divide_by 8 $read_pin
 
-set_input_delay  1.0 -clock CLK [get_ports HIT]
-set_output_delay 1.0 -clock CLK [get_ports {HITS_B[*] ID[*]}]
+set_input_delay  1.0 -clock CLK [get_ports {HIT RESET_B}]
+set_output_delay 1.0 -clock CLK [get_ports {ID[*]}]
+
+# The bank's outputs follow the register while it is open and are read while
+# it holds, so they are timed against the bank's own clock.
+set_output_delay 1.0 -clock READ [get_ports {HITS_B[*]}]
 
 set_input_transition 0.1 [all_inputs]
 set_load 0.02 [all_outputs]

@@ -3,24 +3,35 @@
 // -----------------------------------------------------------------------------
 module ocring_demo (
   input  wire       CLK,
+  input  wire       RESET_B,
   input  wire       HIT,
-  input  wire       READ,
   output wire [7:0] HITS_B,
   output wire [1:0] ID
 );
 
   reg  [7:0] shift;
   reg  [7:0] held;
+  wire [3:0] phase;
+  wire       phase_in;
   wire       read_buffered;
 
   // shift register
   always @(posedge CLK)
     shift <= {shift[6:0], HIT};
 
-  // READ fans out to the whole bank, and synthesis keeps no buffer of its own
-  ocring_buf_1 read_buffer (.A(READ), .X(read_buffered));
+  // Readout sequencer: a 4-bit Johnson counter that steps through eight
+  // states. Its last bit opens the holding bank for four cycles in eight. The
+  // cells are instantiated so that the constraints can name the counter.
+  ocring_inv_1  phase_feedback (.A(phase[3]), .Y(phase_in));
+  ocring_dfrq_1 phase0 (.CLK(CLK), .D(phase_in), .RESET_B(RESET_B), .Q(phase[0]));
+  ocring_dfrq_1 phase1 (.CLK(CLK), .D(phase[0]), .RESET_B(RESET_B), .Q(phase[1]));
+  ocring_dfrq_1 phase2 (.CLK(CLK), .D(phase[1]), .RESET_B(RESET_B), .Q(phase[2]));
+  ocring_dfrq_1 phase3 (.CLK(CLK), .D(phase[2]), .RESET_B(RESET_B), .Q(phase[3]));
 
-  // holding bank, transparent while READ is high
+  // the bank enable fans out to all eight latches
+  ocring_buf_1 read_buffer (.A(phase[3]), .X(read_buffered));
+
+  // holding bank, transparent while the counter's last bit is high
   always @*
     if (read_buffered)
       held = shift;

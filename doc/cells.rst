@@ -19,7 +19,7 @@ SIZE lines of their LEF in ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef``,
 The ocring row is 6.72 um high against the kit's 3.78 um, and every island
 carries its own ring, so the hardened cells are larger than the kit's. The kit
 has no flip-flop without reset, so ocring_dfq_1 stands beside sg13g2_dfrbpq_1,
-whose reset it lacks. The kit's LEF holds no tap cell (no macro of class
+whose reset it lacks, and ocring_dfrq_1 beside sg13g2_dfrbp_1. The kit's LEF holds no tap cell (no macro of class
 ``CORE WELLTAP``, and none named for a tap), so ocring_tap_1 has no kit cell
 beside it. The kit's fill cells are all ``CORE SPACER``, and sg13g2_decap_4 is
 as large as sg13g2_fill_4, so ocring_fill_4 is listed beside both. The fill
@@ -33,7 +33,8 @@ ocring_buf_1    9      4.32        29.03       sg13g2_buf_1     7.26       4.00
 ocring_tiehi    5      2.40        16.13       sg13g2_tiehi     7.26       2.22
 ocring_tielo    5      2.40        16.13       sg13g2_tielo     7.26       2.22
 ocring_dlhq_1   20     9.60        64.51       sg13g2_dlhq_1    30.84      2.09
-ocring_dfq_1    38     18.24       122.57      sg13g2_dfrbpq_1  48.99      2.50
+ocring_dfq_1    37     17.76       119.35      sg13g2_dfrbpq_1  48.99      2.44
+ocring_dfrq_1   40     19.20       129.02      sg13g2_dfrbp_1   52.62      2.45
 ocring_tap_1    2      0.96        6.45        none
 ocring_fill_1   1      0.48        3.23        sg13g2_fill_1    1.81       1.78
 ocring_fill_2   2      0.96        6.45        sg13g2_fill_2    3.63       1.78
@@ -44,10 +45,9 @@ ocring_fill_4   4      1.92        12.90       sg13g2_decap_4   7.26       1.78
 The plan put the inverter at four sites (12.90 um2). The generator's placement
 grid takes it to five; the test ``Generate.InverterFitsFourSites`` holds the
 plan's figure and stands as a listed miss in ``tests/misses.txt``. The
-flip-flop's width is what the generator reaches within its budget of 15 units,
-not a proven least: on the four-track channel of revision 4 the same model
-reached 31 to 33 sites, and on five tracks it reached 35 with 40 units (section
-5.6).
+storage cells' widths are what the placement steps reach within their budgets
+of 4, 8 and 12 units, not proven least widths. Each stays within its recipe's
+width limit of 20, 38 and 40 sites (section 4.8 of the generator).
 
 3.2 ocring_inv_1
 ----------------
@@ -159,8 +159,8 @@ the slave's second inverter, so Q is a loop node as in the latch.
 =======  =====================  ============  ===================
 Phase    Sides                  Drawn (um)    Planned (um)
 =======  =====================  ============  ===================
-CLK = 1  XM, FM against M, XS   4.235         4.00
-CLK = 0  XS, Q against QB       4.45          4.00
+CLK = 1  XM, FM against M, XS   3.97          3.95
+CLK = 0  XS, Q against QB       3.97          3.95
 =======  =====================  ============  ===================
 
 The device sizes are given below.
@@ -214,11 +214,12 @@ Q is a drain of TS2, whose gates are CLK and CN, so every clock edge couples
 onto Q inside the device. The characteriser's passive-energy run holds D at
 the stored value, toggles CLK with a 31 ps edge and puts 1 fF on Q, and stops
 the build if Q moves by more than a tenth of VDD. With IS3's NMOS at 0.74 um
-the extracted cell moved Q by 0.1079 V at ss against a limit of 0.108 V, and
-placements that added 0.078 fF or more between CLK and Q failed (sections 4.8
-and 5.10). At 1.19 um, with the same placement, Q moves by 0.0745 V at ss and
-0.0571 V at tt (the characterise stage of ``make`` on the change that widened
-it).
+the extracted cell of the earlier placement moved Q by 0.1079 V at ss against
+a limit of 0.108 V, and placements that added 0.078 fF or more between CLK and
+Q failed (sections 4.8 and 5.10). At 1.19 um that placement moved Q by
+0.0745 V at ss. The placement of the three steps puts 0.286 fF between CLK and
+Q, and Q moves by 0.0634 V at ss and 0.0476 V at tt (the characterise stage of
+``make`` on the change that adopted the steps).
 
 3.5 ocring_buf_1
 ----------------
@@ -347,3 +348,59 @@ at the top corners of the p+ strip, lies about 0.40 um from a contact. Signoff
 runs the latch-up rules on the routed block and not on a lone cell. In the
 block of section 8 every row starts and ends with ocring_tap_1 and holds
 stretches of fill, and the kit's deck reported no violation there.
+
+3.10 ocring_dfrq_1
+------------------
+
+The flip-flop with reset is ocring_dfq_1 with two-input NAND gates in place of
+the master feedback inverter IM3 and the slave loop inverter IS2. Each NAND
+takes RESET_B as its second input, with its NMOS at the VSS end of the series
+stack and its PMOS beside the other in parallel. While RESET_B is low, FM and
+QB are held at 1: QB sets Q to 0 through IS3 in either clock phase, and FM
+sets XM to 1 and M to 0 through TM2 while CLK is high, so the master agrees
+with the slave when the clock next rises. While RESET_B is high the cell is
+ocring_dfq_1.
+
+=======  =========  ================================================
+Pin      Direction  Function
+=======  =========  ================================================
+CLK      input      clock, rising edge
+D        input      data
+RESET_B  input      asynchronous reset, active low
+Q        output     Q = D sampled on the rising edge of CLK, 0 while
+                    RESET_B is low
+VDD      power
+VSS      ground
+=======  =========  ================================================
+
+The stack nodes of the two NAND gates are storage nets while the cell holds.
+The NMOS gated by M joins NM to FM whenever M is 1, and the one gated by XS
+joins NS to QB whenever XS is 1, so NM stands with FM and NS with QB in the
+pair table below. Each is labelled on its diffusion midway between the two
+gates of its stack.
+
+=======  =========================  ============  ===================
+Phase    Sides                      Drawn (um)    Planned (um)
+=======  =========================  ============  ===================
+CLK = 1  XM, FM, NM against M, XS   3.01          2.50
+CLK = 0  XS, Q against QB, NS       2.53          2.50
+=======  =========================  ============  ===================
+
+The devices are those of ocring_dfq_1 except the two NAND gates, given below.
+A stack of two 1.19 um NMOS pulls down about as hard as one 0.6 um device, so
+QB falls more slowly than in ocring_dfq_1.
+
+======  ================  ======  ======  ====================================
+Stage   Devices           nmos W  pmos W  Nets (gate: source, drain)
+======  ================  ======  ======  ====================================
+NM3     MNM3, MPM3        1.19    1.40    M: NM (n), rail (p), FM
+        MNM3R, MPM3R      1.19    0.74    RESET_B: rail, NM (n), FM (p)
+NS2     MNS2, MPS2        1.19    1.13    XS: NS (n), rail (p), QB
+        MNS2R, MPS2R      1.19    0.74    RESET_B: rail, NS (n), QB (p)
+======  ================  ======  ======  ====================================
+
+The cell is 40 sites wide, its recipe's width limit. Its least drawn pair
+spacing of 2.53 um meets the 2.00 um rule of the upset study but not the
+plan's target of 3.00 um, which stands in the pending list with its figure.
+The passive CLK run and the falling-edge race of ocring_dfq_1 run on it too,
+with RESET_B held high (``benches/race_falling_edge_dfrq.sp``).

@@ -592,17 +592,19 @@ will cover them.
      - major
      - Budgets of 12, 8 and 4 units, together under 36, none above 18; a
        spacing stage at the cap ends as proved.
-     - Open: the three placement steps and ocring_dfrq_1 (plan section 4.1).
-       The steps were tried and not adopted (section 4.8).
+     - The recipes give 4, 8 and 12 units, and the cells spend 0.86, 7.37
+       and 11.59 (section 4.8 of the generator).
+       ``Generate.TrialFlipFlopWithResetPlacesWithinItsBudget``.
    * - 22
      - Width first keeps the held step's 30 sites at 2.53 um and never
        returns to today's flip-flop at 38 sites and 4.235 um.
      - major
      - A hard width limit in each recipe, and spacing first, then width,
        then wiring, in every step.
-     - The [[goal]] rows on the area and least pair spacing of ocring_dlhq_1
-       and ocring_dfq_1 stand in the sign-off configuration. Open for the
-       objective itself, with the placement steps (section 4.8).
+     - Every step holds the width limit and takes spacing, then width, then
+       wiring (section 4.3 of the generator). The [[goal]] rows on the area
+       and least pair spacing of the three storage cells stand in the
+       sign-off configuration. ``Placement.WidthLimitOneSiteUnderStopsTheBuild``.
    * - 23
      - The spacing fault's patch lengthens an island by a fixed 0.32 um,
        which a new placement can turn into 1.92 um or into no fault at all.
@@ -629,8 +631,8 @@ will cover them.
      - minor
      - A held order with no solution is refused by a clause in the relaxed
        model, which runs again within the attempts limit.
-     - Open: a case whose first held order has no solution (plan section
-       4.1).
+     - ``Placement.HeldOrderWithNoPlacementIsRefusedAndTheNextIsPlaced``
+       (section 5.11).
 
 The block cells of revision 5 came after this review. ocring_fill_1, _2, _4
 and ocring_tap_1 are drawn on walls A and D only, with no vertical wall and
@@ -755,3 +757,100 @@ built into ocring_dfq_1 (section 3.4): the generator placed it exactly as
 before, and the characteriser's own run gave 0.0745 V at ss, as the probe
 did.
 
+5.11 Review of the relaxed step's spans
+---------------------------------------
+
+The relaxed step of revision 5 fixed each trunk's span to the columns of its
+terminals, and the flip-flop with reset found no relaxed start with it within
+1.8 units at 40, 44 or 48 sites. A change that leaves the spans free (section
+4.5 of the generator) was put to a reviewer who had only the specification and
+the changed section 4.1 of the plan, with the 44-site figures of the trial. The
+reviewer ran no model. The findings and what became of them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - S1
+     - The reset flip-flop was shown to start at 44 sites only, not at its
+       40-site limit, where the area goal equals the limit.
+     - major
+     - Run the 40-site case twice, and widen the recipe with the area goal
+       pending if it does not place.
+     - Done: it placed and routed at 40 sites in 11.59 of 12 units, and a
+       second build was byte-equal. Its least pair spacing of 2.53 um misses
+       the 3.00 um goal, which stands pending.
+   * - S2
+     - A held order that is feasible but not solved within its share is
+       refused anyway, which cuts a placement from the relaxed model.
+     - major
+     - Refuse an order only when the held start proves it infeasible, and
+       stop the build otherwise.
+     - Fixed in the generator. No test plants an undecided held start.
+   * - S3
+     - Each refusal removes one exact order, so near copies with the same
+       Metal2 demand can use up the four attempts.
+     - major
+     - Refuse the core of the held order's literals, and bound the Metal2
+       use of each column in the relaxed step.
+     - Open. The library cells place on their first held order, and the
+       refused-order case on its second.
+   * - S4
+     - Free spans leave the relaxed width search idle and loose spans in the
+       held step's hint.
+     - major
+     - Clamp the spans to their terminals after the relaxed start, or drop
+       the relaxed improvement and give its share to the held step.
+     - Partly: the relaxed improvement takes a tenth of what is left. The
+       spans in the hint are not clamped.
+   * - S5
+     - No shares are set, the routing has no reserve, and retries are not
+       charged to one account.
+     - major
+     - One account for the cell, with the routing's units reserved first.
+     - Partly: shares are set and measured (section 4.3) and every step and
+       attempt draws on one budget. The routing is not reserved, and a
+       42-site trial of the reset flip-flop spent 15.17 units of 12 before it
+       stopped (section 4.8).
+   * - S6
+     - Repeatability was shown only for the earlier configuration.
+     - minor
+     - Deterministic limits only, one worker, a fixed seed, and a byte-equal
+       second build of the three sequential cells.
+     - Partly: ``Generate.LatchRebuildIsByteEqual`` rebuilds the latch, and
+       the reset flip-flop was rebuilt byte-equal once by hand. The
+       flip-flop was not rebuilt.
+   * - S7
+     - "Bounded below" can be read as a floor on a span's length.
+     - minor
+     - State the spans as holding the terminals, within the cell.
+     - Done in section 4.5 of the generator.
+   * - S8
+     - The scan, enable and dual-interlocked cells add crossings, and free
+       spans do nothing for the Metal2 blindness of S2 and S3.
+     - minor
+     - Settle S2 and S3 before those cells.
+     - Open for the next release.
+
+The reviewer found that the relaxed model with free spans stays a relaxation
+of the full one and admits the same orders as with exact spans, since the
+Metal1 no-overlap already forbids two trunks on one track from overlapping.
+The change was adopted with S1 and S2 settled.
+
+The tests of the steps are named here against the findings of section 5.9.
+``Placement.WidthLimitOneSiteUnderStopsTheBuild`` (finding 22) sets the
+inverter's limit one site under what it needs and expects the build to stop
+with the cell's name and the limit. ``Placement.HeldOrderWithNoPlacementIsRefusedAndTheNextIsPlaced``
+(finding 25) runs a NAND2 and a NOR2 at 10 sites, found by a search over small
+random gate networks, whose first held order is proved infeasible and whose
+second places. ``Placement.SmallCellRunsOneWindowARow`` and the two
+``Placement.WindowSchedule`` tests cover the window schedule on rows shorter
+and longer than a window. ``Generate.TrialFlipFlopWithResetPlacesWithinItsBudget``
+(finding 21) reads the build's report of ocring_dfrq_1, and
+``Generate.LatchRebuildIsByteEqual`` stays the one byte-equal rebuild. The
+spacing fault (finding 23) is in section 7.5 of the upset study.

@@ -45,9 +45,8 @@ bench reads such a label as the diffusion under it.
 
 ``[solver]`` gives the cell's budget of CP-SAT work (``work``) and its width
 limit in sites (``sites``, 1 to 64). Every library cell with devices gives a
-width limit. Today's model does not hold the limit as a constraint, so a
-placement wider than it stops the build with the cell's name after the
-placement (section 4.8 gives the reason).
+width limit, and every placement step holds it as a constraint, so a cell that
+cannot be placed within it stops the build with its name and the limit.
 
 ``folding = false`` in ``[cell]`` refuses a device above its row's cap.
 Otherwise such a device becomes as many fingers as the cap asks, with widths on
@@ -127,35 +126,51 @@ cases, which cost width where they bind: it keeps a pin's own Metal2 out of
 its access columns, and it lets an NMOS and a PMOS Metal2 branch of one net
 share a column only when the net is drawn straight.
 
-4.3 Stages and work budget
---------------------------
+4.3 Steps and work budget
+-------------------------
+
+The placement runs in three steps. A relaxed step solves the model of section
+4.2 without the channel's Metal2 no-overlap, first for any placement and then
+for the objective, and hands on the order of the devices in each row. A held
+step solves the full model with those orders held (each gate at least one
+step right of the one before), hinted with the relaxed placement. A window
+step then frees the order of four consecutive devices of one row at a time,
+in a fixed schedule over both rows (windows overlap by two devices, and a row
+of four devices or fewer is one window), each solved in the full model and
+hinted with the best placement so far. The objective of every step is the
+largest least pair spacing, in 0.05 um steps up to the cap of 4.00 um, then
+the least width, then the shortest wiring.
 
 Each cell has one budget of CP-SAT work, given in its recipe (``solver.work``)
-or taken from the template (10 units), and the placement stages, the routing
-and any further attempt draw from it. A stage may use its share of what is
-left, so the total never passes the budget. Each stage ends at its share or at a
-proven optimum, and hands its solution to the next as a hint.
+or taken from the template (10 units), and the steps, the routing and any
+further attempt draw from it. A step may use its share of what is left, given
+below, so the total never passes the budget. The windows share their part
+equally.
 
-=======  =============================================  =====
-Stage    Objective                                      Share
-=======  =============================================  =====
-start    none, any placement and channel plan           0.20
-width    least width in sites                           0.40
-spacing  largest least pair spacing, in 0.05 um steps   0.50
-         up to 4.00 um, at most one site wider
-wiring   least width, then shortest trunks and fewest   0.50
-         Metal2 crossings, at that spacing
-route    the routing model of section 4.4               rest
-=======  =============================================  =====
+==============  ======================================  =====
+Step            Objective                               Share
+==============  ======================================  =====
+relaxed start   none, any placement                     0.50
+relaxed         spacing, width, wiring                  0.10
+held start      none, any placement of the held order   0.60
+held            spacing, width, wiring                  0.50
+windows         spacing, width, wiring                  0.80
+route           the routing model of section 4.4        rest
+==============  ======================================  =====
 
-A search aimed at the least width from the start took up to 90 s to find a
-first flip-flop placement, where a search with no objective found one in about
-14 s, so the start stage comes first. A stage left less than 0.05 units stops
-the build with the cell's name. A placement that the router refuses is refused
-in the placement model, by a clause over its flips, shared pairs and tracks,
-and the next placement is tried, four times at most.
+The relaxed start takes half of what is left because it is the hardest part
+of the flip-flop with reset, which spends 5.7 of its 12 units there. A step
+left less than 0.05 units is skipped, or stops the build with the cell's name
+where the placement cannot go on without it (the two starts). If the held
+start proves the held order infeasible, the order is refused in the relaxed
+model by a clause that asks at least one pair of neighbours in a row to swap,
+and the relaxed step runs again, four times at most. A held start that ends
+undecided stops the build instead, because refusing an order that was not
+proved infeasible could cut the only placement. A placement that the router
+refuses is refused in the next placement by a clause over its flips, shared
+pairs and tracks, four times at most.
 
-The budgets of the library cells were set from the work they spent here, listed
+The budgets of the library cells and the work each one spends are listed
 with the build in section 4.6.
 
 4.4 Routing model
@@ -196,6 +211,16 @@ least width. Without its Metal2 disequalities the width stage finished in
 replaced them, with the extents of the pair spacing, the start stage and one
 budget a cell (section 5.5, finding 15).
 
+The plan's relaxed step (revision 5 of the architecture) set each trunk's span
+exactly to the least and greatest column of its terminals and access columns.
+With that equality the flip-flop with reset found no relaxed start within
+1.8 units at width limits of 40, 44 and 48 sites. With each span only holding
+its terminals, as in the full model, the same cell started in 1.48 units at
+44 sites and 5.73 units at 40 sites, so the relaxed step leaves the spans free.
+The relaxed model is still a relaxation of the full one. The shares of the
+steps were then set so that the flip-flop with reset places within its
+12 units. This change was put to a design review (section 5.11).
+
 4.6 Generate times
 ------------------
 
@@ -234,43 +259,40 @@ cores.
 -------------------
 
 A cell that cannot be placed or routed within its budget stops the build with
-its name and the failing stage, for example ``cell trial_dfrq, stage place: no
-placement within the work budget (start: UNKNOWN, work 4.00014, ...)``. When
+its name and the failing stage, with the log of every step it ran. The trial
+with exact spans of section 4.5 stopped with
+``cell trial_dfrq, stage place: no placement within the work budget (relaxed
+start: UNKNOWN, work 1.80008, wall 15.0379; budget 12, spent 1.80008)``. When
 the routing model finds no routing, the report names the clashes of the
 placement's own plan, which shows where the two models disagree.
 
-4.8 Placement steps on trial
-----------------------------
+4.8 Placement of the storage cells
+----------------------------------
 
-The three placement steps of the plan (a relaxed step with no Metal2
-no-overlap that finds each row's order, a held step that solves the full model
-with that order held, and windows that free four devices of one row at a
-time), with the objective of pairs first, then width, then wiring, were built
-and tried on the library cells but are not in the generator yet. In those
-trials ocring_dlhq_1 placed at 19 sites in 1.1 of its 4 units (4.45 um between
-its pair sides), and ocring_dfq_1 at 37 or 38 sites in 7.5 to 7.8 of its 8
-units. The flip-flops of these trials had 0.078 to 0.88 fF between CLK and Q
-after extraction, against 0.015 fF in today's cell, from a CLK trunk or Metal2
-column beside Q's. Their passive-energy runs then moved
-Q by 0.111 V or more at ss with CLK toggling and D held, past the tenth of VDD
-(0.108 V) that the characteriser allows, and the build stopped. The cell of
-those trials, with IS3's NMOS at 0.74 um, moved Q by 0.1079 V there on today's
-placement, a margin of 0.1 mV. With that device at 1.19 um (section 3.4) it
-moves Q by 0.0745 V, but the probe of section 5.10 puts the trials' worst
-coupling at 0.1217 V, so the steps stay out.
+The table gives what the three steps made of the storage cells in the build of
+the commit that adopted them, each within its recipe's width limit and budget.
+The spacing is the least drawn spacing between the two sides of any pair of the
+cell, from the generator's report.
 
-The same happened with today's model and only a width bound added. The bound
-changed the search, the flip-flop placed at 33 sites with 0.54 fF between CLK
-and Q (a Metal1 run of 1.7 um at 0.26 um and a Metal2 run of 2.0 um at
-0.28 um), and Q moved by 0.187 V at ss. Neither a charge on a clock trunk next to
-a storage node's trunk (objective or hard constraint) nor a wider clearance at
-the trunk ends kept the two apart in every trial, because the Metal2 columns
-couple too. The routing model was tried as well, with the three steps: clock
-metal running within one track pitch of a storage node's for 0.5 um or more
-was charged 20 times its length, which added 216,342 option pairs on the latch
-and left the flip-flop's budget spent before its last attempt; as an exclusion
-at 1.0 um, it left the latch with no routing in four attempts. Until the
-placement keeps the clock's Metal1 and Metal2 away from the storage nodes, the
-width limit is checked after the placement. A clearance rule of that kind was
-put to review and not adopted (section 5.10).
+=============  =====  =====  ======  ============  ===========
+Cell           Limit  Sites  Budget  Work (units)  Spacing (um)
+=============  =====  =====  ======  ============  ===========
+ocring_dlhq_1  20     20     4       0.86          4.21
+ocring_dfq_1   38     37     8       7.37          3.97
+ocring_dfrq_1  40     40     12      11.59         2.53
+=============  =====  =====  ======  ============  ===========
 
+The flip-flop with reset meets the 2.00 um rule but not the plan's 3.00 um
+target, which stands in the pending list (section 6). Its relaxed start takes
+5.73 of its units at 40 sites, so little is left for the spacing. A second
+build of it was byte-equal.
+
+An earlier trial of the steps, with the plan's exact trunk spans and IS3's NMOS
+at 0.74 um, placed flip-flops with 0.078 to 0.88 fF between CLK and Q after
+extraction, against 0.015 fF in the cell of that time, and their passive CLK
+runs moved Q by 0.111 V or more at ss, past the tenth of VDD (0.108 V) that the
+characteriser allows. With IS3's NMOS at 1.19 um (section 3.4) the adopted
+flip-flop has 0.286 fF between CLK and Q and 0.042 fF between CN and Q, and its
+passive CLK run at ss moves Q by 0.0634 V. No rule of the placement keeps the
+clock's metal away from the storage nodes (section 5.10), so each new
+placement relies on that run to catch a coupling the circuit cannot hold.

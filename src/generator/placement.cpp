@@ -261,9 +261,7 @@ Placement place(const Template& tech, const Cell& cell, const std::vector<Nogood
     double work = budget.left() * share;
     if (work < tech.work_floor) {
       log.push_back(name + ": skipped, " + std::to_string(work) + " units left for it");
-      if (needed)
-        throw Error("cell " + cell.name + ", stage place: the work budget is spent before the " + name + " step (" +
-                    budget.describe() + ")");
+      if (needed) throw fail("the work budget is spent before the " + name + " step");
       return false;
     }
     r = solve(m.builder, tech, work);

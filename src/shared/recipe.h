@@ -57,7 +57,7 @@ struct Recipe {
   int sites = 0;          // MOS-free cells only
   std::vector<SensitivePair> pairs;
   std::optional<double> work;
-  std::optional<int> width_limit;  // sites, checked after the placement
+  std::optional<int> width_limit;  // sites, held in every placement step
   std::optional<Logic> logic;
 
   bool mos_free() const { return cell_class != CellClass::Core; }
