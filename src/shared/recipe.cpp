@@ -4,6 +4,7 @@
 #include "recipe.h"
 
 #include <algorithm>
+#include <cctype>
 #include <set>
 #include <sstream>
 
@@ -176,7 +177,7 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
   if (const toml::table* logic = root["logic"].as_table()) {
     Logic out;
     out.line = static_cast<int>(logic->source().begin.line);
-    static const std::set<std::string> known{"kind", "output", "function", "clock", "data",
+    static const std::set<std::string> known{"kind", "output", "function", "clock", "data", "reset",
                                              "clock_max_transition", "state"};
     for (const auto& [key, value] : *logic)
       if (!known.count(std::string(key.str()))) throw Error(at(path, value) + "unknown key logic." + std::string(key.str()));
@@ -199,6 +200,24 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
     if (combinational && out.function.empty()) throw Error(at(path, *logic) + "a combinational cell needs logic.function");
     if (!combinational && (out.clock.empty() || out.data.empty()))
       throw Error(at(path, *logic) + "a storage cell needs logic.clock and logic.data");
+
+    // asynchronous clear, always active low
+    if (const toml::node* reset = (*logic)["reset"].node()) {
+      std::string where = at(path, *reset);
+      auto name = reset->value_exact<std::string>();
+      bool plain = name && !name->empty() && !std::isdigit(static_cast<unsigned char>((*name)[0]));
+      for (char c : name.value_or(std::string()))
+        plain = plain && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
+      if (!plain) throw Error(where + "logic.reset must be the name of an input pin, for example \"RESET_B\"");
+      if (out.kind != CellKind::FlipFlop)
+        throw Error(where + "logic.reset belongs to a flip_flop, not to a " + kind + " cell");
+      const Pin* pin = recipe.pin(*name);
+      if (!pin || pin->direction != Direction::Input)
+        throw Error(where + "logic.reset " + *name + " is not an input pin of " + recipe.name);
+      if (*name == out.clock || *name == out.data)
+        throw Error(where + "logic.reset " + *name + " is also the cell's clock or data");
+      out.reset = *name;
+    }
     if (const toml::table* state = (*logic)["state"].as_table()) {
       for (const auto& [key, value] : *state) {
         auto level = value.is_integer() ? value.value<int64_t>() : std::nullopt;

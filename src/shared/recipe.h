@@ -39,6 +39,7 @@ struct Logic {
   std::string function;             // combinational: Liberty syntax, "!A"
   std::string clock;                // latch enable or flip-flop clock
   std::string data;
+  std::string reset;                // flip-flop's active-low clear, empty for none
   double clock_max_transition = 0;  // ns, 0 where the tables' own bound holds
   std::map<std::string, int> state; // storage nets while the output is 1
   int line = 0;

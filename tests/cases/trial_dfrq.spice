@@ -40,7 +40,7 @@ XMPS2 QB XS VDD VDD sg13_lv_pmos w=1.13u l=0.13u
 XMPS2R QB RESET_B VDD VDD sg13_lv_pmos w=0.74u l=0.13u
 
 * IS3 output inverter, closing the slave loop through TS2
-XMNS3 Q QB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMNS3 Q QB VSS VSS sg13_lv_nmos w=1.19u l=0.13u
 XMPS3 Q QB VDD VDD sg13_lv_pmos w=1.61u l=0.13u
 
 * TS2 slave feedback gate, on while CLK = 0

@@ -3,7 +3,9 @@
 // -----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <fstream>
+#include <iterator>
 
 #include "recipe.h"
 #include "template.h"
@@ -266,4 +268,85 @@ TEST(Recipe, WidthLimitAtItsBoundsPassesAndPastThemFails) {
         << value << ": " << m;
   }
   EXPECT_FALSE(read_recipe(root + "/tests/cases/trial_nand2.toml", "trial_nand2").width_limit.has_value());
+}
+
+// -----------------------------------------------------------------------------
+// Asynchronous reset
+// -----------------------------------------------------------------------------
+namespace {
+// the trial's recipe with one line of its [logic] table changed; its line
+// number is given back so that each message can be checked for it
+std::string trial_with(const std::string& name, const std::string& from, const std::string& to, int* line = nullptr) {
+  std::ifstream in(root + "/tests/cases/trial_dfrq.toml");
+  std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+  size_t at = text.find(from);
+  if (at == std::string::npos) throw Error("trial recipe has no \"" + from + "\"");
+  text.replace(at, from.size(), to);
+  if (line) *line = 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
+  return write_text(name, text);
+}
+
+std::string trial_error(const std::string& path) {
+  return check_error(path, "trial_dfrq", root + "/tests/cases/trial_dfrq.spice");
+}
+
+const std::string reset_line = "reset                = \"RESET_B\"";
+}  // namespace
+
+TEST(Recipe, TrialResetReadsAndAgreesWithItsSchematic) {
+  Recipe r = read_recipe(root + "/tests/cases/trial_dfrq.toml", "trial_dfrq");
+  ASSERT_TRUE(r.logic);
+  EXPECT_EQ(r.logic->kind, CellKind::FlipFlop);
+  EXPECT_EQ(r.logic->reset, "RESET_B");
+  EXPECT_EQ(r.logic->state.at("NM"), 0);
+  EXPECT_EQ(r.logic->state.at("NS"), 0);
+  EXPECT_EQ(trial_error(root + "/tests/cases/trial_dfrq.toml"), "");
+  EXPECT_TRUE(read_recipe(root + "/cells/ocring_dfq_1.toml", "ocring_dfq_1").logic->reset.empty());
+}
+
+TEST(Recipe, ResetOnAPinThatIsNoInputFailsWithItsLine) {
+  int line = 0;
+  std::string missing = trial_error(trial_with("reset_missing", reset_line, "reset = \"RST_B\"", &line));
+  EXPECT_NE(missing.find("reset_missing.toml:" + std::to_string(line) + ": logic.reset RST_B is not an input pin of trial_dfrq"),
+            std::string::npos)
+      << missing;
+  std::string output = trial_error(trial_with("reset_output", reset_line, "reset = \"Q\"", &line));
+  EXPECT_NE(output.find("reset_output.toml:" + std::to_string(line) + ": logic.reset Q is not an input pin"), std::string::npos)
+      << output;
+  std::string clock = trial_error(trial_with("reset_clock", reset_line, "reset = \"CLK\"", &line));
+  EXPECT_NE(clock.find("reset_clock.toml:" + std::to_string(line) + ": logic.reset CLK is also the cell's clock or data"),
+            std::string::npos)
+      << clock;
+}
+
+TEST(Recipe, ResetOnALatchOrACombinationalCellFails) {
+  int line = 0;
+  std::string latch = trial_error(trial_with("reset_latch", "kind                 = \"flip_flop\"", "kind = \"latch\"", &line));
+  EXPECT_NE(latch.find("reset_latch.toml:" + std::to_string(line + 4) + ": logic.reset belongs to a flip_flop, not to a latch cell"),
+            std::string::npos)
+      << latch;
+
+  std::string path = write_text("reset_inverter", "[cell]\nname = \"ocring_inv_1\"\n\n[pins]\nA = \"input\"\nY = \"output\"\n\n"
+                                                  "[logic]\nkind = \"combinational\"\noutput = \"Y\"\nfunction = \"!A\"\n"
+                                                  "reset = \"A\"\n");
+  std::string inverter = inverter_error(path);
+  EXPECT_NE(inverter.find("reset_inverter.toml:12: logic.reset belongs to a flip_flop, not to a combinational cell"),
+            std::string::npos)
+      << inverter;
+}
+
+TEST(Recipe, GarbledResetFailsWithItsLine) {
+  for (const char* value : {"1", "\"\"", "\"RESET_B = 0\"", "[\"RESET_B\"]", "\"!RESET_B\"", "true"}) {
+    int line = 0;
+    std::string m = trial_error(trial_with("reset_garbled", reset_line, std::string("reset = ") + value, &line));
+    EXPECT_NE(m.find("reset_garbled.toml:" + std::to_string(line) + ": logic.reset must be the name of an input pin"),
+              std::string::npos)
+        << value << ": " << m;
+  }
+}
+
+TEST(Recipe, UnknownLogicKeyBesideTheResetFails) {
+  int line = 0;
+  std::string m = trial_error(trial_with("reset_unknown", reset_line, reset_line + "\nreset_level          = 0", &line));
+  EXPECT_NE(m.find("reset_unknown.toml:" + std::to_string(line + 1) + ": unknown key logic.reset_level"), std::string::npos) << m;
 }
