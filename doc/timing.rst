@@ -41,9 +41,10 @@ waits 1 ns before its first edge.
 ----------
 
 Delay, slew and energy tables are 5 x 5, indexed by input slew and output
-load. Setup and hold tables are 3 x 3, indexed by data slew and clock slew.
-Minimum pulse width tables are indexed by the clock slew. The indices are
-listed below.
+load. Setup and hold tables are 3 x 3, indexed by data slew and clock slew,
+and the recovery and removal tables of a flip-flop with reset by the reset's
+slew and the clock slew. Minimum pulse width tables are indexed by the slew of
+their own pin. The indices are listed below.
 
 =========================  ==========================================
 Index                      Points
@@ -54,6 +55,11 @@ output load (pF)           0.001, 0.0234, 0.0648, 0.18, 0.3
 constraint data slew (ns)  0.0186, 0.3294, 1.263
 constraint clock slew      0.0186, 0.3294, 1.263 (ocring_dfq_1: 0.0186, 0.25, 0.50)
 =========================  ==========================================
+
+The clear arc of a flip-flop with reset (RESET_B to Q, timing type ``clear``)
+has fall tables only. It is simulated from a stored 1 with CLK and D at each
+of their four levels, and each entry takes the slowest of the four, with the
+slew of the same run.
 
 The flip-flop's CLK pin has a max_transition of 0.50 ns. Its single clock
 inverter leaves master and slave both partly open while CLK ramps, for a time
@@ -88,6 +94,18 @@ at ss), so the result is the least passing point above every failing one.
 Q carries 1 fF during a search, which is also the load at which signoff checks
 the constraints.
 
+The searches of a reset (recovery, removal and its pulse) limit their time
+step to 2 ps, where the other searches take 20 ps. Their outcome turns on Q
+edges of a few picoseconds. In a development run at tt, the trial flip-flop
+with reset (``tests/cases/trial_dfrq``) held Q at 0 at 10 and 20 ps steps with
+RESET_B released 50 ps after a 0.0186 ns CLK edge, and captured D at 1, 2 and
+5 ps. A run that starts with the reset asserted takes no ``.ic``, and its
+state comes from the operating point. The ``.ic`` of a stored 0 would set the
+nodes between the reset devices and their stacks (NM and NS) to 1, and while
+the reset holds nothing discharges them. With that ``.ic`` the trial's removal
+came out at 0.036 ns, against 0.050 ns from the operating point, both at a
+20 ps step in development runs at tt.
+
 The judgement of each constraint is given below.
 
 ===============================  ==================================================================
@@ -102,6 +120,13 @@ latch setup                      Q takes the new data, and its D-to-Q delay is a
 latch hold                       Q keeps the data held before GATE fell, never moving more than
                                  10 % of VDD towards the other rail
 minimum pulse width              Q holds the data that the pulse let in, at both stored levels
+recovery                         with D = 1 and RESET_B released before the rising CLK edge, Q
+                                 takes the 1 on the terms of a flip-flop setup, against the delay
+                                 with RESET_B released 2 ns ahead
+removal                          with D = 1 and RESET_B released after the rising CLK edge, Q
+                                 never moves more than 10 % of VDD off 0
+reset pulse width                a low RESET_B pulse leaves a stored 1 cleared, with D = 1 and CLK
+                                 at 0 and at 1, the greater of the two
 ===============================  ==================================================================
 
 A pulse narrower than the ramp of its clock edge (the slew over 0.6) is
@@ -118,16 +143,19 @@ in ``signoff/pending`` (design review 5.8, C1).
 
 Pin capacitance is the charge that the pin's driver delivers over each edge
 (0.0966 ns slew, 1 fF on the output) over VDD, for a rising and a falling
-edge. A data pin is measured through an open clock, and a clock pin with the
-data and the stored level at 0.
+edge. A data pin is measured through an open clock, a clock pin with the data
+and the stored level at 0, and a reset pin with the clock, the data and the
+stored level at 0. Every other run of a flip-flop with reset holds the reset
+at 1.
 
 The internal energy of an output edge is the energy drawn from VDD over the
 run that the edge starts, less the leakage over that time and, for a rising
 output, the load's C x VDD\ :sup:`2`. An input edge that leaves the output
-still (the clock with D equal to Q, or the data while the cell holds) has its
-own energy table, indexed by its slew. Leakage is the supply current in each
+still (the clock with D equal to Q, the data while the cell holds, or a reset
+over a stored 0) has its own energy table, indexed by its slew. Leakage is the supply current in each
 state of the inputs and, for a latch or flip-flop, of the stored level, with
-every state of a cell simulated in one deck of its own instances.
+every state of a cell simulated in one deck of its own instances. A state
+with the reset asserted stores 0 only.
 
 6.5 Verilog models
 ------------------
@@ -136,6 +164,9 @@ every state of a cell simulated in one deck of its own instances.
 verilog`` adds a specify block from the typical Liberty, with each path delay,
 ``$setuphold`` and ``$width`` taken at the middle point of its table, and
 writes ``build/verilog/CELL.v``, whose first line says that it is generated.
+A flip-flop with reset also gets its clear path, ``(negedge RESET_B => (Q +:
+1'b0))`` with the fall delay, ``$recrem`` with its recovery and removal, and
+``$width`` of the low reset pulse. Its body must act on ``negedge RESET_B``.
 
 6.6 Datasheet point
 -------------------

@@ -102,6 +102,8 @@ CharacteriseSettings read_characterise_settings(const std::string& path) {
   s.max_step = number(root, "transient.max_step", path);
   s.fine_step = number(root, "transient.fine_step", path);
   s.load_step = number(root, "transient.load_step", path);
+  s.reset_step = number(root, "transient.reset_step", path);
+  if (!(s.reset_step > 0)) throw Error(path + ": transient.reset_step must be a positive number");
   s.settle = number(root, "transient.settle", path);
   s.load_settle = number(root, "transient.load_settle", path);
   s.tolerance = number(root, "search.tolerance", path);
@@ -116,6 +118,16 @@ CharacteriseSettings read_characterise_settings(const std::string& path) {
   s.seed = number(root, "search.seed", path);
   s.search_settle = number(root, "search.settle", path);
   return s;
+}
+
+Table greater_entries(const Table& a, const Table& b) {
+  bool same = a.index_1 == b.index_1 && a.index_2 == b.index_2 && a.values.size() == b.values.size();
+  for (size_t i = 0; same && i < a.values.size(); ++i) same = a.values[i].size() == b.values[i].size();
+  if (!same) throw Error("greater_entries: the two tables have different indices");
+  Table out = a;
+  for (size_t i = 0; i < out.values.size(); ++i)
+    for (size_t j = 0; j < out.values[i].size(); ++j) out.values[i][j] = std::max(a.values[i][j], b.values[i][j]);
+  return out;
 }
 
 namespace {
@@ -269,7 +281,7 @@ class Bench {
     }
     out << " " << cell_.recipe.name << "\n";
     out << "Cload " << lower(cell_.logic.output) << " 0 {cl*1p}\n";
-    if (deck.stored) {
+    if (deck.stored && !starts_cleared(deck)) {
       out << ".ic";
       for (const auto& [net, value] : cell_.logic.state) {
         int stored = *deck.stored ? value : 1 - value;
@@ -306,6 +318,23 @@ class Bench {
   std::string header() const { return ngspice_.header(corner_); }
 
   std::string level(int value) const { return value ? plain(corner_.vdd) : "0"; }
+
+  // A run that starts with the reset asserted takes its state from the
+  // operating point. The .ic would set the nodes between the reset devices
+  // and their stacks to levels they never reach, and while the reset holds
+  // nothing discharges them.
+  bool starts_cleared(const Deck& deck) const {
+    const std::string& reset = cell_.logic.reset;
+    if (reset.empty()) return false;
+    std::optional<int> start;
+    if (deck.levels.count(reset)) start = deck.levels.at(reset);
+    for (const Wave& wave : deck.waves)
+      if (wave.pin == reset) start = wave.level;
+    if (!start) throw Error(cell_.recipe.name + " " + deck.title + ": reset " + reset + " is not driven");
+    if (*start == 0 && deck.stored && *deck.stored != 0)
+      throw Error(cell_.recipe.name + " " + deck.title + ": a stored 1 under an asserted reset");
+    return *start == 0;
+  }
 
  private:
   const CellUnderTest& cell_;
@@ -474,18 +503,22 @@ void pulse_params(Point& point, const std::string& node, double start, double ra
 }
 
 // Setup and hold move one data edge against the closing clock edge (a
-// flip-flop's rising CLK, a latch's falling GATE); a pulse holds the data and
-// opens the clock for a while. Every grid point searches on its own, and all
-// points of a round share one deck.
-enum class Check { Setup, Hold, Pulse };
+// flip-flop's rising CLK, a latch's falling GATE), and recovery and removal
+// move the release of a flip-flop's reset against its rising CLK. A pulse
+// holds the other inputs and opens its own pin for a while, the clock to let
+// data in or the reset to clear a stored 1. Every grid point searches on its
+// own, and all points of a round share one deck.
+enum class Check { Setup, Hold, Recovery, Removal, Pulse };
 
 struct ConstraintRun {
   std::string title;
   Check check = Check::Setup;
-  int value = 1;           // level the data goes to, or the level a pulse stores
+  std::string pin;                    // pin that moves, or the pulsed pin
+  std::map<std::string, int> levels;  // inputs held
+  int value = 1;           // level the moving pin goes to, or the level a pulse stores
   bool high_pulse = true;  // pulse only
-  std::vector<double> data_slews;
-  std::vector<double> clock_slews;
+  std::vector<double> data_slews;   // moving pin, a single 0 for a pulse
+  std::vector<double> clock_slews;  // clock, or the pulsed pin
 };
 
 struct Judged {
@@ -499,7 +532,6 @@ class ConstraintBench {
     const Logic& logic = bench.cell().logic;
     latch_ = logic.kind == CellKind::Latch;
     clock_ = logic.clock;
-    data_ = logic.data;
     output_ = logic.output;
   }
 
@@ -509,7 +541,7 @@ class ConstraintBench {
     size_t rows = run_.data_slews.size(), columns = run_.clock_slews.size();
 
     // references with settled data
-    if (run_.check != Check::Pulse && !(run_.check == Check::Hold && latch_)) {
+    if (run_.check != Check::Pulse && !watched()) {
       std::vector<Request> requests;
       for (size_t i = 0; i < rows; ++i)
         for (size_t j = 0; j < columns; ++j) requests.push_back({i, j, s.far});
@@ -532,7 +564,8 @@ class ConstraintBench {
         if (run_.check == Check::Pulse) {
           searches.emplace_back(s.pulse, std::make_pair(s.pulse.first / 10, s.limit.second), s.tolerance);
         } else if (i == 0) {
-          searches.emplace_back(run_.check == Check::Setup ? s.setup : s.hold, s.limit, s.tolerance);
+          bool ahead = run_.check == Check::Setup || run_.check == Check::Recovery;
+          searches.emplace_back(ahead ? s.setup : s.hold, s.limit, s.tolerance);
         } else {
           double last = table.values[i - 1][j];
           searches.emplace_back(std::make_pair(std::max(s.limit.first, last - s.seed), std::min(s.limit.second, last + s.seed)),
@@ -579,35 +612,48 @@ class ConstraintBench {
   const Bench& bench_;
   const ConstraintRun& run_;
   bool latch_ = false;
-  std::string clock_, data_, output_;
+  std::string clock_, output_;
   std::vector<std::vector<double>> references_;
 
   // level the output must settle at
   int target() const {
-    if (run_.check == Check::Hold) return 1 - run_.value;
+    if (run_.check == Check::Hold || run_.check == Check::Removal) return 1 - run_.value;
     return run_.value;
+  }
+
+  // Judged by how far the output strays from a level it holds throughout,
+  // as no edge is expected.
+  bool watched() const { return (run_.check == Check::Hold && latch_) || run_.check == Check::Removal; }
+
+  // recovery, removal or the reset's own pulse
+  bool resets() const {
+    const std::string& reset = bench_.cell().logic.reset;
+    return !reset.empty() && run_.pin == reset;
   }
 
   std::vector<Outcome> evaluate(const std::vector<Request>& requests, const std::string& name) {
     const CharacteriseSettings& s = bench_.settings();
     double vdd = bench_.vdd();
-    std::string clock = lower(clock_), data = lower(data_);
     bool pulse = run_.check == Check::Pulse;
+    std::string clock_pin = pulse ? run_.pin : clock_;
+    std::string clock = lower(clock_pin), data = lower(run_.pin);
 
     Deck deck;
     deck.title = run_.title + "_" + name;
     int clock_start = latch_ ? 1 : 0;
     if (pulse) clock_start = run_.high_pulse ? 0 : 1;
-    deck.waves.push_back(Wave{clock_, clock_start, pulse ? 2 : 1, pulse});
-    if (pulse) deck.levels[data_] = run_.value;
-    else deck.waves.push_back(Wave{data_, 1 - run_.value, 1});
-    for (const std::string& input : bench_.cell().inputs)
-      if (input != clock_ && input != data_) throw Error(bench_.cell().recipe.name + ": side input " + input + " is not handled");
+    deck.waves.push_back(Wave{clock_pin, clock_start, pulse ? 2 : 1, pulse});
+    if (!pulse) deck.waves.push_back(Wave{run_.pin, 1 - run_.value, 1});
+    deck.levels = run_.levels;
+    for (const std::string& input : bench_.cell().inputs) {
+      bool driven = deck.levels.count(input) > 0;
+      for (const Wave& wave : deck.waves) driven = driven || wave.pin == input;
+      if (!driven) throw Error(bench_.cell().recipe.name + ": side input " + input + " is not handled");
+    }
 
     // the state before the run is the old data, except where a flip-flop's
     // hold must show its capture as an edge
-    int stored = 1 - target();
-    if (run_.check == Check::Hold && latch_) stored = target();
+    int stored = watched() ? target() : 1 - target();
     deck.stored = stored;
 
     for (const Request& request : requests) {
@@ -618,8 +664,8 @@ class ConstraintBench {
 
       // clock edge at 0 and data edge at -x (setup) or +x (hold), then shifted
       double clock_half = 0, data_half = 0;
-      if (run_.check == Check::Setup) data_half = -request.x;
-      if (run_.check == Check::Hold) data_half = request.x;
+      if (run_.check == Check::Setup || run_.check == Check::Recovery) data_half = -request.x;
+      if (run_.check == Check::Hold || run_.check == Check::Removal) data_half = request.x;
       double earliest = std::min(clock_half - clock_ramp / 2, pulse ? 0.0 : data_half - data_ramp / 2);
       double shift = 1.0 - earliest;
       double clock_start_time = clock_half - clock_ramp / 2 + shift;
@@ -637,15 +683,16 @@ class ConstraintBench {
       }
       point.params["cl"] = s.constraint_load;
       point.stop = last_end + wait;
+      if (resets()) point.max_step = s.reset_step;
 
       Measures m{point, vdd};
       bool clock_rises = pulse ? run_.high_pulse : !latch_;
       double first = pulse ? clock_start_time : std::min(clock_start_time, data_start_time);
-      m.cross("clk", clock_, 0.5, clock_rises, clock_start_time);
-      if (!pulse) m.cross("dat", data_, 0.5, run_.value == 1, data_start_time);
+      m.cross("clk", clock_pin, 0.5, clock_rises, clock_start_time);
+      if (!pulse) m.cross("dat", run_.pin, 0.5, run_.value == 1, data_start_time);
       m.cross("out", output_, 0.5, target() == 1, first);
       m.value("end", output_, point.stop);
-      if (run_.check == Check::Hold && latch_) m.extreme("swing", output_, target() == 0, first, point.stop);
+      if (watched()) m.extreme("swing", output_, target() == 0, first, point.stop);
       deck.points.push_back(point);
     }
 
@@ -659,7 +706,7 @@ class ConstraintBench {
       if (reference < missing) throw Error(bench_.cell().recipe.name + " " + deck.title + ": input edge not seen");
       if (out > missing) outcome.delay = (out - reference) * 1e9;
       outcome.end = figure(log, index, "end", bench_.cell().recipe.name + " " + deck.title);
-      if (run_.check == Check::Hold && latch_) {
+      if (watched()) {
         double swing = figure(log, index, "swing", bench_.cell().recipe.name + " " + deck.title);
         outcome.deviation = target() == 1 ? vdd - swing : swing;
       }
@@ -676,7 +723,7 @@ class ConstraintBench {
       judged.pass = settled;
       return judged;
     }
-    if (run_.check == Check::Hold && latch_) {
+    if (watched()) {
       double margin = 0.1 * vdd - outcome.deviation;
       judged.pass = settled && margin > 0;
       judged.margin = margin;
@@ -774,6 +821,7 @@ PassiveEnergy passive_energy(const Bench& bench, const std::string& pin, const s
 struct LeakageState {
   std::map<std::string, int> inputs;
   std::optional<int> stored;
+  bool cleared = false;  // reset asserted: output 0, state from the operating point
 };
 
 std::string when_of(const std::map<std::string, int>& levels) {
@@ -796,8 +844,10 @@ std::vector<LeakageState> leakage_states(const CellUnderTest& cell) {
       continue;
     }
     bool transparent = cell.logic.kind == CellKind::Latch && state.inputs.at(cell.logic.clock) == 1;
+    state.cleared = !cell.logic.reset.empty() && state.inputs.at(cell.logic.reset) == 0;
     for (int stored : {0, 1}) {
       if (transparent && stored != state.inputs.at(cell.logic.data)) continue;
+      if (state.cleared && stored == 1) continue;
       state.stored = stored;
       states.push_back(state);
     }
@@ -822,7 +872,7 @@ std::vector<Leakage> leakage(const Bench& bench) {
       else deck << " " << lower(port) << tag;
     }
     deck << " " << cell.recipe.name << "\n";
-    if (states[k].stored) {
+    if (states[k].stored && !states[k].cleared) {
       deck << ".ic";
       for (const auto& [net, value] : cell.logic.state) {
         int level = *states[k].stored ? value : 1 - value;
@@ -938,6 +988,12 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
   }
 
   bool latch = logic.kind == CellKind::Latch;
+  bool reset = !logic.reset.empty();
+  // every bench but the reset's own holds the reset inactive
+  auto held = [&](std::map<std::string, int> levels) {
+    if (reset) levels[logic.reset] = 1;
+    return levels;
+  };
   if (latch) {
     DelayRun transparent;
     transparent.title = "delay_" + lower(logic.data);
@@ -952,7 +1008,7 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
     edge.title = "delay_" + lower(logic.clock) + (value ? "_rise" : "_fall");
     edge.pin = logic.clock;
     edge.edges = 1;
-    edge.levels = {{logic.data, value}};
+    edge.levels = held({{logic.data, value}});
     edge.stored = 1 - value;
     edge.output_rises = {value == 1};
     edge.slews = clock_table_slews;
@@ -962,6 +1018,8 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
     for (int value : {1, 0}) {
       ConstraintRun run;
       run.check = check;
+      run.pin = logic.data;
+      run.levels = held({});
       run.value = value;
       run.title = std::string(check == Check::Setup ? "setup" : "hold") + (value ? "_rise" : "_fall");
       run.data_slews = s.constraint_slews;
@@ -972,6 +1030,8 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
     for (int value : {1, 0}) {
       ConstraintRun run;
       run.check = Check::Pulse;
+      run.pin = logic.clock;
+      run.levels = held({{logic.data, value}});
       run.value = value;
       run.high_pulse = high;
       run.title = std::string(high ? "pulse_high" : "pulse_low") + (value ? "_store1" : "_store0");
@@ -981,6 +1041,53 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
     }
   job.capacitances.push_back({logic.clock, {}});
   job.capacitances.push_back({logic.data, {}});
+  if (!reset) return;
+
+  // Q falls from a stored 1 in every state of CLK and D, and the slowest
+  // state makes the arc
+  for (int clock_level : {0, 1})
+    for (int data_level : {0, 1}) {
+      DelayRun clear;
+      clear.title = "clear_" + lower(logic.clock) + std::to_string(clock_level) + "_" + lower(logic.data) +
+                    std::to_string(data_level);
+      clear.pin = logic.reset;
+      clear.start = 1;
+      clear.edges = 1;
+      clear.levels = {{logic.clock, clock_level}, {logic.data, data_level}};
+      clear.stored = 1;
+      clear.output_rises = {false};
+      clear.slews = s.slews;
+      job.delays.push_back({clear, {}});
+    }
+
+  // release against the rising clock with D = 1, which the edge must
+  // capture (recovery) or leave out (removal)
+  for (Check check : {Check::Recovery, Check::Removal}) {
+    ConstraintRun run;
+    run.check = check;
+    run.title = check == Check::Recovery ? "recovery" : "removal";
+    run.pin = logic.reset;
+    run.levels = {{logic.data, 1}};
+    run.value = 1;
+    run.data_slews = s.constraint_slews;
+    run.clock_slews = clock_constraint_slews;
+    job.constraints.push_back({run, {}});
+  }
+
+  // a low pulse that clears a stored 1 at each clock level
+  for (int clock_level : {0, 1}) {
+    ConstraintRun run;
+    run.check = Check::Pulse;
+    run.title = "reset_pulse_" + lower(logic.clock) + std::to_string(clock_level);
+    run.pin = logic.reset;
+    run.levels = {{logic.clock, clock_level}, {logic.data, 1}};
+    run.value = 0;
+    run.high_pulse = false;
+    run.data_slews.assign(1, 0.0);
+    run.clock_slews = s.constraint_slews;
+    job.constraints.push_back({run, {}});
+  }
+  job.capacitances.push_back({logic.reset, {}});
 }
 
 std::vector<std::function<void()>> cell_tasks(CellJob& job) {
@@ -998,9 +1105,12 @@ std::vector<std::function<void()>> cell_tasks(CellJob& job) {
       std::map<std::string, int> levels;
       std::optional<int> stored;
       if (storage) {
-        // data seen through an open clock, the clock with data and state at 0
+        // data seen through an open clock, the clock with data and state at 0,
+        // the reset with clock, data and state at 0
         if (entry.first == logic.data) levels[logic.clock] = logic.kind == CellKind::Latch ? 1 : 0;
         else levels[logic.data] = 0;
+        if (entry.first == logic.reset) levels[logic.clock] = 0;
+        else if (!logic.reset.empty()) levels[logic.reset] = 1;
         stored = 0;
       } else {
         for (const std::string& input : job.cell.inputs)
@@ -1009,16 +1119,29 @@ std::vector<std::function<void()>> cell_tasks(CellJob& job) {
       entry.second = pin_capacitance(*job.bench, entry.first, levels, stored);
     });
   if (storage && job.with_passive) {
-    job.passive.resize(2);
-    tasks.push_back([&job, logic]() {
+    bool reset = !logic.reset.empty();
+    std::map<std::string, int> inactive;
+    if (reset) inactive[logic.reset] = 1;
+    job.passive.resize(reset ? 3 : 2);
+    tasks.push_back([&job, logic, inactive]() {
       const CharacteriseSettings& s = job.bench->settings();
       std::vector<double> slews = clock_slews(job, s.slews, s.capped_slews);
-      job.passive[0] = passive_energy(*job.bench, logic.clock, {{logic.data, 0}}, 0, slews);
+      std::map<std::string, int> levels = inactive;
+      levels[logic.data] = 0;
+      job.passive[0] = passive_energy(*job.bench, logic.clock, levels, 0, slews);
     });
-    tasks.push_back([&job, logic]() {
+    tasks.push_back([&job, logic, inactive]() {
       // data toggles while the cell holds: a closed latch, a flip-flop's open master
-      job.passive[1] = passive_energy(*job.bench, logic.data, {{logic.clock, 0}}, 0, job.bench->settings().slews);
+      std::map<std::string, int> levels = inactive;
+      levels[logic.clock] = 0;
+      job.passive[1] = passive_energy(*job.bench, logic.data, levels, 0, job.bench->settings().slews);
     });
+    if (reset)
+      tasks.push_back([&job, logic]() {
+        // the reset toggles over a stored 0, which it leaves as it is
+        job.passive[2] = passive_energy(*job.bench, logic.reset, {{logic.clock, 0}, {logic.data, 0}}, 0,
+                                        job.bench->settings().slews);
+      });
   }
   if (job.with_leakage) tasks.push_back([&job]() { job.leakage = leakage(*job.bench); });
   return tasks;
@@ -1050,13 +1173,6 @@ Arc delay_arc(const CellJob& job, const std::string& related, ArcKind kind, Sens
   return arc;
 }
 
-Table greater(const Table& a, const Table& b) {
-  Table out = a;
-  for (size_t i = 0; i < out.values.size(); ++i)
-    for (size_t j = 0; j < out.values[i].size(); ++j) out.values[i][j] = std::max(a.values[i][j], b.values[i][j]);
-  return out;
-}
-
 // a pulse table searched by clock slew alone, as Liberty's one-dimensional table
 Table pulse_table(const Table& searched) {
   Table out;
@@ -1075,6 +1191,7 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
   out.clock = logic.clock;
   out.data = logic.data;
   out.output = logic.output;
+  out.reset = logic.reset;
 
   // pins
   for (const std::string& input : cell.inputs) {
@@ -1118,12 +1235,20 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
     }
   } else {
     std::vector<const std::pair<DelayRun, std::vector<EdgeTables>>*> clock_runs;
+    std::vector<Arc> clears;
     for (const auto& entry : job.delays) {
-      if (entry.first.pin == logic.data)
+      if (entry.first.pin == logic.data) {
         out.arcs.push_back(delay_arc(job, logic.data, ArcKind::Combinational, Sense::PositiveUnate, {&entry}));
-      else clock_runs.push_back(&entry);
+      } else if (entry.first.pin == logic.reset) {
+        Arc arc = delay_arc(job, logic.reset, ArcKind::Clear, Sense::PositiveUnate, {&entry});
+        arc.when = when_of(entry.first.levels);
+        clears.push_back(arc);
+      } else {
+        clock_runs.push_back(&entry);
+      }
     }
     out.arcs.push_back(delay_arc(job, logic.clock, ArcKind::RisingEdge, Sense::NonUnate, clock_runs));
+    if (!clears.empty()) out.arcs.push_back(slowest_side_state(clears));
   }
 
   // constraints
@@ -1139,18 +1264,33 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
         if (run.check == check) (run.value ? arc.rise_constraint : arc.fall_constraint) = table;
       out.arcs.push_back(arc);
     }
-    Arc pulse;
-    pulse.pin = logic.clock;
-    pulse.related_pin = logic.clock;
-    pulse.kind = ArcKind::MinPulseWidth;
-    for (const auto& [run, table] : job.constraints) {
-      if (run.check != Check::Pulse) continue;
-      Table& slot = run.high_pulse ? pulse.rise_constraint : pulse.fall_constraint;
-      Table flat = pulse_table(table);
-      slot = slot.empty() ? flat : greater(slot, flat);
+    for (const std::string& pin : {logic.clock, logic.reset}) {
+      if (pin.empty()) continue;
+      Arc pulse;
+      pulse.pin = pin;
+      pulse.related_pin = pin;
+      pulse.kind = ArcKind::MinPulseWidth;
+      for (const auto& [run, table] : job.constraints) {
+        if (run.check != Check::Pulse || run.pin != pin) continue;
+        Table& slot = run.high_pulse ? pulse.rise_constraint : pulse.fall_constraint;
+        Table flat = pulse_table(table);
+        slot = slot.empty() ? flat : greater_entries(slot, flat);
+      }
+      if (pin == logic.clock || !pulse.fall_constraint.empty()) out.arcs.push_back(pulse);
     }
-    out.arcs.push_back(pulse);
   }
+
+  // the reset's release against the rising clock
+  if (!logic.reset.empty())
+    for (Check check : {Check::Recovery, Check::Removal}) {
+      Arc arc;
+      arc.pin = logic.reset;
+      arc.related_pin = logic.clock;
+      arc.kind = check == Check::Recovery ? ArcKind::RecoveryRising : ArcKind::RemovalRising;
+      for (const auto& [run, table] : job.constraints)
+        if (run.check == check) arc.rise_constraint = table;
+      if (!arc.rise_constraint.empty()) out.arcs.push_back(arc);
+    }
 
   out.passive = job.passive;
   out.leakage = job.leakage;

@@ -32,6 +32,7 @@ struct CharacteriseSettings {
   double max_step = 0;
   double fine_step = 0;    // least maximum step of a delay run
   double load_step = 0;    // maximum step of a delay run a pF of load
+  double reset_step = 0;   // maximum step of the reset's searches
   double settle = 0;
   double load_settle = 0;  // ns more a pF of load
 
@@ -46,6 +47,10 @@ struct CharacteriseSettings {
 };
 
 CharacteriseSettings read_characterise_settings(const std::string& path);
+
+// Entry by entry the greater of two tables on one grid; throws where the
+// grids differ.
+Table greater_entries(const Table& a, const Table& b);
 
 // Finds the boundary of a pass/fail judgement that passes above it, from a
 // start bracket that widens towards the limits. A point with a finite margin

@@ -38,14 +38,17 @@ bool plain_name(const std::string& name) {
 
 const char* arc_type(ArcKind kind) {
   switch (kind) {
-    case ArcKind::Combinational: return "combinational";
-    case ArcKind::RisingEdge:    return "rising_edge";
-    case ArcKind::FallingEdge:   return "falling_edge";
-    case ArcKind::SetupRising:   return "setup_rising";
-    case ArcKind::HoldRising:    return "hold_rising";
-    case ArcKind::SetupFalling:  return "setup_falling";
-    case ArcKind::HoldFalling:   return "hold_falling";
-    case ArcKind::MinPulseWidth: return "min_pulse_width";
+    case ArcKind::Combinational:  return "combinational";
+    case ArcKind::RisingEdge:     return "rising_edge";
+    case ArcKind::FallingEdge:    return "falling_edge";
+    case ArcKind::SetupRising:    return "setup_rising";
+    case ArcKind::HoldRising:     return "hold_rising";
+    case ArcKind::SetupFalling:   return "setup_falling";
+    case ArcKind::HoldFalling:    return "hold_falling";
+    case ArcKind::MinPulseWidth:  return "min_pulse_width";
+    case ArcKind::Clear:          return "clear";
+    case ArcKind::RecoveryRising: return "recovery_rising";
+    case ArcKind::RemovalRising:  return "removal_rising";
   }
   return "";
 }
@@ -61,7 +64,7 @@ const char* sense_name(Sense sense) {
 
 bool is_delay(ArcKind kind) {
   return kind == ArcKind::Combinational || kind == ArcKind::RisingEdge ||
-         kind == ArcKind::FallingEdge;
+         kind == ArcKind::FallingEdge || kind == ArcKind::Clear;
 }
 
 // Template families, each with its index variables
@@ -228,6 +231,16 @@ void check_cell(const CellTiming& cell, const std::string& path, LibertyWriter& 
     if (!output || output->input) throw Error(at + "output \"" + cell.output + "\" is not an output pin");
   }
 
+  // asynchronous clear
+  if (!cell.reset.empty()) {
+    const PinTiming* reset = pin_of(cell, cell.reset);
+    if (cell.kind != CellKind::FlipFlop) throw Error(at + "only a flip-flop takes a reset");
+    if (!reset || !reset->input) throw Error(at + "reset \"" + cell.reset + "\" is not an input pin");
+    if (reset->clock) throw Error(at + "reset " + cell.reset + " is marked as a clock");
+    if (cell.reset == cell.clock || cell.reset == cell.data)
+      throw Error(at + "reset " + cell.reset + " is also the clock or the data");
+  }
+
   // arcs
   for (const Arc& arc : cell.arcs) {
     std::string name = arc_name(cell, arc);
@@ -236,6 +249,17 @@ void check_cell(const CellTiming& cell, const std::string& path, LibertyWriter& 
     if (!pin) throw Error(at + name + ": no pin " + arc.pin);
     if (!related) throw Error(at + name + ": no pin " + arc.related_pin);
     if (!related->input) throw Error(at + name + ": related pin must be an input");
+    if (arc.kind == ArcKind::Clear) {
+      if (cell.reset.empty() || arc.related_pin != cell.reset)
+        throw Error(at + name + ": a clear arc must come from the cell's reset");
+      if (!arc.cell_rise.empty() || !arc.rise_transition.empty() || !arc.rise_power.empty())
+        throw Error(at + name + ": a clear arc has fall tables only");
+    }
+    if (arc.kind == ArcKind::RecoveryRising || arc.kind == ArcKind::RemovalRising) {
+      if (cell.reset.empty() || arc.pin != cell.reset || arc.related_pin != cell.clock)
+        throw Error(at + name + ": recovery and removal sit on the cell's reset against its clock");
+      if (!arc.fall_constraint.empty()) throw Error(at + name + ": only the reset's release (rise_constraint) is checked");
+    }
     if (is_delay(arc.kind)) {
       if (pin->input) throw Error(at + name + ": a delay arc must end on an output");
       if (arc.cell_rise.empty() && arc.cell_fall.empty()) throw Error(at + name + ": has no delay table");
@@ -361,6 +385,7 @@ void write_cell(std::ostringstream& out, const CellTiming& cell, LibertyWriter& 
     out << "    ff (IQ,IQN) {\n";
     out << "      clocked_on : \"" << cell.clock << "\";\n";
     out << "      next_state : \"" << cell.data << "\";\n";
+    if (!cell.reset.empty()) out << "      clear : \"!" << cell.reset << "\";\n";
     out << "    }\n";
   }
   out << "  }\n";

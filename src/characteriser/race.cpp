@@ -192,28 +192,11 @@ const RaceCase& least_case(const std::vector<RaceCase>& cases) {
 // -----------------------------------------------------------------------------
 namespace {
 
-struct Setup {
-  Recipe recipe;
-  Logic logic;
-  std::string header;
-  std::string netlist;
-  std::vector<std::string> ports;
-  double vdd = 0;
-};
-
-struct Case {
-  std::string name;
-  bool data_rises = true;
-  double data_slew = 0;  // ns
-  double hold = 0;       // ns
-  double load = 0;       // pF
-  bool output_flips = false;
-  int captured = 0;
-};
-
 std::string level(int value) { return value ? "{vdd}" : "0"; }
 
-std::string deck(const Setup& setup, const Case& race_case, double clock_slew) {
+}  // namespace
+
+std::string race_deck(const RaceSetup& setup, const RaceDeckCase& race_case, double clock_slew) {
   const Logic& logic = setup.logic;
   double clock_ramp = clock_slew / 0.6;
   double data_ramp = race_case.data_slew / 0.6;
@@ -235,6 +218,7 @@ std::string deck(const Setup& setup, const Case& race_case, double clock_slew) {
       << "V" << lower(logic.data) << " " << lower(logic.data) << " 0 pwl(0 " << level(old_data) << " "
       << ns(data_start) << " " << level(old_data) << " " << ns(data_start + data_ramp) << " " << level(1 - old_data)
       << ")\n";
+  if (!logic.reset.empty()) out << "V" << lower(logic.reset) << " " << lower(logic.reset) << " 0 {vdd}\n";
 
   out << "X1";
   for (const std::string& port : setup.ports) {
@@ -270,9 +254,11 @@ std::string deck(const Setup& setup, const Case& race_case, double clock_slew) {
   return out.str();
 }
 
-double run_case(const Setup& setup, const Ngspice& ngspice, const std::string& work, const Case& race_case,
+namespace {
+
+double run_case(const RaceSetup& setup, const Ngspice& ngspice, const std::string& work, const RaceDeckCase& race_case,
                 double clock_slew) {
-  SpiceLog log = ngspice.run(race_case.name, deck(setup, race_case, clock_slew));
+  SpiceLog log = ngspice.run(race_case.name, race_deck(setup, race_case, clock_slew));
   std::string where = (fs::path(work) / race_case.name / "run.log").string() + ": ";
   double clock = log.at("clock");
   double data = log.at("data");
@@ -302,7 +288,7 @@ void race(const RaceOptions& options) {
   std::string netlist_path = bench_variable("SIGNOFF_NETLIST");
   std::string work = bench_variable("SIGNOFF_DIR");
 
-  Setup setup;
+  RaceSetup setup;
   setup.vdd = parse_number(bench_variable("SIGNOFF_VDD"), "SIGNOFF_VDD");
   setup.recipe = read_recipe(options.cells_folder + "/" + options.cell + ".toml", options.cell);
   if (!setup.recipe.logic || setup.recipe.logic->kind != CellKind::FlipFlop)
@@ -332,12 +318,12 @@ void race(const RaceOptions& options) {
                 " ns, but the recipe caps it at " + plain(setup.logic.clock_max_transition) + " ns");
 
   // cases
-  std::vector<Case> cases;
+  std::vector<RaceDeckCase> cases;
   for (bool rises : {true, false})
     for (size_t index = 0; index < hold.data_slews.size(); ++index)
       for (double load : loads)
         for (bool flips : {false, true}) {
-          Case race_case;
+          RaceDeckCase race_case;
           race_case.data_rises = rises;
           race_case.data_slew = hold.data_slews[index];
           race_case.hold = rises ? hold.rise[index] : hold.fall[index];
@@ -351,7 +337,7 @@ void race(const RaceOptions& options) {
 
   Ngspice ngspice(work, pdk_root_from_environment());
   std::vector<RaceCase> figures;
-  for (const Case& race_case : cases)
+  for (const RaceDeckCase& race_case : cases)
     figures.push_back({"hold_" + race_case.name, run_case(setup, ngspice, work, race_case, hold.clock_slew)});
 
   // Figures are rounded down, so that a margin just under the limit never

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "liberty.h"
+#include "recipe.h"
 
 namespace ocring {
 
@@ -57,6 +58,34 @@ struct RaceCase {
 };
 
 const RaceCase& least_case(const std::vector<RaceCase>& cases);
+
+// -----------------------------------------------------------------------------
+// Deck
+// -----------------------------------------------------------------------------
+struct RaceSetup {
+  Recipe recipe;
+  Logic logic;
+  std::string header;   // corner's model lines
+  std::string netlist;  // text that holds the subcircuit
+  std::vector<std::string> ports;
+  double vdd = 0;
+};
+
+// D moves `hold` after the rising CLK edge, with Q at the captured level or,
+// where output_flips is set, at the other one.
+struct RaceDeckCase {
+  std::string name;
+  bool data_rises = true;
+  double data_slew = 0;  // ns
+  double hold = 0;       // ns
+  double load = 0;       // pF
+  bool output_flips = false;
+  int captured = 0;
+};
+
+// One case's deck, with a reset held inactive where the cell has one. It
+// prints the clock, data and supply figures and writes Q into output.txt.
+std::string race_deck(const RaceSetup& setup, const RaceDeckCase& race_case, double clock_slew);
 
 // Runs every case at the corner that signoff names in the environment and
 // prints the figures.

@@ -200,7 +200,7 @@ std::string specify_block(const Liberty& liberty, const std::string& name, const
   }
 
   // storage element
-  std::string clock, data, kind;
+  std::string clock, data, kind, reset;
   for (const char* storage : {"latch", "ff"}) {
     for (const LibertyGroup* element : group.children(storage)) {
       if (!kind.empty()) throw Error(liberty.path + ": cell " + name + " holds more than one storage element");
@@ -216,12 +216,35 @@ std::string specify_block(const Liberty& liberty, const std::string& name, const
           std::find(inputs.begin(), inputs.end(), data) == inputs.end())
         throw Error(liberty.path + ":" + std::to_string(element->line) + ": " + kind + " of " + name +
                     " must name input pins as its clock and data");
+      std::string at = liberty.path + ":" + std::to_string(element->line) + ": " + kind + " of " + name;
+      for (const char* other : {"preset", "clear_preset_var1", "clear_preset_var2"})
+        if (element->attribute(other)) throw Error(at + " has " + other + ", which is not modelled in Verilog");
+      if (const std::string* clear = element->attribute("clear")) {
+        if (kind != "ff" || clear->size() < 2 || (*clear)[0] != '!' ||
+            std::find(inputs.begin(), inputs.end(), clear->substr(1)) == inputs.end())
+          throw Error(at + " has clear \"" + *clear + "\"; only a flip-flop's \"!PIN\" on an input is modelled");
+        reset = clear->substr(1);
+      }
     }
   }
 
+  // A clearing flip-flop's body must act on the reset's falling edge, or the
+  // model would wait for the clock.
+  if (!reset.empty()) {
+    std::vector<std::string> words = words_of(without_comments(body.text));
+    bool clears = false;
+    for (size_t k = 0; k + 1 < words.size(); ++k) clears = clears || (words[k] == "negedge" && words[k + 1] == reset);
+    if (!clears) throw Error(body.path + ": the Liberty clears " + name + " on !" + reset + ", but the body has no negedge " + reset);
+  }
+
   static const std::set<std::string> known{
-      "combinational", "rising_edge",   "falling_edge", "setup_rising",   "hold_rising",
-      "setup_falling", "hold_falling",  "min_pulse_width"};
+      "combinational", "rising_edge",  "falling_edge",    "setup_rising",   "hold_rising",
+      "setup_falling", "hold_falling", "min_pulse_width", "clear",          "recovery_rising",
+      "removal_rising"};
+  auto check_type = [](const std::string& t) {
+    return t.rfind("setup", 0) == 0 || t.rfind("hold", 0) == 0 || t.rfind("recovery", 0) == 0 ||
+           t.rfind("removal", 0) == 0 || t == "min_pulse_width";
+  };
   std::vector<std::string> lines, widths;
   std::set<std::string> found;
 
@@ -231,7 +254,7 @@ std::string specify_block(const Liberty& liberty, const std::string& name, const
     for (const LibertyGroup* timing : pin.children("timing")) {
       const std::string* type = timing->attribute("timing_type");
       std::string t = type ? *type : "combinational";
-      if (!known.count(t) || t.rfind("setup", 0) == 0 || t.rfind("hold", 0) == 0 || t == "min_pulse_width")
+      if (!known.count(t) || check_type(t))
         throw Error(liberty.path + ":" + std::to_string(timing->line) + ": timing_type " + t + " on output " +
                     output + " of " + name + " is not modelled in Verilog");
     }
@@ -255,6 +278,16 @@ std::string specify_block(const Liberty& liberty, const std::string& name, const
                         nanoseconds(cell.middle(groups, "cell_rise", arc)) + ", " +
                         nanoseconds(cell.middle(groups, "cell_fall", arc)) + ");");
       }
+
+      // the clear only takes Q to 0, so its fall delay stands for every edge
+      groups = find_timing(pin, input, "clear");
+      if (groups.empty()) continue;
+      if (input != reset)
+        throw Error(liberty.path + ": " + name + " has a clear arc from " + input + ", but its ff " +
+                    (reset.empty() ? "has no clear" : "clears on !" + reset));
+      found.insert("clear " + arc);
+      lines.push_back("(negedge " + input + " => (" + output + " +: 1'b0)) = " +
+                      nanoseconds(cell.middle(groups, "cell_fall", arc)) + ";");
     }
   }
 
@@ -264,7 +297,7 @@ std::string specify_block(const Liberty& liberty, const std::string& name, const
     for (const LibertyGroup* timing : pin.children("timing")) {
       const std::string* type = timing->attribute("timing_type");
       std::string t = type ? *type : "combinational";
-      if (!known.count(t) || t == "combinational" || t.find("edge") != std::string::npos)
+      if (!known.count(t) || !check_type(t))
         throw Error(liberty.path + ":" + std::to_string(timing->line) + ": timing_type " + t + " on input " +
                     input + " of " + name + " is not modelled in Verilog");
     }
@@ -285,6 +318,21 @@ std::string specify_block(const Liberty& liberty, const std::string& name, const
         lines.push_back("$setuphold(" + polarity + related + ", " + input + ", " + nanoseconds(setup_time) +
                         ", " + nanoseconds(hold_time) + ");");
       }
+
+      // the reset's release against the clock, in one check as $setuphold
+      std::string arc = input + " against " + related + " rising";
+      auto recovery = find_timing(pin, related, "recovery_rising");
+      auto removal = find_timing(pin, related, "removal_rising");
+      if (recovery.empty() && removal.empty()) continue;
+      if (input != reset || related != clock)
+        throw Error(liberty.path + ": " + name + " has recovery or removal on " + arc + ", not on its ff's clear " +
+                    (reset.empty() ? "(none)" : reset) + " against " + clock);
+      if (recovery.empty()) throw Error(cell.missing("recovery_rising " + arc));
+      if (removal.empty()) throw Error(cell.missing("removal_rising " + arc));
+      found.insert("recrem " + arc);
+      lines.push_back("$recrem(posedge " + input + ", posedge " + related + ", " +
+                      nanoseconds(cell.middle(recovery, "rise_constraint", "recovery " + arc)) + ", " +
+                      nanoseconds(cell.middle(removal, "rise_constraint", "removal " + arc)) + ");");
     }
     auto pulses = find_timing(pin, input, "min_pulse_width");
     if (!pulses.empty()) {
@@ -297,6 +345,7 @@ std::string specify_block(const Liberty& liberty, const std::string& name, const
         });
         if (!present) continue;
         any = true;
+        if (input == reset && std::string(polarity) == "negedge ") found.insert("width " + input);
         widths.push_back(std::string("$width(") + polarity + input + ", " +
                          nanoseconds(cell.middle(pulses, table, arc)) + ");");
       }
@@ -320,6 +369,13 @@ std::string specify_block(const Liberty& liberty, const std::string& name, const
     }
     if (!found.count("setuphold_" + edge + " " + data + " against " + clock + " " + edge))
       throw Error(cell.missing("setup_" + edge + " and hold_" + edge + " " + data + " against " + clock));
+    if (!reset.empty()) {
+      for (const std::string& output : outputs)
+        if (!found.count("clear " + reset + " -> " + output)) throw Error(cell.missing("clear " + reset + " -> " + output));
+      if (!found.count("recrem " + reset + " against " + clock + " rising"))
+        throw Error(cell.missing("recovery_rising and removal_rising " + reset + " against " + clock));
+      if (!found.count("width " + reset)) throw Error(cell.missing("min_pulse_width fall_constraint of " + reset));
+    }
   }
 
   lines.insert(lines.end(), widths.begin(), widths.end());

@@ -29,15 +29,20 @@ enum class ArcKind {
   SetupFalling,
   HoldFalling,
   MinPulseWidth,
+  Clear,
+  RecoveryRising,
+  RemovalRising,
 };
 
 enum class Sense { PositiveUnate, NegativeUnate, NonUnate };
 
 // One timing group. Delay arcs hang under the output pin, with index_1 the
-// related pin's slew and index_2 the output load. Constraints hang under the
-// data pin, with index_1 the data slew and index_2 the clock slew. A
-// min_pulse_width hangs under the clock pin, with rise_constraint the high
-// pulse and fall_constraint the low pulse, each indexed by the clock slew.
+// related pin's slew and index_2 the output load; a clear arc has the fall
+// tables only. Constraints hang under the data pin, or the reset pin for
+// recovery and removal, with index_1 that pin's slew and index_2 the clock
+// slew. A min_pulse_width hangs under its own pin, with rise_constraint the
+// high pulse and fall_constraint the low pulse, each indexed by that pin's
+// slew.
 struct Arc {
   std::string pin;
   std::string related_pin;
@@ -93,6 +98,7 @@ struct CellTiming {
   std::string clock;    // latch enable or flip-flop clock
   std::string data;
   std::string output;
+  std::string reset;    // flip-flop's active-low clear, empty for none
   std::vector<PinTiming> pins;
   std::vector<Arc> arcs;
   std::vector<PassiveEnergy> passive;

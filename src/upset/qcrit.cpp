@@ -161,6 +161,7 @@ UpsetTarget recipe_target(const std::string& cells_folder, const std::string& ce
   target.output = recipe.logic->output;
   target.data = recipe.logic->data;
   target.state = recipe.logic->state;
+  if (!recipe.logic->reset.empty()) target.ties[recipe.logic->reset] = 1;
   for (const SensitivePair& pair : recipe.pairs) {
     std::string where = recipe.path + ":" + std::to_string(pair.line);
     for (const auto& side : pair.sides)

@@ -116,3 +116,30 @@ TEST(Characterise, FlipFlopPointsHoldAgainstOnePicosecondRun) {
   double setup_ns_a = setup_a->rise_constraint.values[0][0], setup_ns_b = setup_b->rise_constraint.values[0][0];
   EXPECT_LE(std::abs(setup_ns_a - setup_ns_b), 2 * coarse.tolerance) << setup_ns_a << " against " << setup_ns_b;
 }
+
+// -----------------------------------------------------------------------------
+// Worst of two searches
+// -----------------------------------------------------------------------------
+// The reset's pulse width is the greater of its searches at CLK = 0 and 1.
+TEST(Characterise, GreaterEntriesInEitherOrder) {
+  Table a{{0.0186, 0.3294}, {}, {{0.13}, {0.40}}};
+  Table b{{0.0186, 0.3294}, {}, {{0.15}, {0.38}}};
+  for (const auto& [first, second] : {std::pair{a, b}, std::pair{b, a}}) {
+    Table out = greater_entries(first, second);
+    ASSERT_EQ(out.values.size(), 2u);
+    EXPECT_DOUBLE_EQ(out.values[0][0], 0.15);
+    EXPECT_DOUBLE_EQ(out.values[1][0], 0.40);
+    EXPECT_EQ(out.index_1, a.index_1);
+  }
+  Table other{{0.0186, 1.263}, {}, {{0.13}, {0.40}}};
+  EXPECT_THROW(greater_entries(a, other), Error);
+  Table shorter{{0.0186, 0.3294}, {}, {{0.13}, {}}};
+  EXPECT_THROW(greater_entries(a, shorter), Error);
+}
+
+TEST(Characterise, ResetStepIsReadAndRefusedWhereMissingOrZero) {
+  EXPECT_DOUBLE_EQ(read_characterise_settings(root + "/tech/characterise.toml").reset_step, 0.002);
+  EXPECT_NE(settings_error("reset_step\\s+= 0.002", "").find("transient.reset_step"), std::string::npos);
+  EXPECT_NE(settings_error("reset_step\\s+= 0.002", "reset_step = 0").find("transient.reset_step must be a positive"),
+            std::string::npos);
+}

@@ -787,3 +787,185 @@ TEST(Liberty, YosysReadsTheWrittenLibraryWithoutWarning) {
   EXPECT_NE(out.find("cell ocring_dlhq_1 (noninv, pins=3, area=30.80) is a direct match for cell type $_DLATCH_P_."),
             std::string::npos) << out;
 }
+
+// -----------------------------------------------------------------------------
+// Flip-flop with reset
+// -----------------------------------------------------------------------------
+namespace {
+// The clear arc has only Q's fall tables, and the reset's constraints only
+// its release (rise_constraint) and its low pulse.
+Arc clear_arc(double base) {
+  Arc arc = delay_arc("RESET_B", "Q", ArcKind::Clear, Sense::PositiveUnate, base);
+  arc.cell_rise = {};
+  arc.rise_transition = {};
+  arc.rise_power = {};
+  return arc;
+}
+
+Arc release_arc(ArcKind kind, double base) {
+  Arc arc = check_arc("RESET_B", "CLK", kind, base);
+  arc.fall_constraint = {};
+  return arc;
+}
+
+Arc low_pulse_arc(const std::string& pin, double base) {
+  Arc arc = width_arc(pin, base);
+  arc.rise_constraint = {};
+  return arc;
+}
+
+CellTiming flip_flop_with_reset() {
+  CellTiming cell = flip_flop();
+  cell.name = "trial_dfrq";
+  cell.area = 48.4;
+  cell.reset = "RESET_B";
+  cell.pins = {input("CLK", true), input("D"), input("RESET_B"), output("Q", "IQ")};
+  cell.arcs.push_back(clear_arc(0.17));
+  cell.arcs.push_back(release_arc(ArcKind::RecoveryRising, 0.02));
+  cell.arcs.push_back(release_arc(ArcKind::RemovalRising, 0.05));
+  cell.arcs.push_back(low_pulse_arc("RESET_B", 0.13));
+  cell.passive.push_back({"RESET_B", "", passive(0.0004), passive(0.0003)});
+  cell.leakage.push_back({"!CLK&!D&!RESET_B&!Q", 450});
+  return cell;
+}
+}  // namespace
+
+TEST(Liberty, FlipFlopWithResetCarriesClearRecoveryRemovalAndWidth) {
+  Liberty lib = read_liberty(written({flip_flop(), flip_flop_with_reset()}, "reset.lib"));
+  const LibertyGroup& cell = find_cell(lib, "trial_dfrq");
+  const LibertyGroup* ff = cell.child("ff", "IQ");
+  ASSERT_NE(ff, nullptr);
+  ASSERT_NE(ff->attribute("clear"), nullptr);
+  EXPECT_EQ(*ff->attribute("clear"), "!RESET_B");
+  EXPECT_EQ(*ff->attribute("clocked_on"), "CLK");
+
+  // clear arc on Q
+  const LibertyGroup& q = find_pin(lib, cell, "Q");
+  auto clear = find_timing(q, "RESET_B", "clear");
+  ASSERT_EQ(clear.size(), 1u);
+  EXPECT_EQ(*clear[0]->attribute("timing_sense"), "positive_unate");
+  EXPECT_FALSE(read_table(lib, *clear[0], "cell_fall").empty());
+  EXPECT_FALSE(read_table(lib, *clear[0], "fall_transition").empty());
+  EXPECT_TRUE(clear[0]->children("cell_rise").empty());
+  EXPECT_TRUE(clear[0]->children("rise_transition").empty());
+  EXPECT_DOUBLE_EQ(read_table(lib, *clear[0], "cell_fall").values[0][0], 0.17 + 0.01 + 0.1 * 0.02 + 2 * 0.001);
+  bool clear_energy = false;
+  for (const LibertyGroup* power : q.children("internal_power"))
+    clear_energy = clear_energy || (*power->attribute("related_pin") == "RESET_B" && !power->children("fall_power").empty() &&
+                                    power->children("rise_power").empty());
+  EXPECT_TRUE(clear_energy);
+  EXPECT_EQ(find_timing(q, "CLK", "rising_edge").size(), 1u);
+
+  // the reset's release and pulse
+  const LibertyGroup& reset = find_pin(lib, cell, "RESET_B");
+  EXPECT_EQ(reset.attribute("clock"), nullptr);
+  EXPECT_NE(reset.attribute("rise_capacitance"), nullptr);
+  for (const char* type : {"recovery_rising", "removal_rising"}) {
+    auto groups = find_timing(reset, "CLK", type);
+    ASSERT_EQ(groups.size(), 1u) << type;
+    EXPECT_EQ(groups[0]->attribute("timing_sense"), nullptr) << type;
+    Table table = read_table(lib, *groups[0], "rise_constraint");
+    ASSERT_FALSE(table.empty()) << type;
+    EXPECT_EQ(table.index_1, constraint_slews) << type;
+    EXPECT_TRUE(groups[0]->children("fall_constraint").empty()) << type;
+  }
+  EXPECT_DOUBLE_EQ(read_table(lib, *find_timing(reset, "CLK", "removal_rising")[0], "rise_constraint").values[1][1],
+                   0.05 + 0.05 * 0.5 - 0.02 * 0.5);
+  auto width = find_timing(reset, "RESET_B", "min_pulse_width");
+  ASSERT_EQ(width.size(), 1u);
+  EXPECT_TRUE(width[0]->children("rise_constraint").empty());
+  EXPECT_DOUBLE_EQ(read_table(lib, *width[0], "fall_constraint").values[0][0], 0.15 + 0.04 * 0.02);
+  ASSERT_EQ(reset.children("internal_power").size(), 1u);
+
+  // and none of it on the flip-flop with no reset
+  const LibertyGroup& plain = find_cell(lib, "ocring_dfq_1");
+  EXPECT_EQ(plain.child("ff", "IQ")->attribute("clear"), nullptr);
+  EXPECT_TRUE(find_timing(find_pin(lib, plain, "Q"), "CLK", "clear").empty());
+  std::string text = contents(written({inverter(), latch(), flip_flop()}, "no_reset.lib"));
+  for (const char* word : {"clear", "recovery", "removal", "RESET_B"})
+    EXPECT_EQ(text.find(word), std::string::npos) << word;
+}
+
+TEST(Liberty, WriterRefusesAResetThatDoesNotFit) {
+  auto refuse = [](const CellTiming& cell) {
+    return error_of([&] { write_liberty(temp("refused_reset.lib"), "ocring_tt", typical(), {cell}); });
+  };
+  EXPECT_EQ(refuse(flip_flop_with_reset()), "");
+
+  CellTiming unnamed = flip_flop_with_reset();
+  unnamed.reset.clear();
+  EXPECT_NE(refuse(unnamed).find("a clear arc must come from the cell's reset"), std::string::npos) << refuse(unnamed);
+
+  CellTiming stray = flip_flop_with_reset();
+  stray.reset = "RST_B";
+  EXPECT_NE(refuse(stray).find("reset \"RST_B\" is not an input pin"), std::string::npos) << refuse(stray);
+
+  CellTiming latched = latch();
+  latched.reset = "D";
+  EXPECT_NE(refuse(latched).find("only a flip-flop takes a reset"), std::string::npos) << refuse(latched);
+
+  CellTiming clocked = flip_flop_with_reset();
+  clocked.pins[2].clock = true;
+  EXPECT_NE(refuse(clocked).find("reset RESET_B is marked as a clock"), std::string::npos) << refuse(clocked);
+
+  CellTiming rising = flip_flop_with_reset();
+  rising.arcs[4].cell_rise = delay(0.2);
+  EXPECT_NE(refuse(rising).find("a clear arc has fall tables only"), std::string::npos) << refuse(rising);
+
+  CellTiming on_data = flip_flop_with_reset();
+  on_data.arcs[5].pin = "D";
+  EXPECT_NE(refuse(on_data).find("recovery and removal sit on the cell's reset against its clock"), std::string::npos)
+      << refuse(on_data);
+
+  CellTiming falling = flip_flop_with_reset();
+  falling.arcs[6].fall_constraint = constraint(0.05);
+  EXPECT_NE(refuse(falling).find("only the reset's release"), std::string::npos) << refuse(falling);
+}
+
+// OpenSTA takes the clear arc, the recovery and removal checks and the
+// reset's low pulse width (0.15 ns at no slew) from the written library.
+TEST(Liberty, OpenStaReadsTheResetArcsWithoutWarning) {
+  std::string lib = written({flip_flop(), flip_flop_with_reset()}, "reset_for_sta.lib");
+  std::string verilog = temp("reset_for_sta.v");
+  std::ofstream(verilog) << "module top (clk, d, rb, q);\n  input clk, d, rb;\n  output q;\n"
+                            "  trial_dfrq flop (.CLK(clk), .D(d), .RESET_B(rb), .Q(q));\nendmodule\n";
+  std::string script = temp("reset_for_sta.tcl");
+  std::ofstream(script) << "read_liberty " << lib << "\n"
+                        << "read_verilog " << verilog << "\n"
+                        << "link_design top\n"
+                        << "create_clock -name clk -period 5 [get_ports clk]\n"
+                        << "set_input_delay 1 -clock clk [get_ports {d rb}]\n"
+                        << "set_output_delay 1 -clock clk [get_ports q]\n"
+                        << "report_checks -from [get_ports rb] -to [get_ports q] -format full\n"
+                        << "report_checks -to [get_pins flop/RESET_B] -path_delay max\n"
+                        << "report_checks -to [get_pins flop/RESET_B] -path_delay min\n"
+                        << "report_edges -from [get_pins flop/RESET_B]\n"
+                        << "report_edges -to [get_pins flop/RESET_B]\n";
+  auto [out, status] = run("sta -no_init -exit " + script);
+  EXPECT_EQ(status, 0) << out;
+  EXPECT_EQ(out.find("Warning"), std::string::npos) << out;
+  EXPECT_EQ(out.find("Error"), std::string::npos) << out;
+  EXPECT_NE(out.find("library recovery time"), std::string::npos) << out;
+  EXPECT_NE(out.find("library removal time"), std::string::npos) << out;
+  // OpenSTA leaves the clear arc out of its paths until sta_preset_clear_arcs_enabled is set, and says so
+  std::pair<const char*, const char*> edges[] = {{"RESET_B -> Q Reg Set/Clr\n", "\n  v -> v"},
+                                                 {"RESET_B -> RESET_B width\n", "  v -> ^ 0.15:0.15"},
+                                                 {"CLK -> RESET_B removal\n", "  ^ -> ^"},
+                                                 {"CLK -> RESET_B recovery\n", "  ^ -> ^"}};
+  for (const auto& [edge, sense] : edges) {
+    size_t at = out.find(edge);
+    ASSERT_NE(at, std::string::npos) << edge << out;
+    std::string next = out.substr(at + std::string(edge).size(), 60);
+    EXPECT_NE(next.find(sense), std::string::npos) << edge << next;
+  }
+}
+
+TEST(Liberty, YosysMapsAClearingFlipFlopToTheResetCell) {
+  std::string lib = written({flip_flop(), flip_flop_with_reset()}, "reset_for_yosys.lib");
+  auto [out, status] = run("yosys -p \"read_liberty -lib " + lib + "; dfflibmap -liberty " + lib + "\"");
+  EXPECT_EQ(status, 0) << out;
+  EXPECT_EQ(out.find("Warning"), std::string::npos) << out;
+  EXPECT_NE(out.find("cell trial_dfrq (noninv, pins=4, area=48.40) is a direct match for cell type $_DFF_PN0_."),
+            std::string::npos)
+      << out;
+}

@@ -153,3 +153,32 @@ TEST(Qcrit, CutLogFails) {
   std::string cut = "ocring 0 before = 1.2\nocring 0 after = 0\n";
   EXPECT_THROW(parse_log(cut, "cut.log"), Error);
 }
+
+// -----------------------------------------------------------------------------
+// Flip-flop with reset
+// -----------------------------------------------------------------------------
+// The trial's every node holds its level with no charge, which it can only do
+// with RESET_B tied inactive.
+TEST(Qcrit, TrialWithResetHoldsItInactiveAndKeepsEveryState) {
+  UpsetTarget trial = recipe_target(root + "/tests/cases", "trial_dfrq", root + "/tests/cases/trial_dfrq.spice");
+  EXPECT_EQ(trial.ties, (std::map<std::string, int>{{"RESET_B", 1}}));
+  // CLK = 1: XM, FM, NM, M, XS; CLK = 0: XS, Q, QB, NS
+  EXPECT_EQ(trial.nodes.size(), 9u);
+
+  Corner corner = corner_of("tt");
+  Ngspice ngspice(testing::TempDir() + "/qcrit_reset", pdk_root_from_environment());
+  std::vector<UpsetCase> all = upset_cases(trial);
+  std::string deck = upset_deck(trial, all, std::vector<double>(all.size(), 0.0), ngspice.header(corner), corner.vdd,
+                                UpsetSettings{});
+  EXPECT_NE(deck.find("\nVreset_b0 reset_b0 0 1.2\n"), std::string::npos);
+  SpiceLog log = ngspice.run("trial", deck);
+  for (size_t k = 0; k < all.size(); ++k) {
+    int index = static_cast<int>(k);
+    std::string what = all[k].node.net + " holding " + std::to_string(all[k].stored);
+    EXPECT_NEAR(log.at(index, "before"), all[k].stored * corner.vdd, 0.01) << what;
+    EXPECT_NEAR(log.at(index, "after"), all[k].stored * corner.vdd, 0.01) << what;
+  }
+
+  UpsetTarget plain = recipe_target(root + "/cells", "ocring_dfq_1", root + "/build/extracted/ocring_dfq_1.spice");
+  EXPECT_TRUE(plain.ties.empty());
+}

@@ -4,11 +4,16 @@
 #include <gtest/gtest.h>
 
 #include <functional>
+#include <sstream>
 #include <string>
 
+#include "characterise.h"
 #include "liberty.h"
+#include "ngspice.h"
 #include "race.h"
+#include "spice.h"
 #include "template.h"
+#include "text.h"
 
 using namespace ocring;
 
@@ -185,4 +190,65 @@ TEST(Race, ShortRunOrGarbledWaveformFails) {
   EXPECT_NE(error_of([] { parse_waveform(" time v(q)\n 1e-9 1\n 0 1\n", "q.txt"); }).find("backwards"), std::string::npos);
   EXPECT_NE(error_of([] { parse_waveform("0 1.2\n", "q.txt"); }).find("header"), std::string::npos);
   EXPECT_NE(error_of([] { read_waveform("/nonexistent/q.txt"); }).find("cannot open"), std::string::npos);
+}
+
+// -----------------------------------------------------------------------------
+// Flip-flop with reset
+// -----------------------------------------------------------------------------
+namespace {
+const std::string root = OCRING_SOURCE_DIR;
+
+RaceSetup race_setup(const std::string& recipe_folder, const std::string& cell, const std::string& netlist,
+                     const Ngspice& ngspice) {
+  CharacteriseSettings s = read_characterise_settings(root + "/tech/characterise.toml");
+  RaceSetup setup;
+  setup.recipe = read_recipe(recipe_folder + "/" + cell + ".toml", cell);
+  setup.logic = *setup.recipe.logic;
+  setup.header = ngspice.header(s.corners[0]);
+  setup.netlist = read_text(netlist, "netlist");
+  setup.ports = subckt_ports(setup.netlist, cell, netlist);
+  setup.vdd = s.corners[0].vdd;
+  return setup;
+}
+
+std::vector<std::string> sources_of(const std::string& deck) {
+  std::vector<std::string> out;
+  std::istringstream lines(deck);
+  for (std::string line; std::getline(lines, line);)
+    if (!line.empty() && line[0] == 'V') out.push_back(line.substr(0, line.find(' ')));
+  return out;
+}
+}  // namespace
+
+// The trial runs on its schematic with D moving 0.5 ns after the edge, far
+// outside any hold time, so each case must capture cleanly.
+TEST(Race, DeckHoldsTheResetInactiveAndRunsOnTheTrial) {
+  std::string work = testing::TempDir() + "/race_reset";
+  Ngspice ngspice(work, pdk_root_from_environment());
+  RaceSetup setup = race_setup(root + "/tests/cases", "trial_dfrq", root + "/tests/cases/trial_dfrq.spice", ngspice);
+  for (bool flips : {false, true}) {
+    RaceDeckCase race_case;
+    race_case.name = std::string("trial_q_") + (flips ? "flips" : "stays");
+    race_case.data_rises = true;
+    race_case.data_slew = 0.0186;
+    race_case.hold = 0.5;
+    race_case.output_flips = flips;
+    race_case.captured = 0;
+    std::string deck = race_deck(setup, race_case, 0.50);
+    EXPECT_EQ(sources_of(deck), (std::vector<std::string>{"Vdd", "Vclk", "Vd", "Vreset_b"}));
+    EXPECT_NE(deck.find("\nVreset_b reset_b 0 {vdd}\n"), std::string::npos);
+
+    SpiceLog log = ngspice.run(race_case.name, deck);
+    EXPECT_NEAR(log.at("clock") * 1e9, 4.0, 0.001);
+    Waveform q = read_waveform(work + "/" + race_case.name + "/output.txt");
+    EXPECT_GE(hold_margin(q, setup.vdd, 0, (4.0 - 0.5 / 0.6 / 2) * 1e-9, 12e-9), 0.98) << race_case.name;
+  }
+
+  // the flip-flop with no reset keeps its three sources
+  RaceSetup plain = race_setup(root + "/cells", "ocring_dfq_1", root + "/build/extracted/ocring_dfq_1.spice", ngspice);
+  RaceDeckCase race_case;
+  race_case.name = "dfq";
+  race_case.data_slew = 0.0186;
+  race_case.hold = 0.5;
+  EXPECT_EQ(sources_of(race_deck(plain, race_case, 0.50)), (std::vector<std::string>{"Vdd", "Vclk", "Vd"}));
 }

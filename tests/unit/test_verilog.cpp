@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -439,4 +440,161 @@ TEST(Verilog, BodyThatDisagreesWithTheLibertyFails) {
             std::string::npos);
   EXPECT_NE(message("module ocring_inv_1 (A, Y);\n input A;\nendmodule\n").find("port Y has no direction"),
             std::string::npos);
+}
+
+// -----------------------------------------------------------------------------
+// Flip-flop with reset
+// -----------------------------------------------------------------------------
+namespace {
+// middle points: clear 0.335, recovery 0.035, removal 0.065, low pulse 0.15
+CellTiming flip_flop_with_reset() {
+  CellTiming cell = flip_flop();
+  cell.name = "trial_dfrq";
+  cell.area = 48.4;
+  cell.reset = "RESET_B";
+  cell.pins = {input("CLK", true), input("D"), input("RESET_B"), output("Q", "IQ")};
+  Arc clear = delay_arc("RESET_B", "Q", ArcKind::Clear, 0.17, 0.17);
+  clear.sense = Sense::PositiveUnate;
+  clear.cell_rise = {};
+  clear.rise_transition = {};
+  Arc recovery = check_arc("RESET_B", "CLK", ArcKind::RecoveryRising, 0.02, 0);
+  Arc removal = check_arc("RESET_B", "CLK", ArcKind::RemovalRising, 0.05, 0);
+  recovery.fall_constraint = {};
+  removal.fall_constraint = {};
+  Arc pulse = width_arc("RESET_B", 0, 0.13);
+  pulse.rise_constraint = {};
+  cell.arcs.insert(cell.arcs.end(), {clear, recovery, removal, pulse});
+  return cell;
+}
+
+const std::string reset_specify = "    (posedge CLK => (Q +: D)) = (0.315, 0.325);\n"
+                                  "    (negedge RESET_B => (Q +: 1'b0)) = 0.335;\n"
+                                  "    $setuphold(posedge CLK, D, 0.105, 0.035);\n"
+                                  "    $recrem(posedge RESET_B, posedge CLK, 0.035, 0.065);\n"
+                                  "    $width(posedge CLK, 0.13);\n"
+                                  "    $width(negedge CLK, 0.15);\n"
+                                  "    $width(negedge RESET_B, 0.15);\n";
+
+// the trial's body beside the library's cells
+std::string reset_cells() {
+  std::string folder = fresh_folder("reset_cells");
+  for (const char* cell : {"ocring_dfq_1", "trial_dfrq"}) {
+    std::string from = std::string(cell) == "trial_dfrq" ? root + "/tests/cases/" : root + "/cells/";
+    std::filesystem::copy_file(from + cell + ".v", folder + "/" + cell + ".v");
+  }
+  return folder;
+}
+
+std::string reset_error(const CellTiming& cell) {
+  std::string cells = reset_cells();
+  std::string out = fresh_folder("reset_refused");
+  std::string lib = library({cell}, "reset_refused.lib");
+  return error_of([&] { write_verilog(lib, {"trial_dfrq"}, cells, out); });
+}
+}  // namespace
+
+TEST(Verilog, FlipFlopWithResetGetsItsClearRecoveryRemovalAndWidth) {
+  std::string out = fresh_folder("reset");
+  write_verilog(library({flip_flop(), flip_flop_with_reset()}, "reset.lib"), {"ocring_dfq_1", "trial_dfrq"},
+                reset_cells(), out);
+  EXPECT_EQ(specify_of(contents(out + "/trial_dfrq.v")), reset_specify);
+  std::string plain = specify_of(contents(out + "/ocring_dfq_1.v"));
+  for (const char* word : {"RESET_B", "$recrem", "1'b0"}) EXPECT_EQ(plain.find(word), std::string::npos) << word;
+}
+
+TEST(Verilog, IcarusClearsTheFlipFlopAtBothClockLevels) {
+  std::string out = fresh_folder("reset_iverilog");
+  write_verilog(library({flip_flop_with_reset()}, "reset_iverilog.lib"), {"trial_dfrq"}, reset_cells(), out);
+  std::string bench = out + "/testbench.v";
+  std::ofstream(bench) << "`timescale 1ns/1ps\n"
+                          "module testbench;\n"
+                          "  reg d = 1, clk = 0, reset_b = 1;\n"
+                          "  wire q;\n"
+                          "  trial_dfrq flop (.CLK(clk), .D(d), .RESET_B(reset_b), .Q(q));\n"
+                          "  initial begin\n"
+                          "    #1 clk = 1;\n"
+                          "    #1 $display(\"captured %b\", q);\n"
+                          "    reset_b = 0;\n"
+                          "    #0.1 $display(\"early %b\", q);\n"
+                          "    #0.9 $display(\"cleared at clock 1: %b\", q);\n"
+                          "    reset_b = 1; clk = 0;\n"
+                          "    #1 clk = 1;\n"
+                          "    #1 $display(\"captured %b\", q);\n"
+                          "    clk = 0;\n"
+                          "    #1 reset_b = 0;\n"
+                          "    #1 $display(\"cleared at clock 0: %b\", q);\n"
+                          "    clk = 1;\n"
+                          "    #1 $display(\"held %b\", q);\n"
+                          "    $finish;\n"
+                          "  end\n"
+                          "endmodule\n";
+  for (const auto& [flags, early] : {std::pair{std::string("-g2012"), "0"}, std::pair{std::string("-g2012 -gspecify"), "1"}}) {
+    auto [compiled, status] = run("iverilog " + flags + " -o " + out + "/sim " + out + "/trial_dfrq.v " + bench);
+    EXPECT_EQ(status, 0) << flags << "\n" << compiled;
+    EXPECT_EQ(compiled.find("rror"), std::string::npos) << compiled;
+    auto [printed, ran] = run("vvp -n " + out + "/sim");
+    EXPECT_EQ(ran, 0) << printed;
+    // with specify delays Q still stands 0.1 ns after the reset falls, as the clear takes 0.335 ns
+    EXPECT_NE(printed.find(std::string("captured 1\nearly ") + early +
+                           "\ncleared at clock 1: 0\ncaptured 1\ncleared at clock 0: 0\nheld 0\n"),
+              std::string::npos)
+        << flags << "\n" << printed;
+  }
+}
+
+TEST(Verilog, ResetArcTheBodyNeedsMustBePresent) {
+  EXPECT_EQ(reset_error(flip_flop_with_reset()), "");
+  auto without = [](ArcKind kind) {
+    CellTiming cell = flip_flop_with_reset();
+    cell.arcs.erase(std::remove_if(cell.arcs.begin(), cell.arcs.end(),
+                                   [&](const Arc& arc) { return arc.kind == kind && arc.pin != "CLK"; }),
+                    cell.arcs.end());
+    return cell;
+  };
+  std::string m = reset_error(without(ArcKind::Clear));
+  EXPECT_NE(m.find("has no clear RESET_B -> Q arc"), std::string::npos) << m;
+  m = reset_error(without(ArcKind::RecoveryRising));
+  EXPECT_NE(m.find("has no recovery_rising RESET_B against CLK rising arc"), std::string::npos) << m;
+  m = reset_error(without(ArcKind::RemovalRising));
+  EXPECT_NE(m.find("has no removal_rising RESET_B against CLK rising arc"), std::string::npos) << m;
+  m = reset_error(without(ArcKind::MinPulseWidth));
+  EXPECT_NE(m.find("has no min_pulse_width fall_constraint of RESET_B arc"), std::string::npos) << m;
+  CellTiming both = without(ArcKind::RecoveryRising);
+  both.arcs.erase(std::remove_if(both.arcs.begin(), both.arcs.end(),
+                                 [](const Arc& arc) { return arc.kind == ArcKind::RemovalRising; }),
+                  both.arcs.end());
+  m = reset_error(both);
+  EXPECT_NE(m.find("has no recovery_rising and removal_rising RESET_B against CLK arc"), std::string::npos) << m;
+}
+
+TEST(Verilog, ResetThatTheBodyOrTheFlipFlopDoesNotTakeFails) {
+  std::string cells = reset_cells();
+  std::string out = fresh_folder("reset_body");
+  std::string lib = library({flip_flop_with_reset()}, "reset_body.lib");
+  auto message = [&](const std::string& liberty) {
+    return error_of([&] { write_verilog(liberty, {"trial_dfrq"}, cells, out); });
+  };
+  auto edited = [&](const std::string& from, const std::string& to) {
+    std::string text = contents(lib);
+    size_t at = text.find(from);
+    if (at == std::string::npos) return std::string("no \"" + from + "\" in the library");
+    text.replace(at, from.size(), to);
+    std::string path = temp("reset_edited.lib");
+    std::ofstream(path) << text;
+    return path;
+  };
+
+  // a clear arc that the ff does not declare, a clear that is not "!PIN", a preset
+  std::string m = message(edited("      clear : \"!RESET_B\";\n", ""));
+  EXPECT_NE(m.find("has a clear arc from RESET_B, but its ff has no clear"), std::string::npos) << m;
+  m = message(edited("clear : \"!RESET_B\"", "clear : \"RESET_B\""));
+  EXPECT_NE(m.find("only a flip-flop's \"!PIN\" on an input is modelled"), std::string::npos) << m;
+  m = message(edited("clear : \"!RESET_B\"", "clear : \"!RESET_B\";\n      preset : \"!D\""));
+  EXPECT_NE(m.find("has preset, which is not modelled in Verilog"), std::string::npos) << m;
+
+  // a body that waits for the clock
+  std::ofstream(cells + "/trial_dfrq.v") << "module trial_dfrq (CLK, D, RESET_B, Q);\n  input CLK, D, RESET_B;\n"
+                                            "  output reg Q;\n  always @(posedge CLK)\n    Q <= RESET_B & D;\nendmodule\n";
+  m = message(lib);
+  EXPECT_NE(m.find("the Liberty clears trial_dfrq on !RESET_B, but the body has no negedge RESET_B"), std::string::npos) << m;
 }
