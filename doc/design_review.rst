@@ -609,12 +609,12 @@ will cover them.
      - minor
      - The patch draws the moved edge at the rule less 5 nm from the nearest
        other-side diffusion, computed from the placement.
-     - Open: the patch is rewritten with the placement change (plan
-       section 4.1); today's patch is caught by sign-off's faults check. A
-       patch that computes the moved edge from the placement was tried on
-       the three-step latch, where Q never ends an island that faces X or F,
-       so no island end could be moved to 1.995 um without steering the
-       placement by its seed.
+     - Partly: the patch grows the pair-node island end nearest to the
+       other side until ``upset/spacing.py`` reads 1.995 um, and sign-off's
+       faults check caught it on spec row pair_spacing (section 7.5). It
+       still lowers the objective's cap to 2.00 um, since at 4.00 um no
+       island end of Q faces X or F, and it refuses ocring_dfq_1, where no
+       pair-node island end can be moved at either cap.
    * - 24
      - Contacts on walls B and C of a compartment wider than 5.50 um block
        three channel tracks in their column.
