@@ -11,7 +11,7 @@ import re
 import sys
 
 FIGURE = re.compile(r"^([A-Za-z0-9_]+) = ([-+0-9.eE]+)$")
-NODE = re.compile(r"^(ocring_dlhq_1|ocring_dfq_1|sg13g2_dlhq_1|sg13g2_dfrbp_1)_(.+)_holds([01])_([A-Z_]+)([01])$")
+NODE = re.compile(r"^(ocring_dlhq_1|ocring_dfq_1|ocring_dfrq_1|sg13g2_dlhq_1|sg13g2_dfrbp_1)_(.+)_holds([01])_([A-Z_]+)([01])$")
 ABOVE = re.compile(r"^# (\S+) holds at ([0-9.]+) fC, above the range$")
 
 

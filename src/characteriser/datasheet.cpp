@@ -163,6 +163,7 @@ const std::vector<DatasheetPair>& datasheet_pairs() {
       {buffer_point("ocring_buf_1"), buffer_point("sg13g2_buf_1")},
       {latch_point("ocring_dlhq_1"), latch_point("sg13g2_dlhq_1")},
       {flip_flop_point("ocring_dfq_1"), flip_flop_point("sg13g2_dfrbp_1")},
+      {flip_flop_point("ocring_dfrq_1"), flip_flop_point("sg13g2_dfrbp_1")},
   };
   return pairs;
 }

@@ -369,7 +369,7 @@ void run_qcrit(const QcritOptions& options) {
   // The kit cells are extracted here, and their netlists copied into this
   // run's folder under a lock, as the corners of one signoff run call this
   // command side by side and each extraction rewrites the shared files.
-  std::vector<std::string> ocring_cells{"ocring_dlhq_1", "ocring_dfq_1"};
+  std::vector<std::string> ocring_cells{"ocring_dlhq_1", "ocring_dfq_1", "ocring_dfrq_1"};
   std::vector<std::string> kit_cells{"sg13g2_dlhq_1", "sg13g2_dfrbp_1"};
   std::string own_netlists = folder + "/kit";
   {
@@ -417,14 +417,17 @@ void run_qcrit(const QcritOptions& options) {
     }
     weakest_of[targets[k].cell] = &weakest(results[k]);
   }
-  auto ratio = [&](const std::string& figure, const std::string& ours, const std::string& kit_cell) {
-    const UpsetResult& a = *weakest_of.at(ours);
+  // each ratio takes the weakest node of all the ocring cells it names
+  auto ratio = [&](const std::string& figure, const std::vector<std::string>& ours, const std::string& kit_cell) {
+    std::vector<UpsetResult> candidates;
+    for (const std::string& cell : ours) candidates.push_back(*weakest_of.at(cell));
+    const UpsetResult& a = weakest(candidates);
     const UpsetResult& b = *weakest_of.at(kit_cell);
-    std::cout << "# " << ours << " weakest " << upset_name(a) << ", " << kit_cell << " weakest " << upset_name(b) << "\n"
+    std::cout << "# " << a.cell << " weakest " << upset_name(a) << ", " << kit_cell << " weakest " << upset_name(b) << "\n"
               << figure << " = " << plain(*a.charge / *b.charge) << "\n";
   };
-  ratio("latch_ratio", "ocring_dlhq_1", "sg13g2_dlhq_1");
-  ratio("flip_flop_ratio", "ocring_dfq_1", "sg13g2_dfrbp_1");
+  ratio("latch_ratio", {"ocring_dlhq_1"}, "sg13g2_dlhq_1");
+  ratio("flip_flop_ratio", {"ocring_dfq_1", "ocring_dfrq_1"}, "sg13g2_dfrbp_1");
 }
 
 }  // namespace ocring

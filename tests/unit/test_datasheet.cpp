@@ -227,8 +227,10 @@ TEST(Datasheet, BufferStandsAfterTheInverterBesideTheKitBuffer) {
     own.push_back(pair.own.name);
     kit.push_back(pair.kit.name);
   }
-  EXPECT_EQ(own, (std::vector<std::string>{"ocring_inv_1", "ocring_buf_1", "ocring_dlhq_1", "ocring_dfq_1"}));
-  EXPECT_EQ(kit, (std::vector<std::string>{"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"}));
+  EXPECT_EQ(own, (std::vector<std::string>{"ocring_inv_1", "ocring_buf_1", "ocring_dlhq_1", "ocring_dfq_1",
+                                           "ocring_dfrq_1"}));
+  EXPECT_EQ(kit, (std::vector<std::string>{"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1",
+                                           "sg13g2_dfrbp_1"}));
   for (const DatapointCell& cell : {pairs[1].own, pairs[1].kit}) {
     EXPECT_EQ(cell.input, "A");
     EXPECT_EQ(cell.output, "X");
