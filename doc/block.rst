@@ -8,10 +8,13 @@
 
 ``ocring_demo`` is the hit register of a detector readout, built from the
 library's cells by OpenROAD flow scripts. Hits shift in on HIT at each rising
-edge of CLK through eight ocring_dfq_1, and a bank of eight ocring_dlhq_1
-copies the register while READ is high and holds it while READ is low. The
-held bits leave inverted on HITS_B, and ID carries a constant block identity
-from the tie cells. The RTL is ``block/ocring_demo.v``, its constraints are
+edge of CLK through eight ocring_dfq_1. A 4-bit Johnson counter of four
+ocring_dfrq_1 and one ocring_inv_1 sequences the readout. It steps through
+eight states on CLK, and its last bit is high for four cycles in eight. A bank
+of eight ocring_dlhq_1 copies the register while that bit is high and holds it
+while it is low. RESET_B clears the counter, so the bank holds for the first
+four cycles after reset. The held bits leave inverted on HITS_B, and ID
+carries a constant block identity from the tie cells. The RTL is ``block/ocring_demo.v``, its constraints are
 ``block/ocring_demo.sdc`` and its flow settings ``block/config.mk``.
 
 The ports are listed below.
@@ -19,25 +22,31 @@ The ports are listed below.
 ==========  =========  ====================================================
 Port        Direction  Function
 ==========  =========  ====================================================
-CLK         input      shift clock, 5 ns
+CLK         input      shift and counter clock, 5 ns
+RESET_B     input      counter reset, active low
 HIT         input      serial hit input, sampled on the rising edge of CLK
-READ        input      holding bank transparent while high
 HITS_B[7:0] output     held hits, inverted
 ID[1:0]     output     constant 2'b10
 ==========  =========  ====================================================
 
-Synthesis picks the flip-flops, the latches (through the latch map), the
-inverters and the tie cells itself. It keeps no buffer on READ, which fans out
-to all eight latches, so the RTL instantiates ocring_buf_1 there. The flow adds
-its own buffers on the ports and in both clock trees.
+Synthesis picks the register's flip-flops, the latches (through the latch
+map), the output inverters and the tie cells itself. The counter's cells and
+an ocring_buf_1 on the bank's enable are instantiated in the RTL, so that the
+constraints can name the counter's last bit. The flow adds its own buffers on
+the ports and in both clock trees. The kit's block gets the same RTL, with
+``block/kit_cells.v`` wrapping sg13g2_dfrbp_1, sg13g2_inv_1 and sg13g2_buf_1
+under the ocring names.
 
 8.1 Constraints
 ---------------
 
-CLK and READ are clocks of 5 ns. READ rises at 2.5 ns, so the latches open in
-the second half of each CLK cycle and take the register's outputs then. HIT
-arrives 1.0 ns after CLK, every output is required 1.0 ns before the next CLK
-edge, inputs rise and fall in 0.1 ns and outputs drive 20 fF.
+CLK is a clock of 5 ns. The counter's last bit is a clock generated from CLK
+and divided by eight (READ), and the latches are timed against it. HIT and
+RESET_B arrive 1.0 ns after CLK. HITS_B is required 1.0 ns before the next
+rising edge of READ and ID 1.0 ns before the next CLK edge. Inputs rise and
+fall in 0.1 ns and outputs drive 20 fF. HITS_B follows the register while the
+bank is open and is read while it holds, so it is timed against READ and not
+against CLK, where a latch open for four cycles would borrow across them.
 
 8.2 Platform copy
 -----------------

@@ -23,8 +23,8 @@ using namespace ocring;
 namespace {
 const std::string root = OCRING_SOURCE_DIR;
 // fill and tap cells are drawn without placement, so they have no placement log
-const std::vector<std::string> library = {"ocring_inv_1", "ocring_buf_1",  "ocring_tiehi",
-                                          "ocring_tielo", "ocring_dlhq_1", "ocring_dfq_1"};
+const std::vector<std::string> library = {"ocring_inv_1",  "ocring_buf_1", "ocring_tiehi",  "ocring_tielo",
+                                          "ocring_dlhq_1", "ocring_dfq_1", "ocring_dfrq_1"};
 
 const Template& tech() {
   static Template t = load_template(root + "/tech/template.toml");
@@ -433,12 +433,15 @@ TEST(Generate, BufferWithDefaultSharingSharesItsRails) {
 
 // The flip-flop with reset, at the budget that its recipe sets for a core cell.
 TEST(Generate, TrialFlipFlopWithResetPlacesWithinItsBudget) {
-  Generated g;
-  ASSERT_NO_THROW(g = build_cell(tech(), sources(root + "/tests/cases"), "trial_dfrq"));
-  EXPECT_EQ(g.attempts, 1);
-  std::vector<double> spacings = pair_spacings(tech(), g.cell, g.placement);
-  ASSERT_EQ(spacings.size(), 2u);
-  for (double s : spacings) EXPECT_GE(s, static_cast<double>(tech().pair_min_spacing));
+  // the reset trial became ocring_dfrq_1, so the build's report stands in
+  nlohmann::json r = report("ocring_dfrq_1");
+  EXPECT_EQ(r["attempts"], 1);
+  EXPECT_EQ(r["budget"].get<double>(), 12.0);
+  EXPECT_LE(r["work"].get<double>(), 12.0);
+  EXPECT_LE(r["sites"].get<int>(), 40);
+  ASSERT_EQ(r["pair_spacing_drawn"].size(), 2u);
+  for (const auto& pair : r["pair_spacing_drawn"])
+    EXPECT_GE(pair["least_drawn_um"].get<double>(), to_um(tech().pair_min_spacing)) << pair.dump();
 }
 
 // -----------------------------------------------------------------------------
