@@ -15,11 +15,11 @@ MACRO ocring_tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 2.23 1.69 4.82 ;
-        RECT 1.53 4.74 1.69 5.68 ;
-        RECT 1.535 2.205 1.825 2.415 ;
-        RECT 1.61 2.23 2.16 2.39 ;
-        RECT 2.015 2.205 2.305 2.415 ;
+        RECT 0.095 3.885 0.385 4.095 ;
+        RECT 0.24 3.91 0.79 4.07 ;
+        RECT 0.575 3.885 0.865 4.095 ;
+        RECT 0.71 3.91 0.87 4.82 ;
+        RECT 0.71 4.74 0.87 5.68 ;
     END
   END L_HI
   PIN VDD
@@ -29,7 +29,7 @@ MACRO ocring_tiehi
     PORT
       LAYER Metal1 ;
         RECT 0 6.5 2.4 6.94 ;
-        RECT 0.865 4.74 1.025 6.72 ;
+        RECT 1.375 4.74 1.535 6.72 ;
     END
   END VDD
   PIN VSS

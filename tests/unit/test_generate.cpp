@@ -268,7 +268,8 @@ class LibraryCell : public testing::TestWithParam<std::string> {};
 TEST_P(LibraryCell, PlacesAndRoutesWithinItsBudget) {
   nlohmann::json r = report(GetParam());
   const std::vector<std::string> steps = {"relaxed start", "relaxed", "held start", "held"};
-  ASSERT_GT(r["placement_log"].size(), steps.size());
+  // a cell with one device a row has no window
+  ASSERT_GE(r["placement_log"].size(), steps.size());
   for (size_t i = 0; i < r["placement_log"].size(); ++i) {
     std::string text = r["placement_log"][i].get<std::string>();
     std::string step = i < steps.size() ? steps[i] : "window";

@@ -82,6 +82,14 @@ TEST(Template, MissingOrGarbledValuesFail) {
   EXPECT_THROW(load_template(variant("height          = 6.72", "")), Error);              // missing
   EXPECT_THROW(load_template(variant("height          = 6.72", "height = \"tall\"")), Error);  // garbled
   EXPECT_THROW(load_template(variant("height          = 6.72", "height = 6.723")), Error);   // off the grid
-  EXPECT_THROW(load_template(variant("workers          = 1", "workers = 2")), Error);
+  EXPECT_THROW(load_template(variant("workers             = 1", "workers = 2")), Error);
+
+  // placement steps: a window holds two devices or more, a share lies in (0, 1]
+  EXPECT_THROW(load_template(variant("window              = 4", "window = 1")), Error);
+  EXPECT_NO_THROW(load_template(variant("window              = 4", "window = 2")));
+  EXPECT_THROW(load_template(variant("relaxed_start_share = 0.50", "relaxed_start_share = 0")), Error);
+  EXPECT_THROW(load_template(variant("held_share          = 0.50", "held_share = 1.01")), Error);
+  EXPECT_NO_THROW(load_template(variant("held_share          = 0.50", "held_share = 1.0")));
+  EXPECT_THROW(load_template(variant("window_share        = 0.80", "")), Error);
   EXPECT_THROW(load_template(testing::TempDir() + "/none.toml"), Error);
 }

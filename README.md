@@ -24,6 +24,7 @@ The library holds these cells today:
 | `ocring_tiehi`, `ocring_tielo` | constant 1 or 0 on L_HI or L_LO |
 | `ocring_dlhq_1` | D latch, transparent while GATE = 1 |
 | `ocring_dfq_1` | D flip-flop on the rising edge of CLK |
+| `ocring_dfrq_1` | D flip-flop with asynchronous active-low RESET_B |
 | `ocring_tap_1` | substrate and NWell ties, two sites |
 | `ocring_fill_1`, `_2`, `_4` | fill, one, two and four sites |
 
