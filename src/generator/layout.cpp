@@ -399,6 +399,42 @@ std::vector<std::string> finish_metal(const Template& tech, std::vector<Shape>& 
 
 namespace {
 
+// The spacing bench reads a label as the Metal1 under it, else the Metal2. A
+// straight Metal2 column crosses other nets' trunks, so its label is moved
+// along the net's own metal to a point where no other net's Metal1 lies.
+Label metal_label(const Template& tech, const Cell& cell, const Layout& layout, const std::string& net, Coord x,
+                  Coord y) {
+  auto covers = [](const Rect& r, Coord px, Coord py) { return r.x1 <= px && px <= r.x2 && r.y1 <= py && py <= r.y2; };
+  auto reads = [&](Coord px, Coord py) {
+    for (Layer layer : {Layer::Metal1, Layer::Metal2}) {
+      bool other = false;
+      for (const Shape& s : layout.shapes) {
+        if (s.layer != layer || !covers(s.rect, px, py)) continue;
+        if (s.net == net) return true;
+        other = true;
+      }
+      if (other) return false;
+    }
+    return false;
+  };
+  if (reads(x, y)) return {Layer::Text, x, y, net};
+
+  // along the centre line of each of the net's own Metal1, then Metal2 shapes
+  const Coord g = tech.grid;
+  for (Layer layer : {Layer::Metal1, Layer::Metal2})
+    for (const Shape& s : layout.shapes) {
+      if (s.layer != layer || s.net != net) continue;
+      const Rect& r = s.rect;
+      bool tall = r.y2 - r.y1 >= r.x2 - r.x1;
+      Coord cx = (r.x1 + r.x2) / 2 / g * g, cy = (r.y1 + r.y2) / 2 / g * g;
+      for (Coord t = (tall ? r.y1 : r.x1) / g * g + g; t < (tall ? r.y2 : r.x2); t += g) {
+        Coord px = tall ? cx : t, py = tall ? t : cy;
+        if (reads(px, py)) return {Layer::Text, px, py, net};
+      }
+    }
+  throw Error("cell " + cell.name + ": pair net " + net + " has no metal point free of other nets to label");
+}
+
 Label stack_label(const Template& tech, const Cell& cell, const Placement& p, const std::string& net) {
   for (const Island& island : p.islands) {
     std::vector<Region> regs = regions(cell, p, island);
@@ -463,7 +499,7 @@ Layout assemble(const Template& tech, const Cell& cell, const Placement& p, cons
     auto point = routing.label_point.find(net);
     if (point == routing.label_point.end())
       throw Error("cell " + cell.name + ": pair net " + net + " has no channel metal to label");
-    layout.labels.push_back({Layer::Text, point->second.x, point->second.y, net});
+    layout.labels.push_back(metal_label(tech, cell, layout, net, point->second.x, point->second.y));
   }
   return layout;
 }

@@ -2,6 +2,7 @@
 # test_views.py  built GDS and LEF read back
 # -----------------------------------------------------------------------------
 import pathlib
+import sys
 import tomllib
 
 import klayout.db as db
@@ -13,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 CELLS = sorted(p.stem for p in (ROOT / "cells").glob("*.toml") if (ROOT / "cells" / (p.stem + ".spice")).exists())
 
-LAYERS = {"Metal1": (8, 0), "Metal1_text": (8, 25), "Metal2": (10, 0), "Metal2_text": (10, 25),
+LAYERS = {"Activ": (1, 0), "Metal1": (8, 0), "Metal1_text": (8, 25), "Metal2": (10, 0), "Metal2_text": (10, 25),
           "TEXT": (63, 0), "prBoundary": (189, 4)}
 
 
@@ -37,6 +38,12 @@ def texts(ly, name):
     if index is None:
         return []
     return [(s.text.string, s.text.x, s.text.y) for s in ly.top_cell().shapes(index).each() if s.is_text()]
+
+
+def load_spacing():
+    sys.path.insert(0, str(ROOT / "upset"))
+    import spacing
+    return spacing
 
 
 def recipe(cell):
@@ -85,12 +92,27 @@ def test_pair_nets_of_the_sequential_cells():
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_pair_net_is_labelled_once_on_metal(cell):
+    # an uncontacted stack node has no metal and is labelled on its diffusion
     ly = layout(cell)
-    metal = region(ly, "Metal1") + region(ly, "Metal2")
+    drawn = region(ly, "Metal1") + region(ly, "Metal2") + region(ly, "Activ")
     labels = texts(ly, "TEXT")
     assert sorted(t for t, _, _ in labels) == pair_nets(cell)
     for text, x, y in labels:
-        assert metal.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count() > 0, text
+        assert drawn.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count() > 0, text
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if pair_nets(c)])
+def test_every_pair_label_names_a_net_of_its_own(cell):
+    # The spacing bench reads a label as the Metal1 under it, else the Metal2,
+    # else the diffusion. Two pair nets read as one net means that a label
+    # stands on another net's metal.
+    spacing = load_spacing()
+    measured = spacing.Cell(BUILD / "gds" / f"{cell}.gds", cell)
+    owner = {}
+    for net in pair_nets(cell):
+        cluster = measured.net(net).cluster_id
+        assert cluster not in owner, f"{cell}: labels {owner.get(cluster)} and {net} read as one net"
+        owner[cluster] = net
 
 
 @pytest.mark.parametrize("cell", CELLS)
