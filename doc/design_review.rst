@@ -612,11 +612,11 @@ will cover them.
      - The patch draws the moved edge at the rule less 5 nm from the nearest
        other-side diffusion, computed from the placement.
      - Partly: the patch grows the pair-node island end nearest to the
-       other side until ``upset/spacing.py`` reads 1.995 um, and sign-off's
-       faults check caught it on spec row pair_spacing (section 7.5). It
-       still lowers the objective's cap to 2.00 um, since at 4.00 um no
-       island end of Q faces X or F, and it refuses ocring_dfq_1, where no
-       pair-node island end can be moved at either cap.
+       other side until ``upset/spacing.py`` reads 1.995 um, and it is
+       planted in ocring_dfrq_1 at the product's own cap (section 7.5 of
+       the upset study). The placements of ocring_dlhq_1 and ocring_dfq_1
+       have no such end, and the patched generator refuses them, so the
+       fault does not yet hold whatever the placement.
    * - 24
      - Contacts on walls B and C of a compartment wider than 5.50 um block
        three channel tracks in their column.
