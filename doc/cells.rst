@@ -403,4 +403,21 @@ The cell is 40 sites wide, its recipe's width limit. Its least drawn pair
 spacing of 2.53 um meets the 2.00 um rule of the upset study but not the
 plan's target of 3.00 um, which stands in the pending list with its figure.
 The passive CLK run and the falling-edge race of ocring_dfq_1 run on it too,
-with RESET_B held high (``benches/race_falling_edge_dfrq.sp``).
+with RESET_B held high (``benches/race_falling_edge_dfrq.sp``). The passive CLK
+run at ss moves Q by 0.0666 V, with 0.351 fF between CLK and Q after
+extraction.
+
+The reset's figures at the first point of each table (0.0186 ns slews, 1 fF on
+Q) are given below, from the Liberty of ``make`` on the revision that added the
+cell. signoff's arcs check simulates each of them again, with the cell working
+at the figure and disturbed 30 % short of it. A negative recovery means that
+RESET_B may rise up to that long after the clock edge and D is still taken.
+
+===========================  ========  ========
+Figure                       tt (ns)   ss (ns)
+===========================  ========  ========
+RESET_B falling to Q         0.113     0.177
+recovery, before CLK rises   -0.049    -0.072
+removal, after CLK rises     0.114     0.179
+RESET_B least low pulse      0.166     0.264
+===========================  ========  ========
