@@ -180,7 +180,7 @@ the greater of the rising and falling data edge. Energy is the rise plus fall
 internal energy of that arc as each Liberty gives it, and the kit's Liberty
 does not state what it counts, so the energy columns may not compare like with
 like. The kit has no flip-flop without reset, so ocring_dfq_1 stands beside
-sg13g2_dfrbp_1.
+sg13g2_dfrbp_1, and so does ocring_dfrq_1, whose kit row is the same.
 
 .. include:: tables/datapoint_tt.rst
 
@@ -192,8 +192,10 @@ sg13g2_dfrbp_1.
 The single clock inverter of ocring_dfq_1 leaves master and slave both partly
 open while CLK ramps, so two benches hold the flip-flop at the 0.50 ns clock
 slew cap, at tt and ss, with no load and with 0.3 pF on Q. ``race_falling_edge``
-holds Q through a falling CLK edge with D at the other level.
-``ocring race ocring_dfq_1`` (bench ``race_hold``) reads the hold table of
+holds Q through a falling CLK edge with D at the other level, and
+``race_falling_edge_dfrq`` does the same for ocring_dfrq_1 with RESET_B high.
+``ocring race ocring_dfq_1`` (bench ``race_hold``, and ``race_hold_dfrq`` for
+ocring_dfrq_1 with RESET_B high) reads the hold table of
 that corner's Liberty at the cap and moves D exactly the hold time after the
 rising edge, for both data edges, every data slew of the table, and Q either
 at the captured level already or at the other one. Its figure is the least
