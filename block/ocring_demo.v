@@ -13,6 +13,7 @@ module ocring_demo (
   reg  [7:0] held;
   wire [3:0] phase;
   wire       phase_in;
+  wire       clock_falling;
   wire       read_buffered;
 
   // shift register
@@ -21,12 +22,15 @@ module ocring_demo (
 
   // Readout sequencer: a 4-bit Johnson counter that steps through eight
   // states. Its last bit opens the holding bank for four cycles in eight. The
-  // cells are instantiated so that the constraints can name the counter.
+  // counter steps on the falling edge of CLK, so that the bank closes half a
+  // cycle away from the shift. The cells are instantiated so that the
+  // constraints can name the counter.
+  ocring_inv_1  clock_invert   (.A(CLK), .Y(clock_falling));
   ocring_inv_1  phase_feedback (.A(phase[3]), .Y(phase_in));
-  ocring_dfrq_1 phase0 (.CLK(CLK), .D(phase_in), .RESET_B(RESET_B), .Q(phase[0]));
-  ocring_dfrq_1 phase1 (.CLK(CLK), .D(phase[0]), .RESET_B(RESET_B), .Q(phase[1]));
-  ocring_dfrq_1 phase2 (.CLK(CLK), .D(phase[1]), .RESET_B(RESET_B), .Q(phase[2]));
-  ocring_dfrq_1 phase3 (.CLK(CLK), .D(phase[2]), .RESET_B(RESET_B), .Q(phase[3]));
+  ocring_dfrq_1 phase0 (.CLK(clock_falling), .D(phase_in), .RESET_B(RESET_B), .Q(phase[0]));
+  ocring_dfrq_1 phase1 (.CLK(clock_falling), .D(phase[0]), .RESET_B(RESET_B), .Q(phase[1]));
+  ocring_dfrq_1 phase2 (.CLK(clock_falling), .D(phase[1]), .RESET_B(RESET_B), .Q(phase[2]));
+  ocring_dfrq_1 phase3 (.CLK(clock_falling), .D(phase[2]), .RESET_B(RESET_B), .Q(phase[3]));
 
   // the bank enable fans out to all eight latches
   ocring_buf_1 read_buffer (.A(phase[3]), .X(read_buffered));

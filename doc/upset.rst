@@ -147,14 +147,19 @@ own cap. Its DRC and LVS were not run on the faulted cell.
 -----------
 
 The tables below are written by ``make upset-table`` from the logs of the
-qcrit and spacing benches in ``signoff run signoff/ocring.toml`` on the
-revision that widened IS3's NMOS in ocring_dfq_1, run on 2026-12-20. Both cells meet the specification's limit of two
-times the kit cell's weakest node at tt and ss, and miss the stretch goal of
-three. The latch's weakest node is X at 1 (24.6 fC at tt) against
-sg13g2_dlhq_1's qint at 1 (8.8 fC). The flip-flop's weakest are the slave's
-XS at 1 and QB at 1 while CLK = 0 (20.0 to 20.3 fC at ss) against
-sg13g2_dfrbp_1's net6 at 1 at tt and net2 at 0 at ss. Every pair stands more
-than twice the 2.00 um rule apart, and the faults check of the same run caught
-the spacing fault (1.995 um against the 2.00 um row).
+qcrit and spacing benches of ``signoff run signoff/ocring.toml --only spec``
+on the revision that adopted the three placement steps and added
+ocring_dfrq_1, run on 2026-12-20. Every cell meets the specification's limit of
+two times the kit cell's weakest node at tt and ss, and misses the stretch goal
+of three. The latch's weakest node is X at 1 (24.6 fC at tt) against
+sg13g2_dlhq_1's qint at 1 (8.8 fC). The flip-flops' ratio takes the weaker of
+ocring_dfq_1 and ocring_dfrq_1, which is ocring_dfq_1's XS at 1 while CLK = 0
+(20.3 fC at ss, against 22.0 fC for the same node of ocring_dfrq_1). The
+stack nodes NM and NS of ocring_dfrq_1 hold above 200 fC at either level, as a
+reset device ties each to VSS while RESET_B is high. The state table gives
+them no level of their own for a stored 0, so the bench also runs them as
+nodes at 1 there, a case the circuit never holds. Every pair stands at least
+2.53 um apart, above the 2.00 um rule, and the faults check of the full run of
+the same revision caught the spacing fault (1.995 um against the 2.00 um row).
 
 .. include:: tables/upset.rst
