@@ -94,50 +94,51 @@ and ``6_final.gds`` signoff's routed check reads.
 signoff's routed check requires every row cell of the library in the block as
 now drawn, and runs the kit's KLayout DRC deck (latch-up and nBuLay rules
 included) and LVS on the block's GDS. In the full ``signoff run`` of the
-revision that widened IS3's NMOS in ocring_dfq_1, all ten cells were found as
-drawn, the DRC deck reported no violation and LVS matched 336 devices. The
-block held 264 instances, 20 of them end taps, 203 fill and 41 logic. signoff does not time
-the block, or check its antennas or metal density. The flow's detailed router
-ended with no violation and found no antenna violation.
+revision that added the counter, all eleven row cells were found as drawn, the
+DRC deck reported no violation and LVS matched 470 devices. signoff does not
+time the block, or check its antennas or metal density. The flow's detailed router ended with no
+violation and found no antenna violation. The block holds 218 instances, 20 of
+them end taps, 140 fill and 58 logic, among them the counter's four
+ocring_dfrq_1.
 
 8.4 Beside the kit
 ------------------
 
 ``make block-kit`` builds the same RTL and constraints on the installed
-ihp-sg13g2 platform with the kit's cells, outside CI. Only the ocring_buf_1
-instance differs, which ``block/kit_cells.v`` maps to sg13g2_buf_1. Both blocks
-use the same die, core and seed. ``make block-table`` runs
-``block/report.tcl`` in OpenROAD on each block's final database at tt and ss,
-with the block's own extracted parasitics, and writes the table below. Power
-is taken at tt with an activity of 0.2 on every input and the clocks as
-constrained.
+ihp-sg13g2 platform with the kit's cells, outside CI. ``block/kit_cells.v``
+maps the instantiated ocring_buf_1, ocring_inv_1 and ocring_dfrq_1 to
+sg13g2_buf_1, sg13g2_inv_1 and sg13g2_dfrbp_1. Both blocks use the same die,
+core and seed. ``make block-table`` runs ``block/report.tcl`` in OpenROAD on
+each block's final database at tt and ss, with the block's own extracted
+parasitics, and writes the table below. Power is taken at tt with an activity
+of 0.2 on every input and the clocks as constrained.
 
 .. include:: tables/block.rst
 
-The ocring block needs 2.5 times the kit's cell area. The flip-flops and
-latches alone are 1497 um2 against the kit's 639 um2 (synthesis statistics of
-the same runs, where the kit's flip-flop is sg13g2_dfrbpq_1 with its reset
-tied off), because every device sits in its own ring on a 6.72 um row. At tt
-the worst setup path of both blocks runs from READ through a latch, an
-inverter and an output buffer to HITS_B, with 1.5 ns between READ rising and
-the output's required time. The ocring path is 0.13 ns longer, and 0.09 ns of
-that is its READ clock tree. The ocring block draws less power. Its
-flip-flops' internal power is less than half the kit's (5.4 against 11.7 uW
-each), while its clock nets switch about 2.5 times the kit's, so more of its
-power is in the clock tree.
+The ocring block needs 2.6 times the kit's cell area. The shift register and
+the bank alone are 1471 um2 (synthesis statistics of the same run), because
+every device sits in its own ring on a 6.72 um row. The worst setup slack of
+both blocks reads 0.000 ns because OpenSTA reports a path into an open latch
+with no slack and the time it borrows. In the ocring block the register's
+outputs reach the bank 17.17 ns into its 20 ns window, with 19.73 ns allowed.
+The worst flip-flop path at tt runs from HIT to the first stage with 4.09 ns
+of slack, and the reset's recovery at the counter has 1.89 ns. Hold holds in
+both blocks once the counter steps on the falling edge of CLK. When it stepped
+on the rising edge, the bank closed on the same edge that shifted the
+register, and both blocks failed hold by 0.36 and 0.14 ns at tt. The ocring
+block draws less power than the kit's.
 
 The figures of the table were checked at one point each, in the same run:
 
-* Worst setup slack at tt: the path report gives 5.000 - 1.000 - (2.500 +
-  0.284 + 0.206 + 0.040 + 0.119 + 0.001) = 0.850 ns, and the flow's own final
-  report of the same block gives 0.85 ns (0.98 ns for the kit's block, against
-  0.979).
-* Power: the leaf CLK buffer clkbuf_1_1__f_CLK drives four ocring_dfq_1 CLK
-  pins of 12.525 fF and 4.3 fF of wire, 54.4 fF in all. C V\ :sup:`2` f =
-  54.4 fF x 1.44 V\ :sup:`2` x 200 MHz = 15.67 uW, and OpenSTA reports
-  15.678 uW of switching power for that buffer.
-* Wire length: the detailed router's own total for the ocring block is 924 um,
-  and the per-net sum of the table is 925 um.
+* Setup slack at tt of HIT to shift[0]: 5.000 + 0.40 (clock network) - 0.21
+  (setup) - 1.10 (input delay and buffer) = 4.09 ns, as OpenSTA reports.
+* Power: the leaf CLK buffer clkbuf_1_1__f_CLK drives five ocring_dfq_1 CLK
+  pins of 14.5 fF and 2.9 fF of wire, 75.6 fF in all. C V\ :sup:`2` f =
+  75.6 fF x 1.44 V\ :sup:`2` x 200 MHz = 21.8 uW, and OpenSTA reports
+  21.804 uW of switching power for that buffer.
+* Wire length: the detailed router's own total is 1360 um for the ocring
+  block and 1046 um for the kit's, and the per-net sums of the table are
+  1364 um and 1059 um.
 * Core area: 67.2 x 67.2 um = 4515.84 um2 for ocring's ten rows of 6.72 um,
   and 67.2 x 64.26 um = 4318.3 um2 for the kit's seventeen rows of 3.78 um.
 

@@ -41,7 +41,12 @@ a net of the schematic, a rail, or a net on both sides of one pair stops the
 build with the recipe's file and line. Every net of the table is labelled on
 the text layer (63/0), over its channel metal or, for an uncontacted stack
 node, on its diffusion midway between the two gates of the stack. The spacing
-bench reads such a label as the diffusion under it.
+bench reads such a label as the diffusion under it. It reads any other label
+as the Metal1 under it, else the Metal2, so a label that would stand on a
+straight Metal2 column where another net's trunk crosses it is moved along the
+net's own metal to a point with no other net's Metal1. Before that rule, the
+Q label of ocring_dfrq_1 stood on M's trunk, and the bench measured 3.49 um for
+a pair that is 2.53 um apart.
 
 ``[solver]`` gives the cell's budget of CP-SAT work (``work``) and its width
 limit in sites (``sites``, 1 to 64). Every library cell with devices gives a
@@ -224,36 +229,34 @@ steps were then set so that the flip-flop with reset places within its
 4.6 Generate times
 ------------------
 
-Each library cell was generated alone on one core (pinned to processor 0) five
-times after one warm-up, three times for the flip-flop, while other jobs ran on
-the machine's other cores. The table gives the median wall time of the whole
-``ocring generate CELL`` process, with its range, and the work each build spent
-of its budget (the same in every rebuild).
+Each library cell was generated alone on one pinned processor (7 for the
+flip-flop with reset, 6 for the others) with the generator of the revision
+that adopted the three placement steps: three counted runs after one warm-up
+for the two flip-flops and five for the other cells, while other jobs ran on
+the machine's other processors. The table gives the median wall time of the
+whole ``ocring generate CELL`` process, with its range, and the work each build
+spent of its budget (the same in every rebuild).
 
 =============  =====  ======  ============  ==========  =============
 Cell           Sites  Budget  Work (units)  Median (s)  Range (s)
 =============  =====  ======  ============  ==========  =============
-ocring_inv_1   5      10      0.004         0.23        0.23 to 0.24
-ocring_buf_1   9      10      0.006         0.33        0.32 to 0.68
-ocring_tiehi   5      10      0.002         0.20        0.18 to 0.27
-ocring_tielo   5      10      0.002         0.19        0.19 to 0.23
-ocring_dlhq_1  20     8       5.81          56.8        45.8 to 66.6
-ocring_dfq_1   38     15      11.57         132.3       121.7 to 145.1
-ocring_tap_1   2      none    none          0.03        0.03 to 0.04
-ocring_fill_4  4      none    none          0.05        0.03 to 0.08
+ocring_inv_1   5      10      0.004         0.21        0.20 to 0.22
+ocring_buf_1   9      10      0.01          0.49        0.44 to 0.50
+ocring_tiehi   5      10      0.003         0.20        0.20 to 0.20
+ocring_tielo   5      10      0.003         0.19        0.19 to 0.19
+ocring_dlhq_1  20     4       0.86          9.1         8.6 to 12.9
+ocring_dfq_1   37     8       7.37          79.1        69.3 to 90.2
+ocring_dfrq_1  40     12      11.59         126.9       117.1 to 133.8
+ocring_tap_1   2      none    none          0.03        0.03 to 0.03
+ocring_fill_4  4      none    none          0.03        0.03 to 0.03
 =============  =====  ======  ============  ==========  =============
 
-The buffer, tie, tap and fill rows were measured later, with the same
-method on processor 7, as whole-process wall times of five counted runs after
-one warm-up. The fill and tap cells take no solver work. ocring_fill_1 and _2
-are drawn by the same code as ocring_fill_4 and were not timed.
-
-About 10 s of wall time went into each unit of work on this machine. ``make``
-generates the cells side by side, one solver thread each, and ``.ci/run``
-prints each cell's time. In a run of ``.ci/run`` on a clean clone held to two
-cores (``taskset -c 2,3``), the latch took 59 s and the flip-flop 133 s beside
-it, so the three cells took 133 s of the core set's bound of 5 minutes on two
-cores.
+About 11 s of wall time went into each unit of work on this machine. The fill
+and tap cells take no solver work. ocring_fill_1 and _2 are drawn by the same
+code as ocring_fill_4 and were not timed. ``make`` generates the cells side by
+side, one solver thread each, so on two cores the flip-flop with reset takes
+one core and the latch and the flip-flop the other, about 130 s in all against
+the bound of 5 minutes. ``.ci/run`` prints each cell's time.
 
 4.7 Failure reports
 -------------------
