@@ -397,10 +397,7 @@ std::vector<std::string> finish_metal(const Template& tech, std::vector<Shape>& 
   return faults;
 }
 
-namespace {
-
-// The spacing bench reads a label as the Metal1 under it, else the Metal2. A
-// straight Metal2 column crosses other nets' trunks, so its label is moved
+// A straight Metal2 column crosses other nets' trunks, so its label is moved
 // along the net's own metal to a point where no other net's Metal1 lies.
 Label metal_label(const Template& tech, const Cell& cell, const Layout& layout, const std::string& net, Coord x,
                   Coord y) {
@@ -435,6 +432,7 @@ Label metal_label(const Template& tech, const Cell& cell, const Layout& layout, 
   throw Error("cell " + cell.name + ": pair net " + net + " has no metal point free of other nets to label");
 }
 
+namespace {
 Label stack_label(const Template& tech, const Cell& cell, const Placement& p, const std::string& net) {
   for (const Island& island : p.islands) {
     std::vector<Region> regs = regions(cell, p, island);

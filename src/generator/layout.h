@@ -59,6 +59,12 @@ std::vector<Shape> base_shapes(const Template& tech, const Cell& cell, const Pla
 // returns the faults found, empty when the metal is clean.
 std::vector<std::string> finish_metal(const Template& tech, std::vector<Shape>& shapes);
 
+// Text label of a pair net at (x, y), or at the first point of the net's own
+// metal where the spacing bench, which reads the Metal1 under a label before
+// the Metal2, finds that net.
+Label metal_label(const Template& tech, const Cell& cell, const Layout& layout, const std::string& net, Coord x,
+                  Coord y);
+
 Layout assemble(const Template& tech, const Cell& cell, const Placement& placement,
                 const Routing& routing);
 

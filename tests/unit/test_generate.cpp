@@ -746,3 +746,42 @@ TEST(Generate, WrongKitNameFails) {
   EXPECT_NE(m.find("nokit"), std::string::npos) << m;
   EXPECT_NE(m.find("ihp-sg13g2 only"), std::string::npos) << m;
 }
+
+// -----------------------------------------------------------------------------
+// Pair labels on metal
+// -----------------------------------------------------------------------------
+namespace {
+Layout crossing(const Rect& other_metal1) {
+  // Q straight up on Metal2, M's trunk across it on Metal1
+  Layout layout;
+  layout.shapes.push_back({Layer::Metal2, Rect{3000, 2000, 3200, 4300}, "Q"});
+  layout.shapes.push_back({Layer::Metal1, other_metal1, "M"});
+  return layout;
+}
+}  // namespace
+
+TEST(Generate, PairLabelLeavesAnotherNetsTrunk) {
+  Layout layout = crossing(Rect{0, 3070, 5000, 3230});
+  Label label = metal_label(tech(), latch().cell, layout, "Q", 3100, 3150);
+  EXPECT_EQ(label.text, "Q");
+  EXPECT_EQ(label.x, 3100);
+  EXPECT_TRUE(label.y < 3070 || label.y > 3230) << label.y;
+  EXPECT_GE(label.y, 2000);
+  EXPECT_LE(label.y, 4300);
+}
+
+TEST(Generate, PairLabelOnItsOwnMetalStays) {
+  Layout layout = crossing(Rect{0, 3070, 5000, 3230});
+  Label trunk = metal_label(tech(), latch().cell, layout, "M", 1000, 3150);
+  EXPECT_EQ(trunk.x, 1000);
+  EXPECT_EQ(trunk.y, 3150);
+  Label column = metal_label(tech(), latch().cell, layout, "Q", 3100, 2500);
+  EXPECT_EQ(column.y, 2500);
+}
+
+TEST(Generate, PairLabelWithNoFreePointStopsTheBuild) {
+  Layout layout = crossing(Rect{0, 1900, 5000, 4400});
+  std::string m = error_of([&] { metal_label(tech(), latch().cell, layout, "Q", 3100, 3150); });
+  EXPECT_NE(m.find("cell ocring_dlhq_1: pair net Q has no metal point free of other nets to label"), std::string::npos)
+      << m;
+}
