@@ -956,6 +956,12 @@ std::vector<double> clock_slews(const CellJob& job, const std::vector<double>& p
   return capped;
 }
 
+// Every bench but the reset's own holds a flip-flop's reset inactive.
+std::map<std::string, int> reset_released(const Logic& logic, std::map<std::string, int> levels) {
+  if (!logic.reset.empty()) levels[logic.reset] = 1;
+  return levels;
+}
+
 void plan_cell(CellJob& job, const CharacteriseSettings& s) {
   const Logic& logic = job.cell.logic;
   std::vector<double> clock_table_slews = clock_slews(job, s.slews, s.capped_slews);
@@ -989,11 +995,6 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
 
   bool latch = logic.kind == CellKind::Latch;
   bool reset = !logic.reset.empty();
-  // every bench but the reset's own holds the reset inactive
-  auto held = [&](std::map<std::string, int> levels) {
-    if (reset) levels[logic.reset] = 1;
-    return levels;
-  };
   if (latch) {
     DelayRun transparent;
     transparent.title = "delay_" + lower(logic.data);
@@ -1008,7 +1009,7 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
     edge.title = "delay_" + lower(logic.clock) + (value ? "_rise" : "_fall");
     edge.pin = logic.clock;
     edge.edges = 1;
-    edge.levels = held({{logic.data, value}});
+    edge.levels = reset_released(logic, {{logic.data, value}});
     edge.stored = 1 - value;
     edge.output_rises = {value == 1};
     edge.slews = clock_table_slews;
@@ -1019,7 +1020,7 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
       ConstraintRun run;
       run.check = check;
       run.pin = logic.data;
-      run.levels = held({});
+      run.levels = reset_released(logic, {});
       run.value = value;
       run.title = std::string(check == Check::Setup ? "setup" : "hold") + (value ? "_rise" : "_fall");
       run.data_slews = s.constraint_slews;
@@ -1031,7 +1032,7 @@ void plan_cell(CellJob& job, const CharacteriseSettings& s) {
       ConstraintRun run;
       run.check = Check::Pulse;
       run.pin = logic.clock;
-      run.levels = held({{logic.data, value}});
+      run.levels = reset_released(logic, {{logic.data, value}});
       run.value = value;
       run.high_pulse = high;
       run.title = std::string(high ? "pulse_high" : "pulse_low") + (value ? "_store1" : "_store0");
@@ -1110,7 +1111,7 @@ std::vector<std::function<void()>> cell_tasks(CellJob& job) {
         if (entry.first == logic.data) levels[logic.clock] = logic.kind == CellKind::Latch ? 1 : 0;
         else levels[logic.data] = 0;
         if (entry.first == logic.reset) levels[logic.clock] = 0;
-        else if (!logic.reset.empty()) levels[logic.reset] = 1;
+        else levels = reset_released(logic, std::move(levels));
         stored = 0;
       } else {
         for (const std::string& input : job.cell.inputs)
@@ -1120,21 +1121,17 @@ std::vector<std::function<void()>> cell_tasks(CellJob& job) {
     });
   if (storage && job.with_passive) {
     bool reset = !logic.reset.empty();
-    std::map<std::string, int> inactive;
-    if (reset) inactive[logic.reset] = 1;
     job.passive.resize(reset ? 3 : 2);
-    tasks.push_back([&job, logic, inactive]() {
+    tasks.push_back([&job, logic]() {
       const CharacteriseSettings& s = job.bench->settings();
       std::vector<double> slews = clock_slews(job, s.slews, s.capped_slews);
-      std::map<std::string, int> levels = inactive;
-      levels[logic.data] = 0;
-      job.passive[0] = passive_energy(*job.bench, logic.clock, levels, 0, slews);
+      job.passive[0] =
+          passive_energy(*job.bench, logic.clock, reset_released(logic, {{logic.data, 0}}), 0, slews);
     });
-    tasks.push_back([&job, logic, inactive]() {
+    tasks.push_back([&job, logic]() {
       // data toggles while the cell holds: a closed latch, a flip-flop's open master
-      std::map<std::string, int> levels = inactive;
-      levels[logic.clock] = 0;
-      job.passive[1] = passive_energy(*job.bench, logic.data, levels, 0, job.bench->settings().slews);
+      job.passive[1] = passive_energy(*job.bench, logic.data, reset_released(logic, {{logic.clock, 0}}), 0,
+                                      job.bench->settings().slews);
     });
     if (reset)
       tasks.push_back([&job, logic]() {
