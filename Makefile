@@ -1,8 +1,8 @@
 # -----------------------------------------------------------------------------
 # Makefile  ocring library build, tests and sign-off
 # -----------------------------------------------------------------------------
-CELLS   := ocring_inv_1 ocring_buf_1 ocring_tiehi ocring_tielo ocring_dlhq_1 ocring_dfq_1 ocring_dfrq_1 \
-           ocring_tap_1 ocring_fill_1 ocring_fill_2 ocring_fill_4
+CELLS   := ocring_inv_1 ocring_inv_4 ocring_buf_1 ocring_nand2_1 ocring_mux2_1 ocring_tiehi ocring_tielo \
+           ocring_dlhq_1 ocring_dfq_1 ocring_dfrq_1 ocring_tap_1 ocring_fill_1 ocring_fill_2 ocring_fill_4
 BUILD   := build
 OCRING  := $(BUILD)/cmake/ocring
 PYTHON  ?= /usr/bin/python3

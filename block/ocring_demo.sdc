@@ -17,7 +17,7 @@ if {[llength $read_pin] == 0} {
 }
 create_generated_clock -name READ -source [get_ports CLK] -edges {2 10 18} $read_pin
 
-set_input_delay  1.0 -clock CLK [get_ports {HIT RESET_B}]
+set_input_delay  1.0 -clock CLK [get_ports {HIT LIVE RESET_B}]
 set_output_delay 1.0 -clock CLK [get_ports {ID[*]}]
 
 # The bank's outputs follow the register while it is open and are read while

@@ -5,6 +5,7 @@ module ocring_demo (
   input  wire       CLK,
   input  wire       RESET_B,
   input  wire       HIT,
+  input  wire       LIVE,
   output wire [7:0] HITS_B,
   output wire [1:0] ID
 );
@@ -25,7 +26,7 @@ module ocring_demo (
   // counter steps on the falling edge of CLK, so that the bank closes half a
   // cycle away from the shift. The cells are instantiated so that the
   // constraints can name the counter.
-  ocring_inv_1  clock_invert   (.A(CLK), .Y(clock_falling));
+  ocring_inv_4  clock_invert   (.A(CLK), .Y(clock_falling));
   ocring_inv_1  phase_feedback (.A(phase[3]), .Y(phase_in));
   ocring_dfrq_1 phase0 (.CLK(clock_falling), .D(phase_in), .RESET_B(RESET_B), .Q(phase[0]));
   ocring_dfrq_1 phase1 (.CLK(clock_falling), .D(phase[0]), .RESET_B(RESET_B), .Q(phase[1]));
@@ -40,7 +41,17 @@ module ocring_demo (
     if (read_buffered)
       held = shift;
 
-  assign HITS_B = ~held;
+  // Readout select: LIVE puts the shift register itself on HITS_B in place
+  // of the held bank, and every output reads 1 (no hit) while RESET_B is
+  // asserted.
+  genvar index;
+  generate
+    for (index = 0; index < 8; index = index + 1) begin : readout
+      wire shown;
+      ocring_mux2_1  select (.A0(held[index]), .A1(shift[index]), .S(LIVE), .X(shown));
+      ocring_nand2_1 drive  (.A(shown), .B(RESET_B), .Y(HITS_B[index]));
+    end
+  endgenerate
 
   // block identity, from the tie cells
   assign ID = 2'b10;

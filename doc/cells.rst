@@ -29,7 +29,10 @@ cells keep the kit's widths, and their ratio is that of the row heights.
 Cell            Sites  Width (um)  Area (um2)  Kit cell         Kit (um2)  Ratio
 ==============  =====  ==========  ==========  ===============  =========  =====
 ocring_inv_1    5      2.40        16.13       sg13g2_inv_1     5.44       2.96
+ocring_inv_4    9      4.32        29.03       sg13g2_inv_4     10.89      2.67
 ocring_buf_1    9      4.32        29.03       sg13g2_buf_1     7.26       4.00
+ocring_nand2_1  7      3.36        22.58       sg13g2_nand2_1   7.26       3.11
+ocring_mux2_1   17     8.16        54.84       sg13g2_mux2_1    18.14      3.02
 ocring_tiehi    5      2.40        16.13       sg13g2_tiehi     7.26       2.22
 ocring_tielo    5      2.40        16.13       sg13g2_tielo     7.26       2.22
 ocring_dlhq_1   20     9.60        64.51       sg13g2_dlhq_1    30.84      2.09
@@ -421,3 +424,99 @@ recovery, before CLK rises   -0.049    -0.072
 removal, after CLK rises     0.114     0.179
 RESET_B least low pulse      0.166     0.264
 ===========================  ========  ========
+
+3.11 ocring_inv_4
+-----------------
+
+The inverter of drive 4 has the widths of four ocring_inv_1 in parallel, 2.96 um
+of NMOS and 4.48 um of PMOS. Both are above their row's cap (1.19 and 1.61 um),
+so the generator folds each into three fingers of one island, the fewest that
+the caps allow. The plan counted four fingers a row. Three give the same
+width with one rail contact fewer in each island, and the island of three
+fingers fits its 5.50 um compartment with room to spare. The pins are those
+of ocring_inv_1 (section 3.2), and the fingers are listed below.
+
+======  ======  ========================  ==========
+Device  Type    Fingers, W (um)           L (um)
+======  ======  ========================  ==========
+XMN     nmos    0.99, 0.985, 0.985        0.13
+XMP     pmos    1.495, 1.495, 1.49        0.13
+======  ======  ========================  ==========
+
+In each row the two Y contacts stand between A's gates, so A's gates inside Y's
+trunk cross it on Metal2, on pin tracks. The rail contact between two fingers
+therefore takes one more half step than a plain rail contact (section 4.2 of
+the generator), and the three gates of each row stand 0.96 um apart, at
+x = 1.20, 2.16 and 3.12 um, in nine sites.
+
+3.12 ocring_nand2_1
+-------------------
+
+The NAND has two NMOS in series from Y to VSS, the one gated by A nearer Y,
+and two PMOS in parallel from Y to VDD. Both stages take the widths of
+ocring_inv_1. The NMOS stay under their row's cap, so neither is folded and
+the stack node NS stays a bare diffusion between the two gates. Folding a
+stack device would contact NS and take a channel track for it. The pins and
+devices are listed below.
+
+=====  =========  ============
+Pin    Direction  Function
+=====  =========  ============
+A      input
+B      input
+Y      output     Y = !(A & B)
+VDD    power
+VSS    ground
+=====  =========  ============
+
+======  ======  =========  ==========  ==============
+Device  Type    W (um)     L (um)      Gate, drain
+======  ======  =========  ==========  ==============
+XMNA    nmos    0.74       0.13        A, Y
+XMNB    nmos    0.74       0.13        B, NS
+XMPA    pmos    1.12       0.13        A, Y
+XMPB    pmos    1.12       0.13        B, Y
+======  ======  =========  ==========  ==============
+
+3.13 ocring_mux2_1
+------------------
+
+The multiplexer inverts each data input (A0 to B0, A1 to B1), passes the
+selected one to YB through a transmission gate, and restores it in the output
+inverter that drives X. T0 conducts while S = 0 and T1 while S = 1, and the
+select inverter makes SB from S. No device is in a series stack, so the cell
+has no stack node, and every input pin drives gates only. The kit's
+sg13g2_mux2_1 also has twelve devices, in a form with series stacks. The pins
+and devices are listed below.
+
+=====  =========  ===============
+Pin    Direction  Function
+=====  =========  ===============
+A0     input      selected while S = 0
+A1     input      selected while S = 1
+S      input      select
+X      output     X = S ? A1 : A0
+VDD    power
+VSS    ground
+=====  =========  ===============
+
+===========  ======  ======  ======  ============================
+Stage        Device  Type    W (um)  Nets (gate: source, drain)
+===========  ======  ======  ======  ============================
+select       XMNS    nmos    0.55    S: VSS, SB
+             XMPS    pmos    0.84    S: VDD, SB
+input 0      XMN0    nmos    0.74    A0: VSS, B0
+             XMP0    pmos    1.12    A0: VDD, B0
+input 1      XMN1    nmos    0.74    A1: VSS, B1
+             XMP1    pmos    1.12    A1: VDD, B1
+T0           XMNT0   nmos    0.74    SB: B0, YB
+             XMPT0   pmos    1.12    S: B0, YB
+T1           XMNT1   nmos    0.74    S: B1, YB
+             XMPT1   pmos    1.12    SB: B1, YB
+output       XMNX    nmos    0.74    YB: VSS, X
+             XMPX    pmos    1.12    YB: VDD, X
+===========  ======  ======  ======  ============================
+
+The generator placed the cell in 17 sites. The delays, energy and leakage of
+the three cells beside sg13g2_inv_4, sg13g2_nand2_1 and sg13g2_mux2_1, at 0.1 ns
+input slew and 20 fF, are given for tt and ss in section 6.6.

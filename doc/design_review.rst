@@ -479,18 +479,22 @@ are below.
      - Folding a device of a series stack contacts its stack node, which then
        takes a channel track.
      - minor
-     - None now; no core cell folds a stacked device. Section 4.1 of the
-       generator states it.
-     - Open for ocring_inv_4 and the cells after it.
+     - No core cell folds a stacked device. ocring_nand2_1 keeps its two
+       series NMOS under the cap, and ocring_mux2_1 has no series stack.
+       Section 4.1 of the generator states the rule.
+     - ``Generate.NandStackNodeStaysAnUncontactedDiffusion``; signoff's
+       lvs and drc on both cells.
    * - R6
      - A compartment wider than 5.5 um takes wall contacts that block two
        tracks, and ceil(W / cap) gives ocring_inv_4 six devices where the plan
        counts eight.
      - minor
-     - Already handled for the first: the model keeps every island with its
-       clearances within 5.5 um. The finger count is to be set when
-       ocring_inv_4 is built.
-     - Open: ``library:cell:ocring_inv_4``.
+     - Fixed: the model keeps every island with its clearances within
+       5.5 um, and ocring_inv_4 has three fingers a row, six devices. Three
+       fingers on both rows had no placement until a finger's rail contact
+       could take one more half step (section 4.2 of the generator).
+     - ``Generate.InverterOfThreeFingersARowKeepsEveryGateOnAPinTrack``;
+       signoff's drc, lvs and abutment on ocring_inv_4.
 
 The reviewer found that these held: Q = D on the rising edge for two flip-flops
 in a shift register at both corners and 0.1 to 0.5 ns clock slews; Q kept on

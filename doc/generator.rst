@@ -102,7 +102,18 @@ Island end, rail contact               4            0.255 + 0.15 + half of 0.72
 Island end, Metal1 riser               4            riser drawn 0.41 from its gate
 Island end, Metal2 riser               5            riser kept on the pin track, 0.48
 Extra length of a shared contact       0, 2 or 4    reaches another pin track
+Extra length of a finger's rail        0 or 1       puts both gates on pin tracks
+contact
 =====================================  ===========  ====================================
+
+The odd extra step is open only to the rail contact between two fingers of one
+folded device. A device of three or more fingers on both rows (ocring_inv_4)
+interleaves its gates with the output's contacts in each row, so the gates
+inside the output's trunk must cross it on Metal2, which needs a pin track.
+Around a rail contact of three half steps only one of the two gates can stand
+on one, and without the extra step such a cell has no placement at any width.
+Cells with no folded device get the same model as before, so their layout does
+not change.
 
 Devices of one row do not overlap, and two devices that share a diffusion touch.
 The sum of a row's device widths is also bounded by the cell width, which the

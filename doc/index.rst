@@ -39,16 +39,16 @@ not built yet stands in ``signoff/pending``.
 Cell               Function                                     State
 =================  ===========================================  ============
 ocring_inv_1       Y = !A                                       built
+ocring_inv_4       Y = !A, four times the drive                 built
 ocring_buf_1       X = A                                        built
+ocring_nand2_1     Y = !(A & B)                                 built
+ocring_mux2_1      X = S ? A1 : A0                              built
 ocring_tiehi/lo    constant 1 or 0 (L_HI, L_LO)                 built
 ocring_dlhq_1      D latch, transparent while GATE = 1          built
 ocring_dfq_1       flip-flop on the rising edge of CLK          built
 ocring_dfrq_1      ocring_dfq_1 with active-low RESET_B         built
 ocring_tap_1       substrate and well ties                      built
 ocring_fill_1/2/4  fill                                         built
-ocring_inv_4       Y = !A, four times the drive                 pending
-ocring_nand2_1     Y = !(A & B)                                 pending
-ocring_mux2_1      X = S ? A1 : A0                              pending
 =================  ===========================================  ============
 
 1.2 Views

@@ -149,6 +149,10 @@ DatapointCell inverter_point(const std::string& name) { return {name, "A", "Y", 
 
 DatapointCell buffer_point(const std::string& name) { return {name, "A", "X", "combinational", "", "", "", ""}; }
 
+DatapointCell gate_point(const std::string& name, const std::string& input, const std::string& output) {
+  return {name, input, output, "combinational", "", "", "", ""};
+}
+
 DatapointCell latch_point(const std::string& name) {
   return {name, "D", "Q", "combinational", "D", "GATE", "setup_falling", "hold_falling"};
 }
@@ -160,7 +164,10 @@ DatapointCell flip_flop_point(const std::string& name) {
 const std::vector<DatasheetPair>& datasheet_pairs() {
   static const std::vector<DatasheetPair> pairs{
       {inverter_point("ocring_inv_1"), inverter_point("sg13g2_inv_1")},
+      {inverter_point("ocring_inv_4"), inverter_point("sg13g2_inv_4")},
       {buffer_point("ocring_buf_1"), buffer_point("sg13g2_buf_1")},
+      {gate_point("ocring_nand2_1", "A", "Y"), gate_point("sg13g2_nand2_1", "A", "Y")},
+      {gate_point("ocring_mux2_1", "A0", "X"), gate_point("sg13g2_mux2_1", "A0", "X")},
       {latch_point("ocring_dlhq_1"), latch_point("sg13g2_dlhq_1")},
       {flip_flop_point("ocring_dfq_1"), flip_flop_point("sg13g2_dfrbp_1")},
       {flip_flop_point("ocring_dfrq_1"), flip_flop_point("sg13g2_dfrbp_1")},

@@ -29,6 +29,7 @@ struct DatapointCell {
 
 DatapointCell inverter_point(const std::string& name);
 DatapointCell buffer_point(const std::string& name);
+DatapointCell gate_point(const std::string& name, const std::string& input, const std::string& output);
 DatapointCell latch_point(const std::string& name);
 DatapointCell flip_flop_point(const std::string& name);
 

@@ -134,6 +134,7 @@ class Model {
 
   void build();
   void build_devices();
+  bool rail_step(int d, sat::BoolVar& odd);
   void build_channel();
   void build_pairs();
 };

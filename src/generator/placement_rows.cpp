@@ -74,6 +74,26 @@ std::vector<SideRegion> Model::regions(int d, Terminal kind) const {
   return {l, r};
 }
 
+// A finger's rail contact, shared with the next finger, may take one more
+// half step. Three half steps hold it, so without that step the gates on
+// either side of a rail contact could never both stand on pin tracks, and a
+// device of three or more fingers on both rows could not carry its gate
+// heads past the output's trunk.
+bool Model::rail_step(int d, sat::BoolVar& odd) {
+  bool folded = std::any_of(cell_.fingers.begin(), cell_.fingers.end(), [&](const std::vector<int>& group) {
+    return std::count(group.begin(), group.end(), d) > 0;
+  });
+  if (!folded) return false;
+  const Device& device = cell_.device(d);
+  bool source_rail = cell_.home_rail(device.source, device.polarity);
+  bool drain_rail = cell_.home_rail(device.drain, device.polarity);
+  if (source_rail == drain_rail) return false;
+  odd = new_bool();
+  // the right terminal is the drain unless flipped
+  builder.AddImplication(odd, source_rail ? flip_[d] : flip_[d].Not());
+  return true;
+}
+
 void Model::build_devices() {
   int count = static_cast<int>(cell_.circuit.devices.size());
   int64_t last = 2 * max_sites;
@@ -137,7 +157,9 @@ void Model::build_devices() {
     }
     // a shared contact may be drawn further out, in whole pin tracks
     sat::IntVar pairs = new_int(0, 2);
-    builder.AddEquality(stretch_[d], sat::LinearExpr::Term(pairs, 2));
+    sat::LinearExpr stretch = sat::LinearExpr::Term(pairs, 2);
+    if (sat::BoolVar odd; rail_step(d, odd)) stretch += odd;
+    builder.AddEquality(stretch_[d], stretch);
     builder.AddEquality(stretch_[d], 0).OnlyEnforceIf(shares_right_[d].Not());
   }
   // fingers of one device stand side by side in one island, in order

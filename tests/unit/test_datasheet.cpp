@@ -220,23 +220,27 @@ TEST(Datasheet, BufferReadsItsFlatTables) {
   EXPECT_FALSE(point.setup);
 }
 
-TEST(Datasheet, BufferStandsAfterTheInverterBesideTheKitBuffer) {
+TEST(Datasheet, EveryCombinationalCellStandsBesideTheKitCellOfItsFunction) {
   const std::vector<DatasheetPair>& pairs = datasheet_pairs();
   std::vector<std::string> own, kit;
   for (const DatasheetPair& pair : pairs) {
     own.push_back(pair.own.name);
     kit.push_back(pair.kit.name);
   }
-  EXPECT_EQ(own, (std::vector<std::string>{"ocring_inv_1", "ocring_buf_1", "ocring_dlhq_1", "ocring_dfq_1",
-                                           "ocring_dfrq_1"}));
-  EXPECT_EQ(kit, (std::vector<std::string>{"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1",
-                                           "sg13g2_dfrbp_1"}));
-  for (const DatapointCell& cell : {pairs[1].own, pairs[1].kit}) {
-    EXPECT_EQ(cell.input, "A");
-    EXPECT_EQ(cell.output, "X");
-    EXPECT_EQ(cell.delay_type, "combinational");
-    EXPECT_TRUE(cell.data.empty());
-  }
+  EXPECT_EQ(own, (std::vector<std::string>{"ocring_inv_1", "ocring_inv_4", "ocring_buf_1", "ocring_nand2_1",
+                                           "ocring_mux2_1", "ocring_dlhq_1", "ocring_dfq_1", "ocring_dfrq_1"}));
+  EXPECT_EQ(kit, (std::vector<std::string>{"sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_nand2_1",
+                                           "sg13g2_mux2_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_1"}));
+
+  // arcs read: the NAND from A and the mux from A0
+  const std::vector<std::pair<std::string, std::string>> arcs{{"A", "Y"}, {"A", "Y"}, {"A", "X"}, {"A", "Y"}, {"A0", "X"}};
+  for (size_t index = 0; index < arcs.size(); ++index)
+    for (const DatapointCell& cell : {pairs[index].own, pairs[index].kit}) {
+      EXPECT_EQ(cell.input, arcs[index].first) << cell.name;
+      EXPECT_EQ(cell.output, arcs[index].second) << cell.name;
+      EXPECT_EQ(cell.delay_type, "combinational") << cell.name;
+      EXPECT_TRUE(cell.data.empty()) << cell.name;
+    }
 }
 
 // -----------------------------------------------------------------------------

@@ -8,6 +8,7 @@
 #include <fstream>
 #include <iterator>
 #include <limits>
+#include <map>
 #include <queue>
 
 #include <nlohmann/json.hpp>
@@ -23,8 +24,9 @@ using namespace ocring;
 namespace {
 const std::string root = OCRING_SOURCE_DIR;
 // fill and tap cells are drawn without placement, so they have no placement log
-const std::vector<std::string> library = {"ocring_inv_1",  "ocring_buf_1", "ocring_tiehi",  "ocring_tielo",
-                                          "ocring_dlhq_1", "ocring_dfq_1", "ocring_dfrq_1"};
+const std::vector<std::string> library = {"ocring_inv_1",  "ocring_inv_4",  "ocring_buf_1", "ocring_nand2_1",
+                                          "ocring_mux2_1", "ocring_tiehi",  "ocring_tielo", "ocring_dlhq_1",
+                                          "ocring_dfq_1",  "ocring_dfrq_1"};
 
 const Template& tech() {
   static Template t = load_template(root + "/tech/template.toml");
@@ -538,6 +540,43 @@ TEST(Generate, FoldedNmosIsDrawnAsFingersOfOneIsland) {
   std::string cdl = cell_cdl(g.cell.schematic, g.cell.recipe);
   EXPECT_NE(cdl.find("MN Y A VSS VSS sg13_lv_nmos m=1 w=2000.00n"), std::string::npos) << cdl;
   EXPECT_EQ(cdl.find(".f1"), std::string::npos) << cdl;
+}
+
+// Three fingers on both rows interleave A's gates with Y's two contacts in
+// each row, so the gates inside Y's trunk must cross it on Metal2, on a pin
+// track. A rail contact of three half steps would leave one of its two gates
+// off the pin tracks, and the cell had no placement at any width, so every
+// finger pitch must come out at two pin tracks.
+TEST(Generate, InverterOfThreeFingersARowKeepsEveryGateOnAPinTrack) {
+  nlohmann::json r = report("ocring_inv_4");
+  std::map<std::string, double> gate;
+  for (const auto& device : r["devices"]) {
+    double x = device["gate_x_um"].get<double>();
+    gate[device["name"].get<std::string>()] = x;
+    double track = (x - to_um(tech().pin_track_first)) / to_um(tech().pin_track_pitch);
+    EXPECT_NEAR(track, std::round(track), 1e-9) << device.dump();
+  }
+  ASSERT_EQ(gate.size(), 6u);
+  for (const char* row : {"XMN", "XMP"})
+    for (int finger = 1; finger < 3; ++finger) {
+      std::string left = std::string(row) + ".f" + std::to_string(finger);
+      std::string right = std::string(row) + ".f" + std::to_string(finger + 1);
+      ASSERT_TRUE(gate.count(left) && gate.count(right)) << left << ", " << right;
+      EXPECT_NEAR(gate[right] - gate[left], 2 * to_um(tech().pin_track_pitch), 1e-9) << left;
+    }
+}
+
+// Folding a stack device would contact its stack node, so the NAND keeps both
+// of its NMOS under the cap and the node between them bare.
+TEST(Generate, NandStackNodeStaysAnUncontactedDiffusion) {
+  Circuit c = read_schematic(root + "/cells/ocring_nand2_1.spice", "ocring_nand2_1");
+  Recipe r = read_recipe(root + "/cells/ocring_nand2_1.toml", "ocring_nand2_1");
+  Cell cell = make_cell(tech(), c, r);
+  EXPECT_TRUE(cell.fingers.empty());
+  ASSERT_TRUE(cell.nets.count("NS"));
+  EXPECT_TRUE(cell.nets.at("NS").series);
+  EXPECT_FALSE(cell.contacted("NS"));
+  EXPECT_FALSE(cell.nets.at("NS").channel);
 }
 
 // -----------------------------------------------------------------------------

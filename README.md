@@ -20,7 +20,10 @@ The library holds these cells today:
 | cell | function |
 |---|---|
 | `ocring_inv_1` | Y = !A |
+| `ocring_inv_4` | Y = !A, four times the drive |
 | `ocring_buf_1` | X = A |
+| `ocring_nand2_1` | Y = !(A & B) |
+| `ocring_mux2_1` | X = S ? A1 : A0 |
 | `ocring_tiehi`, `ocring_tielo` | constant 1 or 0 on L_HI or L_LO |
 | `ocring_dlhq_1` | D latch, transparent while GATE = 1 |
 | `ocring_dfq_1` | D flip-flop on the rising edge of CLK |
@@ -28,7 +31,8 @@ The library holds these cells today:
 | `ocring_tap_1` | substrate and NWell ties, two sites |
 | `ocring_fill_1`, `_2`, `_4` | fill, one, two and four sites |
 
-The cells still to come stand in `signoff/pending`.
+The cells of the next release (scan, enable and dual-interlocked flip-flops)
+stand in `signoff/pending`.
 
 ## Set-up
 
