@@ -9,12 +9,15 @@
 ``ocring_demo`` is the hit register of a detector readout, built from the
 library's cells by OpenROAD flow scripts. Hits shift in on HIT at each rising
 edge of CLK through eight ocring_dfq_1. A 4-bit Johnson counter of four
-ocring_dfrq_1 and one ocring_inv_1 sequences the readout. It steps through
-eight states on CLK, and its last bit is high for four cycles in eight. A bank
+ocring_dfrq_1 and one ocring_inv_1 sequences the readout, clocked through an
+ocring_inv_4. It steps through eight states on CLK, and its last bit is high
+for four cycles in eight. A bank
 of eight ocring_dlhq_1 copies the register while that bit is high and holds it
 while it is low. RESET_B clears the counter, so the bank holds for the first
-four cycles after reset. The held bits leave inverted on HITS_B, and ID
-carries a constant block identity from the tie cells. The RTL is ``block/ocring_demo.v``, its constraints are
+four cycles after reset. A readout select of eight ocring_mux2_1 puts the
+held bits on HITS_B, or the shift register itself while LIVE is high, and
+eight ocring_nand2_1 invert them and force every output to 1 (no hit) while
+RESET_B is low. ID carries a constant block identity from the tie cells. The RTL is ``block/ocring_demo.v``, its constraints are
 ``block/ocring_demo.sdc`` and its flow settings ``block/config.mk``.
 
 The ports are listed below.
@@ -23,30 +26,36 @@ The ports are listed below.
 Port        Direction  Function
 ==========  =========  ====================================================
 CLK         input      shift and counter clock, 5 ns
-RESET_B     input      counter reset, active low
+RESET_B     input      counter reset, active low; HITS_B reads all 1 while low
 HIT         input      serial hit input, sampled on the rising edge of CLK
-HITS_B[7:0] output     held hits, inverted
+LIVE        input      readout select: 1 shows the shift register on HITS_B
+HITS_B[7:0] output     held hits (or live ones), inverted
 ID[1:0]     output     constant 2'b10
 ==========  =========  ====================================================
 
 Synthesis picks the register's flip-flops, the latches (through the latch
-map), the output inverters and the tie cells itself. The counter's cells and
-an ocring_buf_1 on the bank's enable are instantiated in the RTL, so that the
-constraints can name the counter's last bit. The flow adds its own buffers on
-the ports and in both clock trees. The kit's block gets the same RTL, with
-``block/kit_cells.v`` wrapping sg13g2_dfrbp_1, sg13g2_inv_1 and sg13g2_buf_1
-under the ocring names.
+map) and the tie cells itself. The counter's cells, its clock inverter, an
+ocring_buf_1 on the bank's enable and the readout select are instantiated in
+the RTL, so that the constraints can name the counter's last bit and every
+core cell is used. The flow adds its own buffers on the ports and in both
+clock trees, and its repair step splits the counter's clock inverter into
+five ocring_inv_4 that share its load. The kit's block gets the same RTL,
+with ``block/kit_cells.v`` wrapping sg13g2_dfrbp_1, sg13g2_inv_1,
+sg13g2_inv_4, sg13g2_nand2_1, sg13g2_mux2_1 and sg13g2_buf_1 under the ocring
+names.
 
 8.1 Constraints
 ---------------
 
 CLK is a clock of 5 ns. The counter's last bit is a clock generated from CLK
-and divided by eight (READ), and the latches are timed against it. HIT and
-RESET_B arrive 1.0 ns after CLK. HITS_B is required 1.0 ns before the next
+and divided by eight (READ), and the latches are timed against it. HIT, LIVE
+and RESET_B arrive 1.0 ns after CLK. HITS_B is required 1.0 ns before the next
 rising edge of READ and ID 1.0 ns before the next CLK edge. Inputs rise and
 fall in 0.1 ns and outputs drive 20 fF. HITS_B follows the register while the
 bank is open and is read while it holds, so it is timed against READ and not
 against CLK, where a latch open for four cycles would borrow across them.
+The live path from the register through the select is timed against READ as
+well, from the CLK edge half a cycle before READ rises.
 
 8.2 Platform copy
 -----------------
@@ -93,21 +102,20 @@ and ``6_final.gds`` signoff's routed check reads.
 
 signoff's routed check requires every row cell of the library in the block as
 now drawn, and runs the kit's KLayout DRC deck (latch-up and nBuLay rules
-included) and LVS on the block's GDS. In the full ``signoff run`` of the
-revision that added the counter, all eleven row cells were found as drawn, the
-DRC deck reported no violation and LVS matched 470 devices. signoff does not
-time the block, or check its antennas or metal density. The flow's detailed router ended with no
-violation and found no antenna violation. The block holds 218 instances, 20 of
-them end taps, 140 fill and 58 logic, among them the counter's four
-ocring_dfrq_1.
+included) and LVS on the block's GDS. signoff does not time the block, or
+check its antennas or metal density. The flow's detailed router ended with no
+violation and found no antenna violation. The block holds 174 instances, 20 of
+them end taps, 83 fill and 71 logic, among them the counter's four
+ocring_dfrq_1, five ocring_inv_4 and the select's eight ocring_mux2_1 and
+eight ocring_nand2_1.
 
 8.4 Beside the kit
 ------------------
 
 ``make block-kit`` builds the same RTL and constraints on the installed
 ihp-sg13g2 platform with the kit's cells, outside CI. ``block/kit_cells.v``
-maps the instantiated ocring_buf_1, ocring_inv_1 and ocring_dfrq_1 to
-sg13g2_buf_1, sg13g2_inv_1 and sg13g2_dfrbp_1. Both blocks use the same die,
+maps each instantiated ocring cell to the kit's cell of the same function and
+drive. Both blocks use the same die,
 core and seed. ``make block-table`` runs ``block/report.tcl`` in OpenROAD on
 each block's final database at tt and ss, with the block's own extracted
 parasitics, and writes the table below. Power is taken at tt with an activity
@@ -115,14 +123,15 @@ of 0.2 on every input and the clocks as constrained.
 
 .. include:: tables/block.rst
 
-The ocring block needs 2.6 times the kit's cell area. The shift register and
+The ocring block needs 2.6 times the kit's cell area, and its core is 82 %
+full without fill. The shift register and
 the bank alone are 1471 um2 (synthesis statistics of the same run), because
 every device sits in its own ring on a 6.72 um row. The worst setup slack of
 both blocks reads 0.000 ns because OpenSTA reports a path into an open latch
 with no slack and the time it borrows. In the ocring block the register's
-outputs reach the bank 17.17 ns into its 20 ns window, with 19.73 ns allowed.
-The worst flip-flop path at tt runs from HIT to the first stage with 4.09 ns
-of slack, and the reset's recovery at the counter has 1.89 ns. Hold holds in
+outputs reach the bank 17.29 ns into its 20 ns window, with 19.72 ns allowed.
+The worst flip-flop path at tt runs from HIT to the first stage with 4.18 ns
+of slack, and the reset's recovery at the counter has 1.69 ns. Hold holds in
 both blocks once the counter steps on the falling edge of CLK. When it stepped
 on the rising edge, the bank closed on the same edge that shifted the
 register, and both blocks failed hold by 0.36 and 0.14 ns at tt. The ocring
@@ -130,15 +139,15 @@ block draws less power than the kit's.
 
 The figures of the table were checked at one point each, in the same run:
 
-* Setup slack at tt of HIT to shift[0]: 5.000 + 0.40 (clock network) - 0.21
-  (setup) - 1.10 (input delay and buffer) = 4.09 ns, as OpenSTA reports.
-* Power: the leaf CLK buffer clkbuf_1_1__f_CLK drives five ocring_dfq_1 CLK
-  pins of 14.5 fF and 2.9 fF of wire, 75.6 fF in all. C V\ :sup:`2` f =
-  75.6 fF x 1.44 V\ :sup:`2` x 200 MHz = 21.8 uW, and OpenSTA reports
-  21.804 uW of switching power for that buffer.
-* Wire length: the detailed router's own total is 1360 um for the ocring
-  block and 1046 um for the kit's, and the per-net sums of the table are
-  1364 um and 1059 um.
+* Setup slack at tt of HIT to shift[0]: 5.000 + 0.511 (clock network) - 0.236
+  (setup) - 1.099 (input delay and buffer) = 4.176 ns, as OpenSTA reports.
+* Power: the leaf CLK buffer clkbuf_1_1__f_CLK drives three ocring_dfq_1 CLK
+  pins of 14.6 fF, four ocring_inv_4 inputs of 14.4 fF and 8.6 fF of wire,
+  109.6 fF in all. C V\ :sup:`2` f = 109.6 fF x 1.44 V\ :sup:`2` x 200 MHz =
+  31.6 uW, and OpenSTA reports 31.575 uW of switching power for that buffer.
+* Wire length: the detailed router's own total is 2079 um for the ocring
+  block and 1495 um for the kit's, and the per-net sums of the table are
+  2080 um and 1513 um.
 * Core area: 67.2 x 67.2 um = 4515.84 um2 for ocring's ten rows of 6.72 um,
   and 67.2 x 64.26 um = 4318.3 um2 for the kit's seventeen rows of 3.78 um.
 
