@@ -175,23 +175,47 @@ std::string pdk_root_from_environment() {
 // Pool
 // -----------------------------------------------------------------------------
 void run_pool(int workers, const std::vector<std::function<void()>>& tasks) {
-  std::vector<std::exception_ptr> failures(tasks.size());
-  std::atomic<size_t> next{0};
-  auto worker = [&]() {
-    for (size_t index = next++; index < tasks.size(); index = next++) {
+  TaskPool pool(std::min<int>(workers, static_cast<int>(std::max<size_t>(1, tasks.size()))));
+  for (const std::function<void()>& task : tasks) pool.add(task);
+  pool.run();
+}
+
+void TaskPool::add(std::function<void()> task, bool urgent) {
+  {
+    std::lock_guard<std::mutex> lock(mutex_);
+    Entry entry{std::move(task), added_++};
+    if (urgent) waiting_.push_front(std::move(entry));
+    else waiting_.push_back(std::move(entry));
+  }
+  changed_.notify_one();
+}
+
+void TaskPool::run() {
+  auto worker = [this]() {
+    std::unique_lock<std::mutex> lock(mutex_);
+    for (;;) {
+      changed_.wait(lock, [this]() { return !waiting_.empty() || running_ == 0; });
+      if (waiting_.empty()) break;
+      Entry entry = std::move(waiting_.front());
+      waiting_.pop_front();
+      ++running_;
+      lock.unlock();
+      std::exception_ptr failure;
       try {
-        tasks[index]();
+        entry.task();
       } catch (...) {
-        failures[index] = std::current_exception();
+        failure = std::current_exception();
       }
+      lock.lock();
+      --running_;
+      if (failure) failures_[entry.order] = failure;
+      changed_.notify_all();
     }
   };
   std::vector<std::thread> threads;
-  int count = std::max(1, std::min<int>(workers, static_cast<int>(tasks.size())));
-  for (int i = 0; i < count; ++i) threads.emplace_back(worker);
+  for (int i = 0; i < workers_; ++i) threads.emplace_back(worker);
   for (std::thread& thread : threads) thread.join();
-  for (const std::exception_ptr& failure : failures)
-    if (failure) std::rethrow_exception(failure);
+  if (!failures_.empty()) std::rethrow_exception(failures_.begin()->second);
 }
 
 }  // namespace ocring

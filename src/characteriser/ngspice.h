@@ -3,8 +3,13 @@
 // -----------------------------------------------------------------------------
 #pragma once
 
+#include <algorithm>
+#include <condition_variable>
+#include <deque>
+#include <exception>
 #include <functional>
 #include <map>
+#include <mutex>
 #include <string>
 #include <vector>
 
@@ -52,5 +57,30 @@ std::string pdk_root_from_environment();
 // Runs every task on at most `workers` threads and rethrows the first
 // failure in task order once all have stopped.
 void run_pool(int workers, const std::vector<std::function<void()>>& tasks);
+
+// A pool whose running tasks may add more. An urgent task goes ahead of those
+// waiting, so that a search of several rounds is not held up behind tables.
+// run() returns once every task has stopped and rethrows the first failure
+// in the order the tasks were added.
+class TaskPool {
+ public:
+  explicit TaskPool(int workers) : workers_(std::max(1, workers)) {}
+
+  void add(std::function<void()> task, bool urgent = false);
+  void run();
+
+ private:
+  struct Entry {
+    std::function<void()> task;
+    size_t order = 0;
+  };
+  int workers_;
+  std::mutex mutex_;
+  std::condition_variable changed_;
+  std::deque<Entry> waiting_;
+  size_t added_ = 0;
+  int running_ = 0;
+  std::map<size_t, std::exception_ptr> failures_;
+};
 
 }  // namespace ocring

@@ -430,3 +430,36 @@ TEST(NgspicePool, OtherExceptionTypesAreRethrown) {
   std::vector<std::function<void()>> tasks{[] {}, [] { throw std::runtime_error("plain"); }};
   EXPECT_THROW(run_pool(2, tasks), std::runtime_error);
 }
+
+// A task that adds three more, the last of them urgent, on one worker: the
+// urgent one runs before the tasks waiting since the start.
+TEST(NgspicePool, AddedTasksRunAndAnUrgentOneGoesFirst) {
+  std::vector<std::string> order;
+  TaskPool pool(1);
+  pool.add([&] {
+    order.push_back("first");
+    pool.add([&] { order.push_back("added"); });
+    pool.add([&] {
+      order.push_back("added_urgent");
+      pool.add([&] { order.push_back("chained"); }, true);
+    }, true);
+  });
+  pool.add([&] { order.push_back("second"); });
+  pool.run();
+  EXPECT_EQ(order, (std::vector<std::string>{"first", "added_urgent", "chained", "second", "added"}));
+}
+
+TEST(NgspicePool, FailureOfAnAddedTaskIsRethrown) {
+  TaskPool pool(2);
+  std::atomic<int> runs{0};
+  pool.add([&] {
+    ++runs;
+    pool.add([&] {
+      ++runs;
+      throw Error("added");
+    });
+  });
+  pool.add([&] { ++runs; });
+  EXPECT_EQ(error_of([&] { pool.run(); }), "added");
+  EXPECT_EQ(runs.load(), 3);
+}
