@@ -6,6 +6,7 @@
 #include <CLI/CLI.hpp>
 
 #include "characterise.h"
+#include "constraint_load.h"
 #include "datasheet.h"
 #include "generate.h"
 #include "qcrit.h"
@@ -58,6 +59,16 @@ int main(int argc, char** argv) {
   race_bench->add_option("--settings", race.settings, "corners and their Liberty names");
   race_bench->add_option("--cells", race.cells_folder, "folder of recipes");
 
+  ocring::ConstraintLoadOptions load;
+  std::vector<std::string> load_cells;
+  CLI::App* load_bench =
+      app.add_subcommand("constraint-load", "signoff bench: storage cells' constraints with Q at its max_capacitance");
+  load_bench->add_option("names", load_cells, "cell names, the three storage cells by default");
+  load_bench->add_option("-j,--jobs", load.jobs, "ngspice runs side by side");
+  load_bench->add_option("--liberty-folder", load.liberty_folder, "folder of the corners' Liberty");
+  load_bench->add_option("--settings", load.settings, "corners and their Liberty names");
+  load_bench->add_option("--cells", load.cells_folder, "folder of recipes");
+
   ocring::DatasheetOptions datasheet;
   CLI::App* datapoint = app.add_subcommand("datasheet", "datasheet table of ocring and kit cells at one table point");
   datapoint->add_option("--corner", datasheet.corner, "tt or ss")->check(CLI::IsMember({"tt", "ss"}));
@@ -89,6 +100,11 @@ int main(int argc, char** argv) {
     }
     if (race_bench->parsed()) {
       ocring::race(race);
+      return 0;
+    }
+    if (load_bench->parsed()) {
+      if (!load_cells.empty()) load.cells = load_cells;
+      ocring::constraint_load(load);
       return 0;
     }
     if (datapoint->parsed()) {

@@ -4,6 +4,7 @@
 #include "characterise.h"
 
 #include <algorithm>
+#include <atomic>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -16,6 +17,7 @@
 
 #include <toml++/toml.hpp>
 
+#include "constraint_load.h"
 #include "deck.h"
 #include "liberty.h"
 #include "logic.h"
@@ -99,6 +101,9 @@ CharacteriseSettings read_characterise_settings(const std::string& path) {
   s.max_capacitance = number(root, "tables.max_capacitance", path);
   s.capacitance_slew = number(root, "tables.capacitance_slew", path);
   s.constraint_load = number(root, "tables.constraint_load", path);
+  s.max_capacitance_step = number(root, "tables.max_capacitance_step", path);
+  if (!(s.max_capacitance_step > 0) || !(s.max_capacitance_step < s.max_capacitance - s.loads.front()))
+    throw Error(path + ": tables.max_capacitance_step must be positive and below the span of the load search");
   s.step = number(root, "transient.step", path);
   s.max_step = number(root, "transient.max_step", path);
   s.fine_step = number(root, "transient.fine_step", path);
@@ -159,19 +164,8 @@ Recipe checked_recipe(const CharacteriseOptions& options, const std::string& nam
 }
 
 CellUnderTest load_cell(const CharacteriseOptions& options, const Recipe& recipe) {
-  const std::string& name = recipe.name;
-  CellUnderTest cell;
-  cell.recipe = recipe;
-  if (!cell.recipe.logic) throw Error(cell.recipe.path + ": no [logic], so the cell cannot be characterised");
-  cell.logic = *cell.recipe.logic;
-  cell.netlist = fs::absolute(options.extracted + "/" + name + ".spice").string();
-  cell.ports = subckt_ports(read_text(cell.netlist, "extracted netlist (run signoff extract first)"), name, cell.netlist);
-  for (const Pin& pin : cell.recipe.pins)
-    if (pin.direction == Direction::Input) cell.inputs.push_back(pin.name);
-  for (const Pin& pin : cell.recipe.pins)
-    if (std::find(cell.ports.begin(), cell.ports.end(), pin.name) == cell.ports.end())
-      throw Error(cell.netlist + ": pin " + pin.name + " is not a port");
-  cell.area = lef_area(options.lef + "/" + name + ".lef");
+  CellUnderTest cell = cell_under_test(recipe, options.extracted + "/" + recipe.name + ".spice");
+  cell.area = lef_area(options.lef + "/" + recipe.name + ".lef");
   return cell;
 }
 
@@ -709,11 +703,22 @@ struct CellJob {
   std::vector<Leakage> leakage;
   bool with_passive = true;
   bool with_leakage = true;
+
+  // search of the output's max_capacitance, once the constraints are in
+  std::string work;  // run folder of the cell at the corner
+  bool with_load_search = true;
+  std::atomic<size_t> constraints_left{0};
+  std::vector<LoadCase> load_cases;
+  std::unique_ptr<LoadSearch> load_search;
+  std::vector<double> captures;  // of the running trial
+  std::atomic<size_t> decks_left{0};
+  double max_capacitance = 0;
 };
 
 // keeps the runs whose titles start with one of `only`
 void narrow(CellJob& job, const std::vector<std::string>& only) {
   if (only.empty()) return;
+  job.with_load_search = false;
   auto wanted = [&](const std::string& title) {
     for (const std::string& prefix : only)
       if (title.rfind(prefix, 0) == 0) return true;
@@ -961,7 +966,8 @@ Table pulse_table(const Table& searched) {
   return out;
 }
 
-CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
+// name, kind, area and pins, with the output's max_capacitance as searched
+CellTiming cell_head(const CellJob& job, const CharacteriseSettings& s) {
   const CellUnderTest& cell = job.cell;
   const Logic& logic = cell.logic;
   CellTiming out;
@@ -973,7 +979,6 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
   out.output = logic.output;
   out.reset = logic.reset;
 
-  // pins
   for (const std::string& input : cell.inputs) {
     PinTiming pin;
     pin.name = input;
@@ -989,9 +994,62 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
   PinTiming output;
   output.name = logic.output;
   output.input = false;
-  output.max_capacitance = s.max_capacitance;
+  output.max_capacitance = job.max_capacitance > 0 ? job.max_capacitance : s.max_capacitance;
   output.function = logic.kind == CellKind::Combinational ? logic.function : "IQ";
   out.pins.push_back(output);
+  return out;
+}
+
+// setup, hold, pulse width, recovery and removal
+std::vector<Arc> constraint_arcs(const CellJob& job) {
+  const Logic& logic = job.cell.logic;
+  std::vector<Arc> out;
+  if (logic.kind != CellKind::Combinational) {
+    bool latch = logic.kind == CellKind::Latch;
+    for (Check check : {Check::Setup, Check::Hold}) {
+      Arc arc;
+      arc.pin = logic.data;
+      arc.related_pin = logic.clock;
+      if (check == Check::Setup) arc.kind = latch ? ArcKind::SetupFalling : ArcKind::SetupRising;
+      else arc.kind = latch ? ArcKind::HoldFalling : ArcKind::HoldRising;
+      for (const auto& [run, table] : job.constraints)
+        if (run.check == check) (run.value ? arc.rise_constraint : arc.fall_constraint) = table;
+      out.push_back(arc);
+    }
+    for (const std::string& pin : {logic.clock, logic.reset}) {
+      if (pin.empty()) continue;
+      Arc pulse;
+      pulse.pin = pin;
+      pulse.related_pin = pin;
+      pulse.kind = ArcKind::MinPulseWidth;
+      for (const auto& [run, table] : job.constraints) {
+        if (run.check != Check::Pulse || run.pin != pin) continue;
+        Table& slot = run.high_pulse ? pulse.rise_constraint : pulse.fall_constraint;
+        Table flat = pulse_table(table);
+        slot = slot.empty() ? flat : greater_entries(slot, flat);
+      }
+      if (pin == logic.clock || !pulse.fall_constraint.empty()) out.push_back(pulse);
+    }
+  }
+
+  // the reset's release against the rising clock
+  if (!logic.reset.empty())
+    for (Check check : {Check::Recovery, Check::Removal}) {
+      Arc arc;
+      arc.pin = logic.reset;
+      arc.related_pin = logic.clock;
+      arc.kind = check == Check::Recovery ? ArcKind::RecoveryRising : ArcKind::RemovalRising;
+      for (const auto& [run, table] : job.constraints)
+        if (run.check == check) arc.rise_constraint = table;
+      if (!arc.rise_constraint.empty()) out.push_back(arc);
+    }
+
+  return out;
+}
+
+CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
+  const Logic& logic = job.cell.logic;
+  CellTiming out = cell_head(job, s);
 
   // delays
   if (logic.kind == CellKind::Combinational) {
@@ -1031,50 +1089,121 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
     if (!clears.empty()) out.arcs.push_back(slowest_side_state(clears));
   }
 
-  // constraints
-  if (logic.kind != CellKind::Combinational) {
-    bool latch = logic.kind == CellKind::Latch;
-    for (Check check : {Check::Setup, Check::Hold}) {
-      Arc arc;
-      arc.pin = logic.data;
-      arc.related_pin = logic.clock;
-      if (check == Check::Setup) arc.kind = latch ? ArcKind::SetupFalling : ArcKind::SetupRising;
-      else arc.kind = latch ? ArcKind::HoldFalling : ArcKind::HoldRising;
-      for (const auto& [run, table] : job.constraints)
-        if (run.check == check) (run.value ? arc.rise_constraint : arc.fall_constraint) = table;
-      out.arcs.push_back(arc);
-    }
-    for (const std::string& pin : {logic.clock, logic.reset}) {
-      if (pin.empty()) continue;
-      Arc pulse;
-      pulse.pin = pin;
-      pulse.related_pin = pin;
-      pulse.kind = ArcKind::MinPulseWidth;
-      for (const auto& [run, table] : job.constraints) {
-        if (run.check != Check::Pulse || run.pin != pin) continue;
-        Table& slot = run.high_pulse ? pulse.rise_constraint : pulse.fall_constraint;
-        Table flat = pulse_table(table);
-        slot = slot.empty() ? flat : greater_entries(slot, flat);
-      }
-      if (pin == logic.clock || !pulse.fall_constraint.empty()) out.arcs.push_back(pulse);
-    }
-  }
-
-  // the reset's release against the rising clock
-  if (!logic.reset.empty())
-    for (Check check : {Check::Recovery, Check::Removal}) {
-      Arc arc;
-      arc.pin = logic.reset;
-      arc.related_pin = logic.clock;
-      arc.kind = check == Check::Recovery ? ArcKind::RecoveryRising : ArcKind::RemovalRising;
-      for (const auto& [run, table] : job.constraints)
-        if (run.check == check) arc.rise_constraint = table;
-      if (!arc.rise_constraint.empty()) out.arcs.push_back(arc);
-    }
+  std::vector<Arc> constraints = constraint_arcs(job);
+  out.arcs.insert(out.arcs.end(), constraints.begin(), constraints.end());
 
   out.passive = job.passive;
   out.leakage = job.leakage;
   return out;
+}
+
+// -----------------------------------------------------------------------------
+// Max capacitance of Q
+// -----------------------------------------------------------------------------
+void write_load_record(const CellJob& job, const std::string& stopped) {
+  const LoadSearch& search = *job.load_search;
+  std::ofstream out(job.work + "/max_capacitance.toml");
+  out << "# search of the output's max_capacitance by ocring characterise\n"
+      << "cell   = \"" << job.cell.recipe.name << "\"\n"
+      << "corner = \"" << job.corner.name << "\"\n"
+      << "output = \"" << job.cell.logic.output << "\"\n";
+  if (!stopped.empty()) {
+    std::string text = stopped;
+    std::replace(text.begin(), text.end(), '"', '\'');
+    out << "stopped = \"" << text << "\"\n";
+  }
+  if (search.done()) out << "max_capacitance = " << plain(search.result()) << "  # pF\n";
+  if (search.done()) out << "passing_load    = " << plain(search.result()) << "\n";
+  if (search.failing()) out << "failing_load    = " << plain(*search.failing()) << "\n";
+  if (search.binding()) {
+    out << "binding_case    = \"" << job.load_cases[*search.binding()].name << "\"\n"
+        << "binding_capture = " << plain(search.binding_capture()) << "  # at the failing load\n";
+  }
+  out << "rounds = " << search.rounds() << "\n"
+      << "runs   = " << search.runs() << "\n";
+  if (!out) throw Error("cannot write " + job.work + "/max_capacitance.toml");
+}
+
+void next_load_round(TaskPool& pool, CellJob& job) {
+  const CharacteriseSettings& s = job.bench->settings();
+  LoadSearch& search = *job.load_search;
+  if (search.done()) {
+    job.max_capacitance = search.result();
+    write_load_record(job, "");
+    return;
+  }
+  std::vector<const LoadCase*> cases;
+  for (size_t k : search.trial().cases) cases.push_back(&job.load_cases[k]);
+  std::vector<std::vector<const LoadCase*>> groups = families(cases);
+  job.captures.assign(cases.size(), 0);
+  job.decks_left = groups.size();
+  double load = search.trial().load;
+  size_t offset = 0;
+  for (const auto& group : groups) {
+    pool.add([&pool, &job, &s, group, offset, load]() {
+      LoadDeck deck = load_deck(group, load, s, job.corner.vdd, job.cell.logic.output);
+      std::vector<CaseResult> results = run_load_deck(*job.bench, deck);
+      for (size_t k = 0; k < results.size(); ++k) job.captures[offset + k] = results[k].capture;
+      if (--job.decks_left > 0) return;
+      try {
+        job.load_search->report(job.captures);
+      } catch (const Error& error) {
+        write_load_record(job, error.what());
+        throw Error(job.cell.recipe.name + " at " + job.corner.name + ", max_capacitance of " + job.cell.logic.output +
+                    ": " + error.what());
+      }
+      next_load_round(pool, job);
+    }, true);
+    offset += group.size();
+  }
+}
+
+// The cases are read back from a Liberty of the constraints just found, so
+// that the search sees exactly the values that the library will state.
+void start_load_search(TaskPool& pool, CellJob& job, const std::string& library) {
+  const CharacteriseSettings& s = job.bench->settings();
+  std::string folder = job.work + "/max_capacitance";
+  fs::create_directories(folder);
+  CellTiming timing = cell_head(job, s);
+  timing.arcs = constraint_arcs(job);
+  std::string path = folder + "/constraints.lib";
+  write_liberty(path, library, job.corner, {timing});
+  job.load_cases = load_cases(read_liberty(path), job.cell.recipe.name, job.cell.logic);
+  std::vector<std::string> names;
+  for (const LoadCase& c : job.load_cases) names.push_back(c.name);
+  job.load_search = std::make_unique<LoadSearch>(names, s.loads.front(), s.max_capacitance, s.max_capacitance_step);
+  next_load_round(pool, job);
+}
+
+// -----------------------------------------------------------------------------
+// Pool
+// -----------------------------------------------------------------------------
+// The constraint searches of every cell go ahead of the tables. Once the last
+// of a storage cell's searches is in, its load search starts, and each of its
+// rounds goes ahead of the tables still waiting.
+void run_jobs(int workers, std::vector<std::unique_ptr<CellJob>>& jobs, const std::string& library) {
+  TaskPool pool(workers);
+  std::vector<std::function<void()>> later;
+  for (auto& job : jobs) {
+    size_t searches = job->constraints.size();
+    std::vector<std::function<void()>> own = cell_tasks(*job);
+    bool load = job->with_load_search && job->cell.logic.kind != CellKind::Combinational && searches > 0;
+    job->constraints_left = searches;
+    for (size_t k = 0; k < searches; ++k) {
+      if (!load) {
+        pool.add(own[k]);
+        continue;
+      }
+      CellJob* cell = job.get();
+      pool.add([&pool, cell, task = own[k], &library]() {
+        task();
+        if (--cell->constraints_left == 0) pool.add([&pool, cell, &library]() { start_load_search(pool, *cell, library); }, true);
+      });
+    }
+    later.insert(later.end(), own.begin() + searches, own.end());
+  }
+  for (auto& task : later) pool.add(task);
+  pool.run();
 }
 
 }  // namespace
@@ -1082,23 +1211,6 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
 // -----------------------------------------------------------------------------
 // Library
 // -----------------------------------------------------------------------------
-namespace {
-
-std::vector<std::function<void()>> ordered_tasks(std::vector<std::unique_ptr<CellJob>>& jobs) {
-  // the searches of every cell go ahead of the tables
-  std::vector<std::function<void()>> tasks, later;
-  for (auto& job : jobs) {
-    size_t searches = job->constraints.size();
-    std::vector<std::function<void()>> own = cell_tasks(*job);
-    tasks.insert(tasks.end(), own.begin(), own.begin() + searches);
-    later.insert(later.end(), own.begin() + searches, own.end());
-  }
-  tasks.insert(tasks.end(), later.begin(), later.end());
-  return tasks;
-}
-
-}  // namespace
-
 void characterise(const CharacteriseOptions& options) {
   CharacteriseSettings settings = read_characterise_settings(options.settings);
   Ngspice ngspice(options.work, pdk_root_from_environment());
@@ -1134,10 +1246,11 @@ void characterise(const CharacteriseOptions& options) {
       job->cell = cell;
       job->corner = settings.corners[corner];
       job->bench = std::make_unique<Bench>(job->cell, job->corner, ngspice, settings);
+      job->work = options.work + "/" + cell.recipe.name + "/" + job->corner.name;
       plan_cell(*job, settings);
       jobs.push_back(std::move(job));
     }
-  run_pool(options.jobs, ordered_tasks(jobs));
+  run_jobs(options.jobs, jobs, settings.library);
 
   fs::create_directories(options.out);
   size_t index = 0;
@@ -1159,10 +1272,11 @@ CellTiming characterise_cell(const CharacteriseOptions& options, const Character
   job->cell = load_cell(options, checked_recipe(options, cell));
   job->corner = corner;
   job->bench = std::make_unique<Bench>(job->cell, job->corner, ngspice, settings);
+  job->work = options.work + "/" + cell + "/" + corner.name;
   plan_cell(*job, settings);
   narrow(*job, only);
   jobs.push_back(std::move(job));
-  run_pool(options.jobs, ordered_tasks(jobs));
+  run_jobs(options.jobs, jobs, settings.library);
   return assemble(*jobs[0], settings);
 }
 

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <algorithm>
+#include <filesystem>
 #include <iomanip>
 #include <map>
 #include <optional>
@@ -31,6 +32,23 @@ struct CellUnderTest {
   std::vector<std::string> inputs;
   double area = 0;
 };
+
+// A cell of a recipe with a [logic] table in the given netlist, whose pins
+// must all be ports of its subcircuit; the area is left at 0.
+inline CellUnderTest cell_under_test(const Recipe& recipe, const std::string& netlist) {
+  CellUnderTest cell;
+  cell.recipe = recipe;
+  if (!cell.recipe.logic) throw Error(cell.recipe.path + ": no [logic], so the cell cannot be characterised");
+  cell.logic = *cell.recipe.logic;
+  cell.netlist = std::filesystem::absolute(netlist).string();
+  cell.ports = subckt_ports(read_text(cell.netlist, "netlist (run signoff extract first)"), recipe.name, cell.netlist);
+  for (const Pin& pin : cell.recipe.pins)
+    if (pin.direction == Direction::Input) cell.inputs.push_back(pin.name);
+  for (const Pin& pin : cell.recipe.pins)
+    if (std::find(cell.ports.begin(), cell.ports.end(), pin.name) == cell.ports.end())
+      throw Error(cell.netlist + ": pin " + pin.name + " is not a port");
+  return cell;
+}
 
 inline std::string ns(double value) {
   std::ostringstream out;
