@@ -316,7 +316,10 @@ LoadDeck load_deck(const std::vector<const LoadCase*>& cases, double load, const
       point.measures.push_back("set wr_singlescale");
       point.measures.push_back("set wr_vecnames");
       point.measures.push_back("option numdgt=12");
-      point.measures.push_back("wrdata q_" + std::to_string(index) + ".txt v(" + lower(output) + ")");
+      std::string k = std::to_string(index);
+      point.measures.push_back("wrdata q_" + k + ".txt v(" + lower(output) + ")");
+      point.measures.push_back("wrdata clock_" + k + ".txt v(" + clock + ")");
+      if (!pulse) point.measures.push_back("wrdata pin_" + k + ".txt v(" + data + ")");
     }
     deck.points.push_back(point);
     out.reference.push_back(clock_start);
@@ -417,6 +420,7 @@ void LoadSearch::report(const std::vector<double>& captures) {
         return;
       }
       if (trial_.load <= floor_) {
+        fail_at(trial_.load, trial_.cases, captures);
         std::string failed;
         for (size_t k = 0; k < captures.size(); ++k)
           if (!captured(captures[k])) failed += (failed.empty() ? "" : ", ") + names_[trial_.cases[k]];

@@ -70,7 +70,7 @@ const CaseResult& least_capture(const std::vector<CaseResult>& results);
 
 struct LoadDeckOptions {
   double max_step = 0;    // ns; the characteriser's steps where 0
-  bool waveform = false;  // writes V(Q) of point K into q_K.txt
+  bool waveform = false;  // writes point K's Q, clock and moving pin into q_K.txt, clock_K.txt, pin_K.txt
 };
 
 // One family's cases at one load, a point each.

@@ -41,6 +41,7 @@ struct Datapoint {
   std::optional<double> hold;   // ps, greater of rise and fall
   double energy     = 0;  // fJ, rise plus fall internal energy of the delay arc
   double leakage    = 0;  // pW
+  double max_load   = 0;  // fF, max_capacitance of the output
 };
 
 // Throws where the cell, an arc, a table or a unit is missing or other than
