@@ -254,7 +254,7 @@ XMP2    second  pmos    1.12       0.13        M, X
 The generator placed the first stage's gates at x = 1.20 um and the second's
 at x = 3.12 um, in nine sites. Its delay, energy and leakage beside
 sg13g2_buf_1, at 0.1 ns input slew and 20 fF, are given for tt and ss in
-section 6.6.
+section 6.7.
 
 3.6 ocring_tiehi and ocring_tielo
 ---------------------------------

@@ -147,9 +147,11 @@ column says whether it is fixed, already handled, not built yet or still open.
      - Measure setup and every min_pulse_width with Q at its
        max_capacitance, judged by the state kept after closing.
      - Still open: the Liberty's constraints are taken with 1 fF on Q, as
-       signoff checks them, and the bench at 0.3 pF is not built
-       (``library:bench:constraint_load``). The reviews of sections 5.7 (R1)
-       and 5.8 (C1) ran the flip-flop's case and found it real.
+       signoff checks them. The bench ``constraint_load`` and the search of
+       Q's max_capacitance are built (Timing and power, section 6.4), and
+       the latch holds its tables at 1 fF only while the flip-flops fail
+       them even at 1 fF. The reviews of sections 5.7 (R1) and 5.8 (C1) ran
+       the flip-flop's case and found it real.
    * - 2.2
      - The pairs left out F, which T2 joins to X in hold; I2 and I3 could
        share an island and put Q 0.64 um from F.

@@ -134,11 +134,90 @@ clipped to a triangle of the same slopes with the stated 50 % width, so the
 search runs below the ramp at slow clock slews.
 
 Latch setup and every pulse width grow with the load on Q, because Q is a node
-of the storage loop in both cells. The tables hold for a light load only. A
-bench that judges them with 0.3 pF on Q is not built yet, and its row stands
-in ``signoff/pending`` (design review 5.8, C1).
+of the storage loop in both cells. The tables hold for 1 fF on Q, and the
+load up to which they still hold is given in section 6.4.
 
-6.4 Capacitance, energy and leakage
+6.4 Load on Q
+-------------
+
+Q is a node of the storage loop in every storage cell. The latch's I3 senses
+it, and the flip-flop's slave feeds it back through TS2, so with a heavy load
+on Q a legal closing edge can come before Q has crossed, and the loop then
+restores the old value. The constraint tables stay at 1 fF on Q, where
+signoff's arcs check takes them, and Q's max_capacitance is instead the
+largest load at which every constraint of the cell still captures.
+
+Each setup, hold, recovery, removal and pulse width is applied at exactly its
+Liberty value, at every grid point of its table, with Q loaded by the load
+under test. The cases are listed below.
+
+==================  =============================================================
+Case                Stimulus
+==================  =============================================================
+setup, hold         D rising and falling against the closing clock edge (GATE
+                    falling, CLK rising), 3 x 3 by data and clock slew
+recovery, removal   RESET_B released against the rising CLK edge with D = 1,
+                    3 x 3 by reset and clock slew (ocring_dfrq_1)
+pulse width         GATE high, or CLK high and CLK low, at each slew of the
+                    table, storing 1 and storing 0
+reset pulse width   RESET_B low over a stored 1, with CLK at 0 and at 1
+==================  =============================================================
+
+The slave of a flip-flop closes on the falling CLK edge, and the earliest
+legal one comes the CLK high pulse width after the rising edge. Every
+flip-flop case against CLK therefore ends its high phase after the Liberty's
+min_pulse_width (high) at the same clock slew. The edges, the pulse shape and
+the start states are those of the characteriser's own decks (section 6.3), so
+that a Liberty value means the same in both, and each run measures its own
+input edges and fails where one lies more than 1 ps off its Liberty value.
+
+After the last input edge a run waits 3 ns plus 20 ns for each pF of load.
+V(Q) must then lie within 10 % of VDD of the right rail, which is the
+captured value, the old value for hold and removal, and 0 after a reset
+pulse. A case's figure is the distance of V(Q) from the wrong rail over VDD,
+so a clean capture reads 1.0 and the limit is 0.9.
+
+``ocring characterise`` searches Q's max_capacitance at each corner once the
+cell's constraint tables are found, on cases read back from a Liberty of those
+tables. Every case runs at 0.3 pF (the ceiling) first, and that is the value
+where all of them capture. Otherwise the bracket between 1 fF, the least load
+of the tables, and the failing load is bisected on a 10 fF grid
+(``max_capacitance_step``), and only the cases that failed at the failing end
+run again, because a case that captures at a load is taken to capture at any
+lighter one. Every case then runs at the result, and the bracket narrows below
+it where one fails. The result is written as Q's max_capacitance, and every
+other output keeps 0.3 pF. A cell with a case that fails at 1 fF stops the
+characterisation with the cell, corner and cases named. Each search leaves its
+bracket and binding case in
+``build/characterise/CELL/CORNER/max_capacitance.toml``.
+
+``ocring constraint-load`` (bench and row ``constraint_load``) runs every case
+of the three storage cells at the max_capacitance that the corner's Liberty
+states on Q, at tt and ss, two runs side by side, and prints the least figure
+as ``capture_least`` with one figure for each cell and case. An ngspice
+error, an unread measure, a cut log or a missing Liberty group fails it.
+
+In a development run of ``ocring characterise`` on the three storage cells
+at tt and ss with four workers, no flip-flop reached a result. ocring_dlhq_1
+captured every case at 1 fF, and lost its setup of a falling D (1.263 ns data
+slew, 0.0186 ns GATE slew) at 10 fF at both corners, so its max_capacitance
+came out at 1 fF. Each table value is a boundary found at 1 fF, so a case at
+that value has no margin for more load. ocring_dfq_1 and ocring_dfrq_1 failed
+at 1 fF at both corners in the setup of a rising D, the hold of a falling D
+and the recovery, which are the cases in which Q must rise. The CLK high phase
+ends at its min_pulse_width before such a late capture has resolved. In a
+hand-edited copy of one deck of that run, ocring_dfq_1's hold of a falling D
+(0.0186 ns slews, ss, 1 fF) captured with the high phase 50 ps longer and
+failed with it 20 ps longer. The characterisation therefore stops, and the
+Liberty of this revision still states 0.3 pF on every output. The searches
+took 758 s of the run's 2816 s of ngspice time, and the run took 735 s.
+
+The latch's binding case at 10 fF reads 0 at the 20 ps step of the searches
+and 1.0 at a 1 ps step, so the failing end of its bracket is not resolved by
+that step. The test ``ConstraintLoad.CaptureHoldsAgainstAOnePicosecondWaveform``
+makes this comparison and stands as a listed miss.
+
+6.5 Capacitance, energy and leakage
 -----------------------------------
 
 Pin capacitance is the charge that the pin's driver delivers over each edge
@@ -157,7 +236,7 @@ state of the inputs and, for a latch or flip-flop, of the stored level, with
 every state of a cell simulated in one deck of its own instances. A state
 with the reset asserted stores 0 only.
 
-6.5 Verilog models
+6.6 Verilog models
 ------------------
 
 ``cells/CELL.v`` holds each cell's functional body by hand. ``ocring
@@ -168,7 +247,7 @@ A flip-flop with reset also gets its clear path, ``(negedge RESET_B => (Q +:
 1'b0))`` with the fall delay, ``$recrem`` with its recovery and removal, and
 ``$width`` of the low reset pulse. Its body must act on ``negedge RESET_B``.
 
-6.6 Datasheet point
+6.7 Datasheet point
 -------------------
 
 The tables below are generated by ``ocring datasheet`` from the committed
@@ -186,7 +265,7 @@ sg13g2_dfrbp_1, and so does ocring_dfrq_1, whose kit row is the same.
 
 .. include:: tables/datapoint_ss.rst
 
-6.7 Race benches
+6.8 Race benches
 ----------------
 
 The single clock inverter of ocring_dfq_1 leaves master and slave both partly
@@ -205,7 +284,7 @@ the edge, so a clean capture reads 0.99 and a lost one reads 0. Both rows
 require 0.9 and passed in the clean-clone CI run of the characterisation
 commit (least 0.988 for the falling edge at ss, 0.99 at the hold time).
 
-6.8 Sign-off and run time
+6.9 Sign-off and run time
 -------------------------
 
 In the clean-clone CI run of the characterisation commit, pinned to two
