@@ -4,6 +4,7 @@
 #include "characterise.h"
 
 #include <algorithm>
+#include <atomic>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -16,6 +17,8 @@
 
 #include <toml++/toml.hpp>
 
+#include "constraint_load.h"
+#include "deck.h"
 #include "liberty.h"
 #include "logic.h"
 #include "ngspice.h"
@@ -98,6 +101,9 @@ CharacteriseSettings read_characterise_settings(const std::string& path) {
   s.max_capacitance = number(root, "tables.max_capacitance", path);
   s.capacitance_slew = number(root, "tables.capacitance_slew", path);
   s.constraint_load = number(root, "tables.constraint_load", path);
+  s.max_capacitance_step = number(root, "tables.max_capacitance_step", path);
+  if (!(s.max_capacitance_step > 0) || !(s.max_capacitance_step < s.max_capacitance - s.loads.front()))
+    throw Error(path + ": tables.max_capacitance_step must be positive and below the span of the load search");
   s.step = number(root, "transient.step", path);
   s.max_step = number(root, "transient.max_step", path);
   s.fine_step = number(root, "transient.fine_step", path);
@@ -135,15 +141,6 @@ namespace {
 // -----------------------------------------------------------------------------
 // Cell under test
 // -----------------------------------------------------------------------------
-struct CellUnderTest {
-  Recipe recipe;
-  Logic logic;
-  std::string netlist;              // absolute path of the extracted netlist
-  std::vector<std::string> ports;   // its order
-  std::vector<std::string> inputs;
-  double area = 0;
-};
-
 double lef_area(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw Error("no LEF " + path);
@@ -167,217 +164,9 @@ Recipe checked_recipe(const CharacteriseOptions& options, const std::string& nam
 }
 
 CellUnderTest load_cell(const CharacteriseOptions& options, const Recipe& recipe) {
-  const std::string& name = recipe.name;
-  CellUnderTest cell;
-  cell.recipe = recipe;
-  if (!cell.recipe.logic) throw Error(cell.recipe.path + ": no [logic], so the cell cannot be characterised");
-  cell.logic = *cell.recipe.logic;
-  cell.netlist = fs::absolute(options.extracted + "/" + name + ".spice").string();
-  cell.ports = subckt_ports(read_text(cell.netlist, "extracted netlist (run signoff extract first)"), name, cell.netlist);
-  for (const Pin& pin : cell.recipe.pins)
-    if (pin.direction == Direction::Input) cell.inputs.push_back(pin.name);
-  for (const Pin& pin : cell.recipe.pins)
-    if (std::find(cell.ports.begin(), cell.ports.end(), pin.name) == cell.ports.end())
-      throw Error(cell.netlist + ": pin " + pin.name + " is not a port");
-  cell.area = lef_area(options.lef + "/" + name + ".lef");
+  CellUnderTest cell = cell_under_test(recipe, options.extracted + "/" + recipe.name + ".spice");
+  cell.area = lef_area(options.lef + "/" + recipe.name + ".lef");
   return cell;
-}
-
-std::string ns(double value) {
-  std::ostringstream out;
-  out << std::setprecision(9) << value << "n";
-  return out.str();
-}
-
-// -----------------------------------------------------------------------------
-// Decks
-// -----------------------------------------------------------------------------
-// Transients run this far past a point's stop, so that no measure ends on
-// the last time step, where ngspice finds nothing.
-const double run_over = 0.2;
-
-// A measure's vector shadows a node of the same name, so every figure takes a
-// prefix that no net carries.
-std::string vector_name(const std::string& figure) { return "m_" + figure; }
-
-// An input with a start level and a number of edges at alternate levels. Each
-// edge k starts at parameter PIN_tK (ns) and lasts PIN_r, the whole ramp.
-struct Wave {
-  std::string pin;
-  int level = 0;
-  int edges = 0;
-  bool pulse = false;  // see pulse_params
-};
-
-struct Point {
-  std::map<std::string, double> params;
-  double stop = 0;
-  double max_step = 0;                // the settings' own where 0
-  std::vector<std::string> measures;  // control lines
-  std::vector<std::string> figures;   // names that the measures define
-};
-
-struct Deck {
-  std::string title;
-  std::vector<Wave> waves;
-  std::map<std::string, int> levels;  // inputs held constant
-  std::optional<int> stored;          // output value that the .ic sets
-  std::vector<Point> points;
-};
-
-class Bench {
- public:
-  Bench(const CellUnderTest& cell, const Corner& corner, const Ngspice& ngspice, const CharacteriseSettings& settings)
-      : cell_(cell), corner_(corner), ngspice_(ngspice), settings_(settings) {}
-
-  double vdd() const { return corner_.vdd; }
-  const CharacteriseSettings& settings() const { return settings_; }
-  const CellUnderTest& cell() const { return cell_; }
-
-  std::string text(const Deck& deck) const {
-    std::ostringstream out;
-    out << "* " << cell_.recipe.name << " " << deck.title << " at " << corner_.name << "\n"
-        << ngspice_.header(corner_) << ".include " << cell_.netlist << "\n\n";
-
-    // parameters, first point's values
-    std::map<std::string, double> first = deck.points.empty() ? std::map<std::string, double>{} : deck.points[0].params;
-    if (!first.empty()) {
-      out << ".param";
-      for (const auto& [name, value] : first) out << " " << name << "=" << plain(value);
-      out << "\n";
-    }
-
-    // supplies and inputs
-    out << "Vdd vdd 0 {vdd}\n";
-    for (const Wave& wave : deck.waves) {
-      std::string node = lower(wave.pin);
-      if (wave.pulse) {
-        std::string peak = wave.level ? "{vdd*(1-" + node + "_pk)}" : "{vdd*" + node + "_pk}";
-        out << "V" << node << " " << node << " 0 pwl(0 " << level(wave.level) << " {" << node << "_t0*1n} "
-            << level(wave.level) << " {(" << node << "_t0+" << node << "_rr)*1n} " << peak << " {(" << node << "_t0+"
-            << node << "_rr+" << node << "_pl)*1n} " << peak << " {(" << node << "_t0+2*" << node << "_rr+" << node
-            << "_pl)*1n} " << level(wave.level) << ")\n";
-        continue;
-      }
-      out << "V" << node << " " << node << " 0 pwl(0 " << level(wave.level);
-      int current = wave.level;
-      for (int edge = 0; edge < wave.edges; ++edge) {
-        std::string start = node + "_t" + std::to_string(edge);
-        int next = 1 - current;
-        out << " {" << start << "*1n} " << level(current) << " {(" << start << "+" << node << "_r)*1n} "
-            << level(next);
-        current = next;
-      }
-      out << ")\n";
-    }
-    for (const auto& [pin, value] : deck.levels) out << "V" << lower(pin) << " " << lower(pin) << " 0 " << level(value) << "\n";
-
-    // cell and load
-    out << "X1";
-    for (const std::string& port : cell_.ports) {
-      if (port == cell_.recipe.power) out << " vdd";
-      else if (port == cell_.recipe.ground) out << " 0";
-      else out << " " << lower(port);
-    }
-    out << " " << cell_.recipe.name << "\n";
-    out << "Cload " << lower(cell_.logic.output) << " 0 {cl*1p}\n";
-    if (deck.stored && !starts_cleared(deck)) {
-      out << ".ic";
-      for (const auto& [net, value] : cell_.logic.state) {
-        int stored = *deck.stored ? value : 1 - value;
-        std::string node = net == cell_.logic.output ? lower(net) : "x1." + lower(net);
-        out << " v(" << node << ")=" << level(stored);
-      }
-      out << "\n";
-    }
-
-    // one transient a point
-    out << "\n.control\n";
-    for (size_t index = 0; index < deck.points.size(); ++index) {
-      const Point& point = deck.points[index];
-      for (const auto& [name, value] : point.params) out << "alterparam " << name << " = " << plain(value) << "\n";
-      out << "reset\n"
-          << "tran " << ns(settings_.step) << " " << ns(point.stop + run_over) << " 0 "
-          << ns(point.max_step > 0 ? point.max_step : settings_.max_step) << "\n";
-      for (const std::string& name : point.figures) out << "let " << vector_name(name) << " = -1e30\n";
-      for (const std::string& line : point.measures) out << line << "\n";
-      for (const std::string& name : point.figures)
-        out << "echo \"ocring " << index << " " << name << " = $&" << vector_name(name) << "\"\n";
-      out << "destroy all\n";
-    }
-    out << "echo \"ocring end\"\nquit\n.endc\n.end\n";
-    return out.str();
-  }
-
-  SpiceLog run(const std::string& name, const Deck& deck) const { return run_text(name, text(deck)); }
-
-  SpiceLog run_text(const std::string& name, const std::string& deck) const {
-    return ngspice_.run(cell_.recipe.name + "/" + corner_.name + "/" + name, deck);
-  }
-
-  std::string header() const { return ngspice_.header(corner_); }
-
-  std::string level(int value) const { return value ? plain(corner_.vdd) : "0"; }
-
-  // A run that starts with the reset asserted takes its state from the
-  // operating point. The .ic would set the nodes between the reset devices
-  // and their stacks to levels they never reach, and while the reset holds
-  // nothing discharges them.
-  bool starts_cleared(const Deck& deck) const {
-    const std::string& reset = cell_.logic.reset;
-    if (reset.empty()) return false;
-    std::optional<int> start;
-    if (deck.levels.count(reset)) start = deck.levels.at(reset);
-    for (const Wave& wave : deck.waves)
-      if (wave.pin == reset) start = wave.level;
-    if (!start) throw Error(cell_.recipe.name + " " + deck.title + ": reset " + reset + " is not driven");
-    if (*start == 0 && deck.stored && *deck.stored != 0)
-      throw Error(cell_.recipe.name + " " + deck.title + ": a stored 1 under an asserted reset");
-    return *start == 0;
-  }
-
- private:
-  const CellUnderTest& cell_;
-  const Corner& corner_;
-  const Ngspice& ngspice_;
-  const CharacteriseSettings& settings_;
-};
-
-// measure lines, times in ns
-struct Measures {
-  Point& point;
-  double vdd;
-
-  void cross(const std::string& name, const std::string& pin, double fraction, bool rise, double after) {
-    point.measures.push_back("meas tran " + vector_name(name) + " when v(" + lower(pin) + ")=" + plain(fraction * vdd) +
-                             (rise ? " rise=1" : " fall=1") + " td=" + ns(after));
-    point.figures.push_back(name);
-  }
-  void charge(const std::string& name, const std::string& source, double from, double to) {
-    point.measures.push_back("meas tran " + vector_name(name) + " integ i(" + source + ") from=" + ns(from) + " to=" + ns(to));
-    point.figures.push_back(name);
-  }
-  void average(const std::string& name, const std::string& source, double from, double to) {
-    point.measures.push_back("meas tran " + vector_name(name) + " avg i(" + source + ") from=" + ns(from) + " to=" + ns(to));
-    point.figures.push_back(name);
-  }
-  void value(const std::string& name, const std::string& pin, double at) {
-    point.measures.push_back("meas tran " + vector_name(name) + " find v(" + lower(pin) + ") at=" + ns(at));
-    point.figures.push_back(name);
-  }
-  void extreme(const std::string& name, const std::string& pin, bool maximum, double from, double to) {
-    point.measures.push_back("meas tran " + vector_name(name) + (maximum ? " max v(" : " min v(") + lower(pin) + ") from=" +
-                             ns(from) + " to=" + ns(to));
-    point.figures.push_back(name);
-  }
-};
-
-const double missing = -1e29;
-
-double figure(const SpiceLog& log, int point, const std::string& name, const std::string& what) {
-  double value = log.at(point, name);
-  if (value < missing) throw Error(what + ": measure " + name + " found no crossing at point " + std::to_string(point));
-  return value;
 }
 
 Table table2(const std::vector<double>& index_1, const std::vector<double>& index_2) {
@@ -487,21 +276,9 @@ std::vector<EdgeTables> delay_tables(const Bench& bench, const DelayRun& run) {
   return out;
 }
 
-
 // -----------------------------------------------------------------------------
 // Constraint searches
 // -----------------------------------------------------------------------------
-// A pulse of 50 % width x from edges of the given ramp. One narrower than
-// the ramp is clipped to a triangle of the same slopes, whose peak falls short
-// of the rail, since a clock that slow cannot make it any other way.
-void pulse_params(Point& point, const std::string& node, double start, double ramp, double x) {
-  double rise = x >= ramp ? ramp : (ramp + x) / 2;
-  point.params[node + "_t0"] = start;
-  point.params[node + "_rr"] = rise;
-  point.params[node + "_pl"] = std::max(x - ramp, 1e-4);
-  point.params[node + "_pk"] = rise / ramp;
-}
-
 // Setup and hold move one data edge against the closing clock edge (a
 // flip-flop's rising CLK, a latch's falling GATE), and recovery and removal
 // move the release of a flip-flop's reset against its rising CLK. A pulse
@@ -926,11 +703,22 @@ struct CellJob {
   std::vector<Leakage> leakage;
   bool with_passive = true;
   bool with_leakage = true;
+
+  // search of the output's max_capacitance, once the constraints are in
+  std::string work;  // run folder of the cell at the corner
+  bool with_load_search = true;
+  std::atomic<size_t> constraints_left{0};
+  std::vector<LoadCase> load_cases;
+  std::unique_ptr<LoadSearch> load_search;
+  std::vector<double> captures;  // of the running trial
+  std::atomic<size_t> decks_left{0};
+  double max_capacitance = 0;
 };
 
 // keeps the runs whose titles start with one of `only`
 void narrow(CellJob& job, const std::vector<std::string>& only) {
   if (only.empty()) return;
+  job.with_load_search = false;
   auto wanted = [&](const std::string& title) {
     for (const std::string& prefix : only)
       if (title.rfind(prefix, 0) == 0) return true;
@@ -1178,7 +966,8 @@ Table pulse_table(const Table& searched) {
   return out;
 }
 
-CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
+// name, kind, area and pins, with the output's max_capacitance as searched
+CellTiming cell_head(const CellJob& job, const CharacteriseSettings& s) {
   const CellUnderTest& cell = job.cell;
   const Logic& logic = cell.logic;
   CellTiming out;
@@ -1190,7 +979,6 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
   out.output = logic.output;
   out.reset = logic.reset;
 
-  // pins
   for (const std::string& input : cell.inputs) {
     PinTiming pin;
     pin.name = input;
@@ -1206,9 +994,62 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
   PinTiming output;
   output.name = logic.output;
   output.input = false;
-  output.max_capacitance = s.max_capacitance;
+  output.max_capacitance = job.max_capacitance > 0 ? job.max_capacitance : s.max_capacitance;
   output.function = logic.kind == CellKind::Combinational ? logic.function : "IQ";
   out.pins.push_back(output);
+  return out;
+}
+
+// setup, hold, pulse width, recovery and removal
+std::vector<Arc> constraint_arcs(const CellJob& job) {
+  const Logic& logic = job.cell.logic;
+  std::vector<Arc> out;
+  if (logic.kind != CellKind::Combinational) {
+    bool latch = logic.kind == CellKind::Latch;
+    for (Check check : {Check::Setup, Check::Hold}) {
+      Arc arc;
+      arc.pin = logic.data;
+      arc.related_pin = logic.clock;
+      if (check == Check::Setup) arc.kind = latch ? ArcKind::SetupFalling : ArcKind::SetupRising;
+      else arc.kind = latch ? ArcKind::HoldFalling : ArcKind::HoldRising;
+      for (const auto& [run, table] : job.constraints)
+        if (run.check == check) (run.value ? arc.rise_constraint : arc.fall_constraint) = table;
+      out.push_back(arc);
+    }
+    for (const std::string& pin : {logic.clock, logic.reset}) {
+      if (pin.empty()) continue;
+      Arc pulse;
+      pulse.pin = pin;
+      pulse.related_pin = pin;
+      pulse.kind = ArcKind::MinPulseWidth;
+      for (const auto& [run, table] : job.constraints) {
+        if (run.check != Check::Pulse || run.pin != pin) continue;
+        Table& slot = run.high_pulse ? pulse.rise_constraint : pulse.fall_constraint;
+        Table flat = pulse_table(table);
+        slot = slot.empty() ? flat : greater_entries(slot, flat);
+      }
+      if (pin == logic.clock || !pulse.fall_constraint.empty()) out.push_back(pulse);
+    }
+  }
+
+  // the reset's release against the rising clock
+  if (!logic.reset.empty())
+    for (Check check : {Check::Recovery, Check::Removal}) {
+      Arc arc;
+      arc.pin = logic.reset;
+      arc.related_pin = logic.clock;
+      arc.kind = check == Check::Recovery ? ArcKind::RecoveryRising : ArcKind::RemovalRising;
+      for (const auto& [run, table] : job.constraints)
+        if (run.check == check) arc.rise_constraint = table;
+      if (!arc.rise_constraint.empty()) out.push_back(arc);
+    }
+
+  return out;
+}
+
+CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
+  const Logic& logic = job.cell.logic;
+  CellTiming out = cell_head(job, s);
 
   // delays
   if (logic.kind == CellKind::Combinational) {
@@ -1248,50 +1089,121 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
     if (!clears.empty()) out.arcs.push_back(slowest_side_state(clears));
   }
 
-  // constraints
-  if (logic.kind != CellKind::Combinational) {
-    bool latch = logic.kind == CellKind::Latch;
-    for (Check check : {Check::Setup, Check::Hold}) {
-      Arc arc;
-      arc.pin = logic.data;
-      arc.related_pin = logic.clock;
-      if (check == Check::Setup) arc.kind = latch ? ArcKind::SetupFalling : ArcKind::SetupRising;
-      else arc.kind = latch ? ArcKind::HoldFalling : ArcKind::HoldRising;
-      for (const auto& [run, table] : job.constraints)
-        if (run.check == check) (run.value ? arc.rise_constraint : arc.fall_constraint) = table;
-      out.arcs.push_back(arc);
-    }
-    for (const std::string& pin : {logic.clock, logic.reset}) {
-      if (pin.empty()) continue;
-      Arc pulse;
-      pulse.pin = pin;
-      pulse.related_pin = pin;
-      pulse.kind = ArcKind::MinPulseWidth;
-      for (const auto& [run, table] : job.constraints) {
-        if (run.check != Check::Pulse || run.pin != pin) continue;
-        Table& slot = run.high_pulse ? pulse.rise_constraint : pulse.fall_constraint;
-        Table flat = pulse_table(table);
-        slot = slot.empty() ? flat : greater_entries(slot, flat);
-      }
-      if (pin == logic.clock || !pulse.fall_constraint.empty()) out.arcs.push_back(pulse);
-    }
-  }
-
-  // the reset's release against the rising clock
-  if (!logic.reset.empty())
-    for (Check check : {Check::Recovery, Check::Removal}) {
-      Arc arc;
-      arc.pin = logic.reset;
-      arc.related_pin = logic.clock;
-      arc.kind = check == Check::Recovery ? ArcKind::RecoveryRising : ArcKind::RemovalRising;
-      for (const auto& [run, table] : job.constraints)
-        if (run.check == check) arc.rise_constraint = table;
-      if (!arc.rise_constraint.empty()) out.arcs.push_back(arc);
-    }
+  std::vector<Arc> constraints = constraint_arcs(job);
+  out.arcs.insert(out.arcs.end(), constraints.begin(), constraints.end());
 
   out.passive = job.passive;
   out.leakage = job.leakage;
   return out;
+}
+
+// -----------------------------------------------------------------------------
+// Max capacitance of Q
+// -----------------------------------------------------------------------------
+void write_load_record(const CellJob& job, const std::string& stopped) {
+  const LoadSearch& search = *job.load_search;
+  std::ofstream out(job.work + "/max_capacitance.toml");
+  out << "# search of the output's max_capacitance by ocring characterise\n"
+      << "cell   = \"" << job.cell.recipe.name << "\"\n"
+      << "corner = \"" << job.corner.name << "\"\n"
+      << "output = \"" << job.cell.logic.output << "\"\n";
+  if (!stopped.empty()) {
+    std::string text = stopped;
+    std::replace(text.begin(), text.end(), '"', '\'');
+    out << "stopped = \"" << text << "\"\n";
+  }
+  if (search.done()) out << "max_capacitance = " << plain(search.result()) << "  # pF\n";
+  if (search.done()) out << "passing_load    = " << plain(search.result()) << "\n";
+  if (search.failing()) out << "failing_load    = " << plain(*search.failing()) << "\n";
+  if (search.binding()) {
+    out << "binding_case    = \"" << job.load_cases[*search.binding()].name << "\"\n"
+        << "binding_capture = " << plain(search.binding_capture()) << "  # at the failing load\n";
+  }
+  out << "rounds = " << search.rounds() << "\n"
+      << "runs   = " << search.runs() << "\n";
+  if (!out) throw Error("cannot write " + job.work + "/max_capacitance.toml");
+}
+
+void next_load_round(TaskPool& pool, CellJob& job) {
+  const CharacteriseSettings& s = job.bench->settings();
+  LoadSearch& search = *job.load_search;
+  if (search.done()) {
+    job.max_capacitance = search.result();
+    write_load_record(job, "");
+    return;
+  }
+  std::vector<const LoadCase*> cases;
+  for (size_t k : search.trial().cases) cases.push_back(&job.load_cases[k]);
+  std::vector<std::vector<const LoadCase*>> groups = families(cases);
+  job.captures.assign(cases.size(), 0);
+  job.decks_left = groups.size();
+  double load = search.trial().load;
+  size_t offset = 0;
+  for (const auto& group : groups) {
+    pool.add([&pool, &job, &s, group, offset, load]() {
+      LoadDeck deck = load_deck(group, load, s, job.corner.vdd, job.cell.logic.output);
+      std::vector<CaseResult> results = run_load_deck(*job.bench, deck);
+      for (size_t k = 0; k < results.size(); ++k) job.captures[offset + k] = results[k].capture;
+      if (--job.decks_left > 0) return;
+      try {
+        job.load_search->report(job.captures);
+      } catch (const Error& error) {
+        write_load_record(job, error.what());
+        throw Error(job.cell.recipe.name + " at " + job.corner.name + ", max_capacitance of " + job.cell.logic.output +
+                    ": " + error.what());
+      }
+      next_load_round(pool, job);
+    }, true);
+    offset += group.size();
+  }
+}
+
+// The cases are read back from a Liberty of the constraints just found, so
+// that the search sees exactly the values that the library will state.
+void start_load_search(TaskPool& pool, CellJob& job, const std::string& library) {
+  const CharacteriseSettings& s = job.bench->settings();
+  std::string folder = job.work + "/max_capacitance";
+  fs::create_directories(folder);
+  CellTiming timing = cell_head(job, s);
+  timing.arcs = constraint_arcs(job);
+  std::string path = folder + "/constraints.lib";
+  write_liberty(path, library, job.corner, {timing});
+  job.load_cases = load_cases(read_liberty(path), job.cell.recipe.name, job.cell.logic);
+  std::vector<std::string> names;
+  for (const LoadCase& c : job.load_cases) names.push_back(c.name);
+  job.load_search = std::make_unique<LoadSearch>(names, s.loads.front(), s.max_capacitance, s.max_capacitance_step);
+  next_load_round(pool, job);
+}
+
+// -----------------------------------------------------------------------------
+// Pool
+// -----------------------------------------------------------------------------
+// The constraint searches of every cell go ahead of the tables. Once the last
+// of a storage cell's searches is in, its load search starts, and each of its
+// rounds goes ahead of the tables still waiting.
+void run_jobs(int workers, std::vector<std::unique_ptr<CellJob>>& jobs, const std::string& library) {
+  TaskPool pool(workers);
+  std::vector<std::function<void()>> later;
+  for (auto& job : jobs) {
+    size_t searches = job->constraints.size();
+    std::vector<std::function<void()>> own = cell_tasks(*job);
+    bool load = job->with_load_search && job->cell.logic.kind != CellKind::Combinational && searches > 0;
+    job->constraints_left = searches;
+    for (size_t k = 0; k < searches; ++k) {
+      if (!load) {
+        pool.add(own[k]);
+        continue;
+      }
+      CellJob* cell = job.get();
+      pool.add([&pool, cell, task = own[k], &library]() {
+        task();
+        if (--cell->constraints_left == 0) pool.add([&pool, cell, &library]() { start_load_search(pool, *cell, library); }, true);
+      });
+    }
+    later.insert(later.end(), own.begin() + searches, own.end());
+  }
+  for (auto& task : later) pool.add(task);
+  pool.run();
 }
 
 }  // namespace
@@ -1299,23 +1211,6 @@ CellTiming assemble(const CellJob& job, const CharacteriseSettings& s) {
 // -----------------------------------------------------------------------------
 // Library
 // -----------------------------------------------------------------------------
-namespace {
-
-std::vector<std::function<void()>> ordered_tasks(std::vector<std::unique_ptr<CellJob>>& jobs) {
-  // the searches of every cell go ahead of the tables
-  std::vector<std::function<void()>> tasks, later;
-  for (auto& job : jobs) {
-    size_t searches = job->constraints.size();
-    std::vector<std::function<void()>> own = cell_tasks(*job);
-    tasks.insert(tasks.end(), own.begin(), own.begin() + searches);
-    later.insert(later.end(), own.begin() + searches, own.end());
-  }
-  tasks.insert(tasks.end(), later.begin(), later.end());
-  return tasks;
-}
-
-}  // namespace
-
 void characterise(const CharacteriseOptions& options) {
   CharacteriseSettings settings = read_characterise_settings(options.settings);
   Ngspice ngspice(options.work, pdk_root_from_environment());
@@ -1351,10 +1246,11 @@ void characterise(const CharacteriseOptions& options) {
       job->cell = cell;
       job->corner = settings.corners[corner];
       job->bench = std::make_unique<Bench>(job->cell, job->corner, ngspice, settings);
+      job->work = options.work + "/" + cell.recipe.name + "/" + job->corner.name;
       plan_cell(*job, settings);
       jobs.push_back(std::move(job));
     }
-  run_pool(options.jobs, ordered_tasks(jobs));
+  run_jobs(options.jobs, jobs, settings.library);
 
   fs::create_directories(options.out);
   size_t index = 0;
@@ -1376,10 +1272,11 @@ CellTiming characterise_cell(const CharacteriseOptions& options, const Character
   job->cell = load_cell(options, checked_recipe(options, cell));
   job->corner = corner;
   job->bench = std::make_unique<Bench>(job->cell, job->corner, ngspice, settings);
+  job->work = options.work + "/" + cell + "/" + corner.name;
   plan_cell(*job, settings);
   narrow(*job, only);
   jobs.push_back(std::move(job));
-  run_pool(options.jobs, ordered_tasks(jobs));
+  run_jobs(options.jobs, jobs, settings.library);
   return assemble(*jobs[0], settings);
 }
 
