@@ -146,12 +146,11 @@ column says whether it is fixed, already handled, not built yet or still open.
      - major
      - Measure setup and every min_pulse_width with Q at its
        max_capacitance, judged by the state kept after closing.
-     - Still open: the Liberty's constraints are taken with 1 fF on Q, as
-       signoff checks them. The bench ``constraint_load`` and the search of
-       Q's max_capacitance are built (Timing and power, section 6.4), and
-       the latch holds its tables at 1 fF only while the flip-flops fail
-       them even at 1 fF. The reviews of sections 5.7 (R1) and 5.8 (C1) ran
-       the flip-flop's case and found it real.
+     - Fixed another way: the constraints are taken with 1 fF on Q, as
+       signoff checks them, and Q's max_capacitance is the largest load at
+       which every constraint at its Liberty value still captures, searched
+       by the characteriser and held by the bench ``constraint_load`` at tt
+       and ss (Timing and power, section 6.4; review of section 5.12).
    * - 2.2
      - The pairs left out F, which T2 joins to X in hold; I2 and I3 could
        share an island and put Q 0.64 um from F.
@@ -447,7 +446,9 @@ are below.
      - major
      - Characterise min_pulse_width with Q at its max_capacitance, and cap
        max_capacitance where that width is acceptable.
-     - Open, with case 2.1: ``library:bench:constraint_load``.
+     - Fixed with case 2.1: the bench ``constraint_load`` holds every
+       constraint at Q's max_capacitance, and that load is searched (review
+       of section 5.12).
    * - R2
      - A retry after the router refuses a placement could repeat it, and
        late attempts get little work.
@@ -539,7 +540,8 @@ and ss. The findings are below.
        slave loop by the specification's twenty-transistor form, and Liberty's
        pulse width has no load axis in the kit's own use. The library therefore
        holds its constraints for a light load only.
-     - Open: ``library:bench:constraint_load`` and design review 5.7, R1.
+     - Fixed with 5.7, R1: the tables stay at 1 fF, and Q's
+       max_capacitance is the load at which they still hold (section 5.12).
    * - C2
      - The pulse floor (the clock ramp) became the table value at slow clock
        slews. At ss with a 0.50 ns slew the floor is 834 ps, and the stand-in
@@ -860,3 +862,70 @@ and longer than a window. ``Generate.TrialFlipFlopWithResetPlacesWithinItsBudget
 (finding 21) reads the build's report of ocring_dfrq_1, and
 ``Generate.LatchRebuildIsByteEqual`` stays the one byte-equal rebuild. The
 spacing fault (finding 23) is in section 7.5 of the upset study.
+
+5.12 Review of the capture margin
+---------------------------------
+
+The constraint bench of issue 15 found that no storage cell could state more
+than 2 fF on Q, because every pulse width is a boundary at which Q only just
+captures. A change to section 5 of the plan, stating every pulse width 25 %
+over its searched boundary and searching Q's max_capacitance with each
+constraint applied alone, was put to a reviewer who had only the
+specification, the changed section and the figures of the first search. The
+reviewer ran about 35 ngspice runs at ss on the extracted ocring_dfq_1 and
+ocring_dlhq_1 and read the Liberty files and signoff's decks. The findings and
+what became of them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - M1
+     - Each constraint applied alone misses a legal operation. At ss,
+       ocring_dfq_1 with a rising D at its setup (232.0 ps) and a CLK high
+       phase at 1.25 times the table's width (236.7 ps) lost the data at 20
+       and 40 fF, while the setup alone and the pulse alone each captured
+       there.
+     - blocker
+     - Every flip-flop case against CLK ends its CLK high phase at the
+       Liberty's min_pulse_width, in the search and in the bench.
+     - Fixed. The bench's setup, hold, recovery and removal cases close at
+       the pulse width (Timing and power, section 6.4), and ocring_dfq_1's
+       max_capacitance fell from 64 to 12 fF at ss.
+   * - M2
+     - The latch's limit is set by its setup: at ss its falling-D setup
+       (1.263 ns data slew, 0.0186 ns GATE slew) captured up to 9 fF and
+       lost the data at 10 fF, which a pulse margin cannot raise.
+     - major
+     - The latch's setup takes the same margin, since its 10 % push-out is
+       reached only a few ps before Q fails. The removal of ocring_dfrq_1
+       bound at 13 fF at tt in a development run and takes it too.
+     - Fixed for the margin. The extension to latch setup and removal was
+       not reviewed again.
+   * - M3
+     - The delay tables run to 0.3 pF while Q's limit is some 10 fF, so most
+       columns lie beyond it, and a block's tools must buffer Q early.
+     - minor
+     - State the limit, its binding case and the kit's 0.3 pF in the
+       datasheet, and the columns beyond it as for analysis only.
+     - Done in section 6.4 of Timing and power and in the datasheet table.
+       The routed block's max_capacitance violations were not counted.
+   * - M4
+     - The load sweep given with the change (119.5 ps at 1 fF rising to
+       177.0 ps at 50 fF) does not match this build at ss, whose CLK high
+       table is 189.4 ps at 0.0186 ns.
+     - minor
+     - Measure at ss before using such figures.
+     - The sweep is not used in the documents.
+
+The reviewer found that these held: a width 30 % short of the margined table
+loses the data at ss at 0.0186 ns and at the 0.50 ns slew, where the pulse is
+clipped to a triangle; with the margin the flip-flop's CLK high pulse alone
+captures to 50 fF at ss; the delay at 50 fF with the margined pulse is pushed
+out 7.3 %; and the pairing of setup and pulse that lost the data at 1 fF
+captures with the margin at the one grid point run.

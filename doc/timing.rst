@@ -64,8 +64,9 @@ slew of the same run.
 The flip-flop's CLK pin has a max_transition of 0.50 ns. Its single clock
 inverter leaves master and slave both partly open while CLK ramps, for a time
 that grows with the clock slew, so no slower clock is legal and its tables end
-at the cap. Every other input has a max_transition of 1.263 ns and every output
-a max_capacitance of 0.3 pF, as in the kit.
+at the cap. Every other input has a max_transition of 1.263 ns. Every output
+has a max_capacitance of 0.3 pF, as in the kit, except Q of a storage cell,
+whose own is searched (section 6.4).
 
 A table run sweeps its whole table in one ngspice process. The maximum time
 step is 20 ps, except in delay runs, where it is 0.1 ns for each pF of load and
@@ -133,6 +134,15 @@ A pulse narrower than the ramp of its clock edge (the slew over 0.6) is
 clipped to a triangle of the same slopes with the stated 50 % width, so the
 search runs below the ramp at slow clock slews.
 
+Every pulse width, the latch's setup and the removal are boundaries at which
+Q only just takes or keeps the data, with no room for more load on Q, so their
+tables state the searched value times 1.25 (``capture_margin``). The margin
+must stay below 3/7, so that a point 30 % short of the table still lies inside
+the searched boundary, where signoff's arcs check must find the cell
+disturbed. Setup and hold of a flip-flop and the recovery carry their margin
+in the 10 % push-out rule and take none. A value that takes the margin must be
+positive, and the characterisation stops otherwise.
+
 Latch setup and every pulse width grow with the load on Q, because Q is a node
 of the storage loop in both cells. The tables hold for 1 fF on Q, and the
 load up to which they still hold is given in section 6.4.
@@ -179,17 +189,17 @@ so a clean capture reads 1.0 and the limit is 0.9.
 
 ``ocring characterise`` searches Q's max_capacitance at each corner once the
 cell's constraint tables are found, on cases read back from a Liberty of those
-tables. Every case runs at 0.3 pF (the ceiling) first, and that is the value
-where all of them capture. Otherwise the bracket between 1 fF, the least load
-of the tables, and the failing load is bisected on a 10 fF grid
-(``max_capacitance_step``), and only the cases that failed at the failing end
-run again, because a case that captures at a load is taken to capture at any
-lighter one. Every case then runs at the result, and the bracket narrows below
-it where one fails. The result is written as Q's max_capacitance, and every
-other output keeps 0.3 pF. A cell with a case that fails at 1 fF stops the
-characterisation with the cell, corner and cases named. Each search leaves its
-bracket and binding case in
-``build/characterise/CELL/CORNER/max_capacitance.toml``.
+tables. Every case runs first at 64.8 fF (``storage_ceiling``, the third load
+of the delay tables), which would be the value if all of them captured there.
+Otherwise the bracket between 1 fF, the least load of the tables, and the
+failing load is bisected on a 1 fF grid (``max_capacitance_step``), and only
+the cases that failed at the failing end run again, because a case that
+captures at a load is taken to capture at any lighter one. Every case then
+runs at the result, and the bracket narrows below it where one fails. The
+result is written as Q's max_capacitance, and every other output keeps
+0.3 pF. A cell with a case that fails at 1 fF stops the characterisation with
+the cell, corner and cases named. Each search leaves its bracket and binding
+case in ``build/characterise/CELL/CORNER/max_capacitance.toml``.
 
 ``ocring constraint-load`` (bench and row ``constraint_load``) runs every case
 of the three storage cells at the max_capacitance that the corner's Liberty
@@ -197,25 +207,40 @@ states on Q, at tt and ss, two runs side by side, and prints the least figure
 as ``capture_least`` with one figure for each cell and case. An ngspice
 error, an unread measure, a cut log or a missing Liberty group fails it.
 
-In a development run of ``ocring characterise`` on the three storage cells
-at tt and ss with four workers, no flip-flop reached a result. ocring_dlhq_1
-captured every case at 1 fF, and lost its setup of a falling D (1.263 ns data
-slew, 0.0186 ns GATE slew) at 10 fF at both corners, so its max_capacitance
-came out at 1 fF. Each table value is a boundary found at 1 fF, so a case at
-that value has no margin for more load. ocring_dfq_1 and ocring_dfrq_1 failed
-at 1 fF at both corners in the setup of a rising D, the hold of a falling D
-and the recovery, which are the cases in which Q must rise. The CLK high phase
-ends at its min_pulse_width before such a late capture has resolved. In a
-hand-edited copy of one deck of that run, ocring_dfq_1's hold of a falling D
-(0.0186 ns slews, ss, 1 fF) captured with the high phase 50 ps longer and
-failed with it 20 ps longer. The characterisation therefore stops, and the
-Liberty of this revision still states 0.3 pF on every output. The searches
-took 758 s of the run's 2816 s of ngspice time, and the run took 735 s.
+Each table value is a boundary found at 1 fF, and a boundary at which Q only
+just takes or keeps the data has no room for more load. Without a margin the
+search found 1 fF for ocring_dlhq_1 and ocring_dfrq_1 and 2 fF (tt) and 1 fF
+(ss) for ocring_dfq_1, each bound by a pulse width or by the latch's setup at
+the fastest slews, in development runs of ``ocring characterise`` on this
+revision's cells. Setup, hold and recovery of a flip-flop carry margin in their
+10 % push-out rule, but a flip-flop case that also ends its CLK high phase at
+the table's pulse width lost the data even at 1 fF. Pulse widths, latch setup
+and removal are therefore stated 25 % over their searched boundary
+(``capture_margin``, section 6.3), and the values below follow.
 
-The latch's binding case at 10 fF reads 0 at the 20 ps step of the searches
-and 1.0 at a 1 ps step, so the failing end of its bracket is not resolved by
-that step. The test ``ConstraintLoad.CaptureHoldsAgainstAOnePicosecondWaveform``
-makes this comparison and stands as a listed miss.
+The max_capacitance on Q of ``make`` on this revision (eight workers, 498 s for
+the whole characterisation) and its binding cases are listed below. The kit
+states 0.3 pF on Q of sg13g2_dlhq_1 and sg13g2_dfrbp_1.
+
+=============  =======  =======  ================================================
+Cell           tt (fF)  ss (fF)  Binding case, with its first failing load
+=============  =======  =======  ================================================
+ocring_dlhq_1  13       13       setup of a rising D at 0.0186 ns slews (tt,
+                                 14 fF), GATE high pulse storing 0 at
+                                 0.0186 ns (ss, 14 fF)
+ocring_dfq_1   14       12       hold of a falling D with the CLK high phase at
+                                 its width, 0.0186 ns clock slew, 0.3294 ns
+                                 (tt, 15 fF) and 0.0186 ns (ss, 13 fF) data
+                                 slew
+ocring_dfrq_1  12       11       as ocring_dfq_1 (13 and 12 fF)
+=============  =======  =======  ================================================
+
+Q can therefore drive two or three gate inputs over a short wire before a
+buffer must take the load, and the delay tables' columns beyond max_capacitance
+(23.4 fF and up) serve analysis only. The flip-flops are bound by the CLK high
+phase that ends each case at the table's width. With CLK held high instead,
+they held to between 64 and 69 fF in a development run, bound by the pulse
+widths.
 
 6.5 Capacitance, energy and leakage
 -----------------------------------

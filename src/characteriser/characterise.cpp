@@ -101,8 +101,11 @@ CharacteriseSettings read_characterise_settings(const std::string& path) {
   s.max_capacitance = number(root, "tables.max_capacitance", path);
   s.capacitance_slew = number(root, "tables.capacitance_slew", path);
   s.constraint_load = number(root, "tables.constraint_load", path);
+  s.storage_ceiling = number(root, "tables.storage_ceiling", path);
+  if (!(s.storage_ceiling > s.loads.front()) || !(s.storage_ceiling <= s.max_capacitance))
+    throw Error(path + ": tables.storage_ceiling must lie above the least load and at most max_capacitance");
   s.max_capacitance_step = number(root, "tables.max_capacitance_step", path);
-  if (!(s.max_capacitance_step > 0) || !(s.max_capacitance_step < s.max_capacitance - s.loads.front()))
+  if (!(s.max_capacitance_step > 0) || !(s.max_capacitance_step < s.storage_ceiling - s.loads.front()))
     throw Error(path + ": tables.max_capacitance_step must be positive and below the span of the load search");
   s.step = number(root, "transient.step", path);
   s.max_step = number(root, "transient.max_step", path);
@@ -119,6 +122,10 @@ CharacteriseSettings read_characterise_settings(const std::string& path) {
   s.setup = range(root, "search.setup", path);
   s.hold = range(root, "search.hold", path);
   s.pulse = range(root, "search.pulse", path);
+  s.capture_margin = number(root, "search.capture_margin", path);
+  if (!(s.capture_margin >= 0) || !(s.capture_margin < 3.0 / 7.0))
+    throw Error(path + ": search.capture_margin must lie from 0 to below 3/7, so that a point 30 % short of the "
+                       "table still lies inside the searched boundary");
   s.limit = range(root, "search.limit", path);
   s.far = number(root, "search.far", path);
   s.seed = number(root, "search.seed", path);
@@ -966,6 +973,17 @@ Table pulse_table(const Table& searched) {
   return out;
 }
 
+// A boundary at which Q only just takes or keeps the data has no room for
+// more load on Q, so its table states it capture_margin later.
+Table with_margin(Table table, double margin) {
+  for (std::vector<double>& row : table.values)
+    for (double& value : row) {
+      if (value <= 0) throw Error("a constraint that takes the capture margin must be positive, not " + plain(value));
+      value *= 1 + margin;
+    }
+  return table;
+}
+
 // name, kind, area and pins, with the output's max_capacitance as searched
 CellTiming cell_head(const CellJob& job, const CharacteriseSettings& s) {
   const CellUnderTest& cell = job.cell;
@@ -1003,6 +1021,7 @@ CellTiming cell_head(const CellJob& job, const CharacteriseSettings& s) {
 // setup, hold, pulse width, recovery and removal
 std::vector<Arc> constraint_arcs(const CellJob& job) {
   const Logic& logic = job.cell.logic;
+  double margin = job.bench->settings().capture_margin;
   std::vector<Arc> out;
   if (logic.kind != CellKind::Combinational) {
     bool latch = logic.kind == CellKind::Latch;
@@ -1013,7 +1032,9 @@ std::vector<Arc> constraint_arcs(const CellJob& job) {
       if (check == Check::Setup) arc.kind = latch ? ArcKind::SetupFalling : ArcKind::SetupRising;
       else arc.kind = latch ? ArcKind::HoldFalling : ArcKind::HoldRising;
       for (const auto& [run, table] : job.constraints)
-        if (run.check == check) (run.value ? arc.rise_constraint : arc.fall_constraint) = table;
+        if (run.check == check)
+          (run.value ? arc.rise_constraint : arc.fall_constraint) =
+              latch && check == Check::Setup ? with_margin(table, margin) : table;
       out.push_back(arc);
     }
     for (const std::string& pin : {logic.clock, logic.reset}) {
@@ -1025,7 +1046,7 @@ std::vector<Arc> constraint_arcs(const CellJob& job) {
       for (const auto& [run, table] : job.constraints) {
         if (run.check != Check::Pulse || run.pin != pin) continue;
         Table& slot = run.high_pulse ? pulse.rise_constraint : pulse.fall_constraint;
-        Table flat = pulse_table(table);
+        Table flat = with_margin(pulse_table(table), margin);
         slot = slot.empty() ? flat : greater_entries(slot, flat);
       }
       if (pin == logic.clock || !pulse.fall_constraint.empty()) out.push_back(pulse);
@@ -1040,7 +1061,7 @@ std::vector<Arc> constraint_arcs(const CellJob& job) {
       arc.related_pin = logic.clock;
       arc.kind = check == Check::Recovery ? ArcKind::RecoveryRising : ArcKind::RemovalRising;
       for (const auto& [run, table] : job.constraints)
-        if (run.check == check) arc.rise_constraint = table;
+        if (run.check == check) arc.rise_constraint = check == Check::Removal ? with_margin(table, margin) : table;
       if (!arc.rise_constraint.empty()) out.push_back(arc);
     }
 
@@ -1171,7 +1192,7 @@ void start_load_search(TaskPool& pool, CellJob& job, const std::string& library)
   job.load_cases = load_cases(read_liberty(path), job.cell.recipe.name, job.cell.logic);
   std::vector<std::string> names;
   for (const LoadCase& c : job.load_cases) names.push_back(c.name);
-  job.load_search = std::make_unique<LoadSearch>(names, s.loads.front(), s.max_capacitance, s.max_capacitance_step);
+  job.load_search = std::make_unique<LoadSearch>(names, s.loads.front(), s.storage_ceiling, s.max_capacitance_step);
   next_load_round(pool, job);
 }
 

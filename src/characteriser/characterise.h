@@ -25,6 +25,7 @@ struct CharacteriseSettings {
   std::vector<double> constraint_slews;
   std::vector<double> capped_constraint_slews;
   double max_capacitance = 0;       // of every output, and the ceiling of Q's search
+  double storage_ceiling = 0;       // pF, top of Q's search in a storage cell
   double max_capacitance_step = 0;  // resolution of Q's search
   double capacitance_slew = 0;
   double constraint_load = 0;
@@ -41,6 +42,7 @@ struct CharacteriseSettings {
   double share = 0;            // bracket a share of a value near zero
   double least_tolerance = 0;
   double pushout = 0;
+  double capture_margin = 0;  // share added to pulse widths, latch setup and removal
   std::pair<double, double> setup, hold, pulse, limit;
   double far = 0;            // data this far from the clock counts as settled
   double seed = 0;           // half width of a bracket started from a neighbour

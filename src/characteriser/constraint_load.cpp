@@ -120,8 +120,9 @@ std::vector<LoadCase> load_cases(const Liberty& liberty, const std::string& cell
 
   // The slave closes on the falling CLK edge, and the earliest legal one
   // comes the high pulse width after the rising edge, so each flip-flop case
-  // against CLK ends its high phase there. A latch closes on its own
-  // reference edge.
+  // against CLK ends its high phase there. Taken alone, a setup and a pulse
+  // each held at 50 fF where the pair lost the data at 20 fF. A latch closes
+  // on its own reference edge.
   Table high_width;
   if (!latch) {
     const LibertyGroup& pulse = tables.timing(logic.clock, logic.clock, "min_pulse_width");
@@ -304,6 +305,7 @@ LoadDeck load_deck(const std::vector<const LoadCase*>& cases, double load, const
     }
     point.params["cl"] = load;
     point.stop = last_end + s.settle + s.load_settle * load;
+    // the steps of the searches that found the tables
     if (options.max_step > 0) point.max_step = options.max_step;
     else if (c.fine) point.max_step = s.reset_step;
 

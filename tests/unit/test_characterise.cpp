@@ -137,6 +137,30 @@ TEST(Characterise, GreaterEntriesInEitherOrder) {
   EXPECT_THROW(greater_entries(a, shorter), Error);
 }
 
+// The margin's limit is 3/7: a width 30 % short of 1 + 3/7 of the boundary
+// lands exactly on it.
+TEST(Characterise, CaptureMarginIsReadAndRefusedJustPastItsLimitOrMissing) {
+  EXPECT_DOUBLE_EQ(read_characterise_settings(root + "/tech/characterise.toml").capture_margin, 0.25);
+  EXPECT_EQ(settings_error("capture_margin\\s+= 0.25", "capture_margin = 0.428"), "");
+  EXPECT_NE(settings_error("capture_margin\\s+= 0.25", "capture_margin = 0.429").find("search.capture_margin"),
+            std::string::npos);
+  EXPECT_NE(settings_error("capture_margin\\s+= 0.25", "capture_margin = -0.01").find("search.capture_margin"),
+            std::string::npos);
+  EXPECT_NE(settings_error("capture_margin\\s+= 0.25", "").find("search.capture_margin"), std::string::npos);
+  EXPECT_NE(settings_error("capture_margin\\s+= 0.25", "capture_margin = \"wide\"").find("search.capture_margin"),
+            std::string::npos);
+}
+
+TEST(Characterise, StorageCeilingIsReadAndRefusedOutsideTheLoads) {
+  EXPECT_DOUBLE_EQ(read_characterise_settings(root + "/tech/characterise.toml").storage_ceiling, 0.0648);
+  EXPECT_EQ(settings_error("storage_ceiling\\s+= 0.0648", "storage_ceiling = 0.3"), "");
+  EXPECT_NE(settings_error("storage_ceiling\\s+= 0.0648", "storage_ceiling = 0.301").find("tables.storage_ceiling"),
+            std::string::npos);
+  EXPECT_NE(settings_error("storage_ceiling\\s+= 0.0648", "storage_ceiling = 0.001").find("tables.storage_ceiling"),
+            std::string::npos);
+  EXPECT_NE(settings_error("storage_ceiling\\s+= 0.0648", "").find("tables.storage_ceiling"), std::string::npos);
+}
+
 TEST(Characterise, ResetStepIsReadAndRefusedWhereMissingOrZero) {
   EXPECT_DOUBLE_EQ(read_characterise_settings(root + "/tech/characterise.toml").reset_step, 0.002);
   EXPECT_NE(settings_error("reset_step\\s+= 0.002", "").find("transient.reset_step"), std::string::npos);

@@ -479,3 +479,96 @@ TEST(ConstraintLoad, CaptureHoldsAgainstAOnePicosecondWaveform) {
     }
   }
 }
+
+// Setup and hold are taken with CLK held high and the CLK pulse width with D
+// settled, so a design may meet both at once. Without the capture margin the
+// slave closed before a late capture had resolved, and the flip-flop lost the
+// data even at 1 fF.
+TEST(ConstraintLoad, FlipFlopCapturesAtItsSetupAndHoldWithTheShortestHighPulse) {
+  CharacteriseSettings settings = read_characterise_settings(root + "/tech/characterise.toml");
+  Recipe recipe = read_recipe(root + "/cells/ocring_dfq_1.toml", "ocring_dfq_1");
+  Liberty liberty = read_liberty(root + "/build/lib/" + settings.liberty_names[0] + ".lib");
+  std::vector<LoadCase> cases = load_cases(liberty, "ocring_dfq_1", *recipe.logic);
+
+  // CLK high pulse width at each clock slew
+  const LibertyGroup& clock = find_pin(liberty, find_cell(liberty, "ocring_dfq_1"), "CLK");
+  std::vector<const LibertyGroup*> widths = find_timing(clock, "CLK", "min_pulse_width");
+  ASSERT_EQ(widths.size(), 1u);
+  Table high = read_table(liberty, *widths[0], "rise_constraint");
+  auto width_at = [&](double slew) {
+    for (size_t k = 0; k < high.index_1.size(); ++k)
+      if (std::fabs(high.index_1[k] - slew) < 1e-6) return high.values[k][0];
+    throw Error("no CLK pulse width at " + plain(slew));
+  };
+
+  std::vector<LoadCase> closed;
+  for (LoadCase c : cases)
+    if (c.check == LoadCheck::Setup || c.check == LoadCheck::Hold) {
+      c.close = width_at(c.clock_slew);
+      closed.push_back(c);
+    }
+  ASSERT_EQ(closed.size(), 36u);
+
+  CellUnderTest cell = cell_under_test(recipe, root + "/build/extracted/ocring_dfq_1.spice");
+  Ngspice ngspice(testing::TempDir() + "/constraint_load_closed", pdk_root_from_environment());
+  Bench bench(cell, settings.corners[0], ngspice, settings);
+  std::vector<const LoadCase*> pointers;
+  for (const LoadCase& c : closed) pointers.push_back(&c);
+  std::vector<std::string> lost;
+  for (const std::vector<const LoadCase*>& family : families(pointers))
+    for (const CaseResult& result :
+         run_load_deck(bench, load_deck(family, settings.constraint_load, settings, settings.corners[0].vdd, "Q")))
+      if (!captured(result.capture)) lost.push_back(result.name + " " + plain(result.capture));
+  EXPECT_TRUE(lost.empty()) << lost.size() << " of 36 lost, first " << lost.front();
+}
+
+// The tables are searched with a 20 ps step at most. Rerun at a 5 ps step
+// with the same 1 fF on Q, every case of the latch must still capture.
+TEST(ConstraintLoad, LatchTablesHoldAtTheirOwnLoadWithAFivePicosecondStep) {
+  CharacteriseSettings settings = read_characterise_settings(root + "/tech/characterise.toml");
+  Recipe recipe = read_recipe(root + "/cells/ocring_dlhq_1.toml", "ocring_dlhq_1");
+  Liberty liberty = read_liberty(root + "/build/lib/" + settings.liberty_names[0] + ".lib");
+  std::vector<LoadCase> cases = load_cases(liberty, "ocring_dlhq_1", *recipe.logic);
+  ASSERT_EQ(cases.size(), 42u);
+
+  CellUnderTest cell = cell_under_test(recipe, root + "/build/extracted/ocring_dlhq_1.spice");
+  Ngspice ngspice(testing::TempDir() + "/constraint_load_step", pdk_root_from_environment());
+  Bench bench(cell, settings.corners[0], ngspice, settings);
+  std::vector<const LoadCase*> pointers;
+  for (const LoadCase& c : cases) pointers.push_back(&c);
+  LoadDeckOptions finer;
+  finer.max_step = settings.fine_step;
+  ASSERT_DOUBLE_EQ(finer.max_step, 0.005);
+  std::vector<std::string> lost;
+  for (const std::vector<const LoadCase*>& family : families(pointers))
+    for (const CaseResult& result :
+         run_load_deck(bench, load_deck(family, settings.constraint_load, settings, settings.corners[0].vdd, "Q", finer)))
+      if (!captured(result.capture)) lost.push_back(result.name + " " + plain(result.capture));
+  EXPECT_TRUE(lost.empty()) << lost.size() << " of 42 lost, first " << lost.front();
+}
+
+// The found load is a boundary of the binding case, so a second simulation at
+// exactly that load can land on either side. The binding case's own boundary
+// is searched again here with every step at 1 ps, and must lie within a
+// quarter of the characteriser's, which a load off by a factor of 2 or a case
+// judged against the wrong rail would miss.
+TEST(ConstraintLoad, BindingBoundaryAtOnePicosecondLiesNearTheFoundLoad) {
+  Searched search = latch_search();
+  LatchBench latch("boundary");
+  double vdd = latch.settings.corners[0].vdd;
+  const LoadCase& binding = named(search.cases, search.binding);
+  LoadDeckOptions fine;
+  fine.max_step = 0.001;
+  auto captures = [&](double load) {
+    return captured(run_load_deck(latch.bench, load_deck({&binding}, load, latch.settings, vdd, "Q", fine))[0].capture);
+  };
+
+  double low = latch.settings.loads.front(), high = 2 * search.failing;
+  ASSERT_TRUE(captures(low)) << binding.name << " at " << low << " pF";
+  ASSERT_FALSE(captures(high)) << binding.name << " at " << high << " pF";
+  while (high - low > 0.0005) {
+    double middle = (low + high) / 2;
+    (captures(middle) ? low : high) = middle;
+  }
+  EXPECT_NEAR(low, search.found, 0.25 * search.found) << binding.name << ": 1 ps boundary " << low << " pF";
+}
