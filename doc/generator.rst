@@ -248,21 +248,27 @@ the machine's other processors. The table gives the median wall time of the
 whole ``ocring generate CELL`` process, with its range, and the work each build
 spent of its budget (the same in every rebuild).
 
-=============  =====  ======  ============  ==========  =============
-Cell           Sites  Budget  Work (units)  Median (s)  Range (s)
-=============  =====  ======  ============  ==========  =============
-ocring_inv_1   5      10      0.004         0.21        0.20 to 0.22
-ocring_buf_1   9      10      0.01          0.49        0.44 to 0.50
-ocring_tiehi   5      10      0.003         0.20        0.20 to 0.20
-ocring_tielo   5      10      0.003         0.19        0.19 to 0.19
-ocring_dlhq_1  20     4       0.86          9.1         8.6 to 12.9
-ocring_dfq_1   37     8       7.37          79.1        69.3 to 90.2
-ocring_dfrq_1  40     12      11.59         126.9       117.1 to 133.8
-ocring_tap_1   2      none    none          0.03        0.03 to 0.03
-ocring_fill_4  4      none    none          0.03        0.03 to 0.03
-=============  =====  ======  ============  ==========  =============
+==============  =====  ======  ============  ==========  =============
+Cell            Sites  Budget  Work (units)  Median (s)  Range (s)
+==============  =====  ======  ============  ==========  =============
+ocring_inv_1    5      10      0.004         0.21        0.20 to 0.22
+ocring_inv_4    9      10      0.04          0.81        0.80 to 1.04
+ocring_buf_1    9      10      0.01          0.49        0.44 to 0.50
+ocring_nand2_1  7      10      0.05          1.08        1.03 to 1.22
+ocring_mux2_1   17     2       1.49          22.7        20.7 to 25.6
+ocring_tiehi    5      10      0.003         0.20        0.20 to 0.20
+ocring_tielo    5      10      0.003         0.19        0.19 to 0.19
+ocring_dlhq_1   20     4       0.86          9.1         8.6 to 12.9
+ocring_dfq_1    37     8       7.37          79.1        69.3 to 90.2
+ocring_dfrq_1   40     12      11.59         126.9       117.1 to 133.8
+ocring_tap_1    2      none    none          0.03        0.03 to 0.03
+ocring_fill_4   4      none    none          0.03        0.03 to 0.03
+==============  =====  ======  ============  ==========  =============
 
-About 11 s of wall time went into each unit of work on this machine. The fill
+ocring_inv_4, ocring_nand2_1 and ocring_mux2_1 were timed in the same way on
+processor 7 with the generator of the revision that added them, while
+signoff ran on processors 0 to 5. About 11 s of wall time went into each unit
+of work on this machine. The fill
 and tap cells take no solver work. ocring_fill_1 and _2 are drawn by the same
 code as ocring_fill_4 and were not timed. ``make`` generates the cells side by
 side, one solver thread each, so on two cores the flip-flop with reset takes

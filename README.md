@@ -84,7 +84,7 @@ platform, and `make block-table` writes the datasheet's comparison of the two
 | `tools/` | package list and install script, stage timer, platform copy, block table and picture |
 | `src/shared/` | what the programs share: template, schematic and recipe readers, logic, text |
 | `src/generator/` | the generator: placement and routing models, GDS, LEF and CDL writers |
-| `src/characteriser/` | the characteriser and its models: ngspice runs, searches, Liberty, Verilog, race benches, datasheet tables |
+| `src/characteriser/` | the characteriser and its models: ngspice runs, searches, Liberty, Verilog, race and constraint-load benches, datasheet tables |
 | `src/upset/` | the critical-charge bench |
 | `lef/` | committed LEF views, compared with the rebuilt ones by signoff |
 | `lib/` | committed Liberty at tt and ss, compared with the rebuilt ones by signoff |
