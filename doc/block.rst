@@ -104,13 +104,13 @@ signoff's routed check requires every row cell of the library in the block as
 now drawn, and runs the kit's KLayout DRC deck (latch-up and nBuLay rules
 included) and LVS on the block's GDS. signoff does not time the block, or
 check its antennas or metal density. The flow's detailed router ended with no
-violation and found no antenna violation. The block holds 175 instances, 20 of
-them end taps, 82 fill and 73 logic, among them the counter's four
+violation and found no antenna violation. The block holds 160 instances, 20 of
+them end taps, 56 fill and 84 logic, among them the counter's four
 ocring_dfrq_1, five ocring_inv_4 and the select's eight ocring_mux2_1 and
-eight ocring_nand2_1. The flow's repair step put an ocring_buf_1 on three of
-the register's outputs (shift[2], [3] and [6]) to hold the 12 fF that
-ocring_dfq_1 states on Q at tt (Timing and power, section 6.4), and OpenSTA
-then finds no max_capacitance or max_transition violation at tt.
+eight ocring_nand2_1. The flow's repair step put eleven ocring_buf_1 on the
+register's outputs (shift[1], [2], [6] and [7], some in chains) to hold the
+10 fF that ocring_dfq_1 states on Q at tt (Timing and power, section 6.4), and
+OpenSTA then finds no max_capacitance or max_transition violation at tt.
 
 8.4 Beside the kit
 ------------------
@@ -126,15 +126,15 @@ of 0.2 on every input and the clocks as constrained.
 
 .. include:: tables/block.rst
 
-The ocring block needs 2.6 times the kit's cell area, and its core is 83 %
-full without fill. The shift register and
+The ocring block needs 2.8 times the kit's cell area, and its core is 90 %
+full without fill, so the next cells of the block will need a larger core. The shift register and
 the bank alone are 1471 um2 (synthesis statistics of the same run), because
 every device sits in its own ring on a 6.72 um row. The worst setup slack of
 both blocks reads 0.000 ns because OpenSTA reports a path into an open latch
 with no slack and the time it borrows. In the ocring block the register's
-outputs reach the bank 17.45 ns into its 20 ns window, with 19.67 ns allowed.
-The worst flip-flop path at tt runs from HIT to the first stage with 4.17 ns
-of slack, and the reset's recovery at the counter has 1.71 ns. Hold holds in
+outputs reach the bank 17.46 ns into its 20 ns window, with 19.67 ns allowed.
+The worst flip-flop path at tt runs from HIT to the first stage with 4.18 ns
+of slack, and the reset's recovery at the counter has 1.67 ns. Hold holds in
 both blocks once the counter steps on the falling edge of CLK. When it stepped
 on the rising edge, the bank closed on the same edge that shifted the
 register, and both blocks failed hold by 0.36 and 0.14 ns at tt. The ocring
@@ -142,15 +142,15 @@ block draws less power than the kit's.
 
 The figures of the table were checked at one point each, in the same run:
 
-* Setup slack at tt of HIT to shift[0]: 5.000 + 0.505 (clock network) - 0.238
-  (setup) - 1.101 (input delay and buffer) = 4.166 ns, as OpenSTA reports.
+* Setup slack at tt of HIT to shift[0]: 5.000 + 0.516 (clock network) - 0.237
+  (setup) - 1.100 (input delay and buffer) = 4.179 ns, as OpenSTA reports.
 * Power: the leaf CLK buffer clkbuf_1_1__f_CLK drives three ocring_dfq_1 CLK
-  pins of 14.6 fF, four ocring_inv_4 inputs of 14.4 fF and 10.9 fF of wire,
-  111.9 fF in all. C V\ :sup:`2` f = 111.9 fF x 1.44 V\ :sup:`2` x 200 MHz =
-  32.2 uW, and OpenSTA reports 32.234 uW of switching power for that buffer.
-* Wire length: the detailed router's own total is 2128 um for the ocring
+  pins of 14.6 fF, four ocring_inv_4 inputs of 14.4 fF and 10.5 fF of wire,
+  111.5 fF in all. C V\ :sup:`2` f = 111.5 fF x 1.44 V\ :sup:`2` x 200 MHz =
+  32.1 uW, and OpenSTA reports 32.105 uW of switching power for that buffer.
+* Wire length: the detailed router's own total is 2688 um for the ocring
   block and 1495 um for the kit's, and the per-net sums of the table are
-  2128 um and 1513 um.
+  2692 um and 1513 um.
 * Core area: 67.2 x 67.2 um = 4515.84 um2 for ocring's ten rows of 6.72 um,
   and 67.2 x 64.26 um = 4318.3 um2 for the kit's seventeen rows of 3.78 um.
 

@@ -906,7 +906,7 @@ what became of them are listed below.
        reached only a few ps before Q fails. The removal of ocring_dfrq_1
        bound at 13 fF at tt in a development run and takes it too.
      - Fixed for the margin. The extension to latch setup and removal was
-       not reviewed again.
+       built before its own review, in section 5.13.
    * - M3
      - The delay tables run to 0.3 pF while Q's limit is some 10 fF, so most
        columns lie beyond it, and a block's tools must buffer Q early.
@@ -929,3 +929,69 @@ clipped to a triangle; with the margin the flip-flop's CLK high pulse alone
 captures to 50 fF at ss; the delay at 50 fF with the margined pulse is pushed
 out 7.3 %; and the pairing of setup and pulse that lost the data at 1 fF
 captures with the margin at the one grid point run.
+
+5.13 Review of the margin on latch setup and removal
+----------------------------------------------------
+
+The margin of section 5.12 was extended to the latch's setup and to the
+removal, and the flip-flop cases were closed at the CLK pulse width, before
+this review. The revised section 5 was then put to a second reviewer with the
+specification and the results of that build (Q's max_capacitance 13, 14 and
+12 fF at tt). The reviewer ran the max_capacitance decks of the build again
+at other steps and their own decks of the latch at tt and ss. The findings
+and what became of them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - N1
+     - The latch loses the data at 1 fF, at tt and ss and at 20 ps and 1 ps
+       steps, with a GATE high pulse at its min_pulse_width and D at its
+       setup before the closing edge (1.263 ns data slew, 0.0186 ns GATE
+       slew): at ss a 0.202 ns pulse and a rising D 0.665 ns ahead leave Q
+       at 0. The setup is searched with GATE high throughout, so the latch
+       has followed the slow D before it closes.
+     - blocker
+     - Search the latch's setup with GATE opened the table's pulse width
+       before the closing edge, as the flip-flop's cases close at the CLK
+       pulse width, and add the pairing to the bench's cases.
+     - Open (``library:bench:latch_setup_pairing``). Neither the search
+       nor the bench holds this pairing, and no test runs it.
+   * - N2
+     - The stated max_capacitance fails at a finer step. At a 1 ps step
+       ocring_dfrq_1's binding hold (falling D, 0.0186 ns CLK slew) lost the
+       data at 7 fF at tt against the 12 fF found at the searches' 20 ps
+       step, and each cell failed its binding case at its stated load.
+     - blocker
+     - Run the load cases at a 5 ps step (2 ps for a reset's), and hold the
+       binding case's 1 ps boundary within a quarter of the found load.
+     - Fixed for the step: the load cases now step at most 5 ps and wait
+       1.5 ns plus 20 ns a pF, and Q's limits fell to 12, 10 and 7 fF at
+       tt. ``ConstraintLoad.CaptureHoldsAgainstAOnePicosecondWaveform``
+       reruns the latch's binding case at 1 ps at the found and the failing
+       load and agrees with the bench. A search of that case's own 1 ps
+       boundary stops on an ngspice time-step error and is a listed miss.
+       The flip-flops' cases are not rerun at 1 ps by any test.
+   * - N3
+     - A flip-flop setup longer than the CLK low pulse width (ocring_dfq_1
+       at ss, falling D at 1.263 ns and CLK at 0.5 ns: 0.698 ns against a
+       low width of 0.603 ns) pairs with the shortest low phase in the same
+       way. Reasoned, not simulated.
+     - major
+     - Add the low-phase pairing to the cases.
+     - Open (``library:bench:flip_flop_low_pairing``), not simulated.
+
+The reviewer found that these held: every grid point of the latch's setup
+(18 a corner) is disturbed at 0.7 times the table and works at 1.05 times it;
+every removal point (9 a corner) is disturbed at 0.7 times the table, with Q
+rising to the rail, and works at 1.05 times it; a latch setup stated 25 % late
+never gives a D-to-Q delay above 1.077 times the transparent one at 8 and
+13 fF, so a borrowing path is not made optimistic; and RESET_B released at
+its recovery with the CLK high phase at its width captures at the stated loads
+at 5 and 1 ps steps.

@@ -181,10 +181,12 @@ the start states are those of the characteriser's own decks (section 6.3), so
 that a Liberty value means the same in both, and each run measures its own
 input edges and fails where one lies more than 1 ps off its Liberty value.
 
-After the last input edge a run waits 3 ns plus 20 ns for each pF of load.
-V(Q) must then lie within 10 % of VDD of the right rail, which is the
-captured value, the old value for hold and removal, and 0 after a reset
-pulse. A case's figure is the distance of V(Q) from the wrong rail over VDD,
+Every case steps at most 5 ps, and a reset's case 2 ps, because at the
+searches' 20 ps step a flip-flop's hold held to 12 fF where a 1 ps run lost
+the data at 7 fF (design review, section 5.13). After the last input edge a
+run waits 1.5 ns plus 20 ns for each pF of load. V(Q) must then lie within
+10 % of VDD of the right rail, which is the captured value, the old value for
+hold and removal, and 0 after a reset pulse. A case's figure is the distance of V(Q) from the wrong rail over VDD,
 so a clean capture reads 1.0 and the limit is 0.9.
 
 ``ocring characterise`` searches Q's max_capacitance at each corner once the
@@ -212,35 +214,41 @@ just takes or keeps the data has no room for more load. Without a margin the
 search found 1 fF for ocring_dlhq_1 and ocring_dfrq_1 and 2 fF (tt) and 1 fF
 (ss) for ocring_dfq_1, each bound by a pulse width or by the latch's setup at
 the fastest slews, in development runs of ``ocring characterise`` on this
-revision's cells. Setup, hold and recovery of a flip-flop carry margin in their
-10 % push-out rule, but a flip-flop case that also ends its CLK high phase at
-the table's pulse width lost the data even at 1 fF. Pulse widths, latch setup
+revision's cells at the searches' 20 ps step. Setup, hold and recovery of a
+flip-flop carry margin in their 10 % push-out rule, but a flip-flop case that
+also ends its CLK high phase at the table's pulse width lost the data even at
+1 fF. Pulse widths, latch setup
 and removal are therefore stated 25 % over their searched boundary
 (``capture_margin``, section 6.3), and the values below follow.
 
-The max_capacitance on Q of ``make`` on this revision (eight workers, 498 s for
+The max_capacitance on Q of ``make`` on this revision (six workers, 540 s for
 the whole characterisation) and its binding cases are listed below. The kit
 states 0.3 pF on Q of sg13g2_dlhq_1 and sg13g2_dfrbp_1.
 
 =============  =======  =======  ================================================
 Cell           tt (fF)  ss (fF)  Binding case, with its first failing load
 =============  =======  =======  ================================================
-ocring_dlhq_1  13       13       setup of a rising D at 0.0186 ns slews (tt,
-                                 14 fF), GATE high pulse storing 0 at
-                                 0.0186 ns (ss, 14 fF)
-ocring_dfq_1   14       12       hold of a falling D with the CLK high phase at
-                                 its width, 0.0186 ns clock slew, 0.3294 ns
-                                 (tt, 15 fF) and 0.0186 ns (ss, 13 fF) data
-                                 slew
-ocring_dfrq_1  12       11       as ocring_dfq_1 (13 and 12 fF)
+ocring_dlhq_1  12       12       setup of a rising D at 0.0186 ns slews (13 fF)
+ocring_dfq_1   10       9        hold of a falling D with the CLK high phase at
+                                 its width, 0.0186 ns clock slew and 0.3294 ns
+                                 data slew (11 and 10 fF)
+ocring_dfrq_1  7        7        as ocring_dfq_1, at 0.3294 ns (tt) and
+                                 1.263 ns (ss) data slew (8 fF)
 =============  =======  =======  ================================================
 
-Q can therefore drive two or three gate inputs over a short wire before a
-buffer must take the load, and the delay tables' columns beyond max_capacitance
+Q can therefore drive one or two gate inputs over a short wire before a buffer
+must take the load, and the delay tables' columns beyond max_capacitance
 (23.4 fF and up) serve analysis only. The flip-flops are bound by the CLK high
 phase that ends each case at the table's width. With CLK held high instead,
-they held to between 64 and 69 fF in a development run, bound by the pulse
-widths.
+they held to between 64 and 69 fF in a development run at the searches' 20 ps
+step, bound by the pulse widths.
+
+Two legal pairings are not among the cases. A latch whose GATE high pulse is
+at its width while D arrives at its setup before the closing edge loses the
+data even at 1 fF at 1.263 ns data slew, because the setup is searched with
+GATE high throughout. A flip-flop setup longer than the CLK low width pairs in
+the same way with the shortest low phase (reasoned, not simulated). Both stand
+open in section 5.13 of the design review.
 
 6.5 Capacitance, energy and leakage
 -----------------------------------

@@ -304,10 +304,13 @@ LoadDeck load_deck(const std::vector<const LoadCase*>& cases, double load, const
       last_end = std::max(last_end, data_start + data_ramp);
     }
     point.params["cl"] = load;
-    point.stop = last_end + s.settle + s.load_settle * load;
-    // the steps of the searches that found the tables
+    point.stop = last_end + s.search_settle + s.load_settle * load;
+
+    // At the searches' 20 ps step a flip-flop's hold held to 12 fF where a
+    // 1 ps run lost the data at 7 fF, so every case steps at most fine_step
+    // and a reset's at reset_step.
     if (options.max_step > 0) point.max_step = options.max_step;
-    else if (c.fine) point.max_step = s.reset_step;
+    else point.max_step = c.fine ? s.reset_step : s.fine_step;
 
     Measures m{point, vdd};
     m.cross("ref", c.clock, 0.5, c.clock_rises, clock_start);

@@ -265,7 +265,8 @@ TEST(ConstraintLoad, CaptureJustEitherSideOfTheLimit) {
   ASSERT_EQ(deck.deck.points.size(), 1u);
   EXPECT_NEAR(deck.deck.points[0].params.at("gate_t0"), 1.0, 1e-12);
   EXPECT_NEAR(deck.deck.points[0].params.at("d_t0"), 1.1, 1e-12);
-  EXPECT_NEAR(deck.deck.points[0].stop, 2.0 + s.settle + s.load_settle * 0.1, 1e-12);
+  EXPECT_NEAR(deck.deck.points[0].stop, 2.0 + s.search_settle + s.load_settle * 0.1, 1e-12);
+  EXPECT_DOUBLE_EQ(deck.deck.points[0].max_step, s.fine_step);
 
   // Q rising: 0.899 and 0.901 of the way
   EXPECT_NEAR(judged(deck, log_text(1.5e-9, 1.35e-9, 0.899 * 1.2))[0].capture, 0.899, 1e-12);
@@ -522,8 +523,9 @@ TEST(ConstraintLoad, FlipFlopCapturesAtItsSetupAndHoldWithTheShortestHighPulse) 
   EXPECT_TRUE(lost.empty()) << lost.size() << " of 36 lost, first " << lost.front();
 }
 
-// The tables are searched with a 20 ps step at most. Rerun at a 5 ps step
-// with the same 1 fF on Q, every case of the latch must still capture.
+// The tables are searched with a 20 ps step at most. Run at the load cases'
+// own 5 ps step with the same 1 fF on Q, every case of the latch must still
+// capture.
 TEST(ConstraintLoad, LatchTablesHoldAtTheirOwnLoadWithAFivePicosecondStep) {
   CharacteriseSettings settings = read_characterise_settings(root + "/tech/characterise.toml");
   Recipe recipe = read_recipe(root + "/cells/ocring_dlhq_1.toml", "ocring_dlhq_1");
