@@ -1,5 +1,5 @@
 .. written by tools/block_table.py from the reports of block/report.tcl,
-   make block-table on d32caaa-dirty
+   make block-table on 8285ea8
 
 ============================  ============  =========
 Figure                        ocring cells  kit cells
