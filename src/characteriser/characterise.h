@@ -24,7 +24,7 @@ struct CharacteriseSettings {
   std::vector<double> loads;
   std::vector<double> constraint_slews;
   std::vector<double> capped_constraint_slews;
-  double max_capacitance = 0;       // of every output, and the ceiling of Q's search
+  double max_capacitance = 0;       // of every output but a storage cell's Q
   double storage_ceiling = 0;       // pF, top of Q's search in a storage cell
   double max_capacitance_step = 0;  // resolution of Q's search
   double capacitance_slew = 0;

@@ -145,13 +145,13 @@ std::string rst_table(const std::vector<std::vector<std::string>>& rows) {
 // -----------------------------------------------------------------------------
 // Cells
 // -----------------------------------------------------------------------------
-DatapointCell inverter_point(const std::string& name) { return {name, "A", "Y", "combinational", "", "", "", ""}; }
-
-DatapointCell buffer_point(const std::string& name) { return {name, "A", "X", "combinational", "", "", "", ""}; }
-
 DatapointCell gate_point(const std::string& name, const std::string& input, const std::string& output) {
   return {name, input, output, "combinational", "", "", "", ""};
 }
+
+DatapointCell inverter_point(const std::string& name) { return gate_point(name, "A", "Y"); }
+
+DatapointCell buffer_point(const std::string& name) { return gate_point(name, "A", "X"); }
 
 DatapointCell latch_point(const std::string& name) {
   return {name, "D", "Q", "combinational", "D", "GATE", "setup_falling", "hold_falling"};

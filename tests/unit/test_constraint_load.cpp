@@ -481,6 +481,28 @@ TEST(ConstraintLoad, CaptureHoldsAgainstAOnePicosecondWaveform) {
   }
 }
 
+namespace {
+
+// Cases of a library cell run at tt with 1 fF on Q, the load of the tables;
+// each that does not capture is named with its figure.
+std::vector<std::string> lost_at_table_load(const Recipe& recipe, const std::vector<LoadCase>& cases,
+                                            const std::string& folder, const LoadDeckOptions& options = {}) {
+  CharacteriseSettings settings = read_characterise_settings(root + "/tech/characterise.toml");
+  CellUnderTest cell = cell_under_test(recipe, root + "/build/extracted/" + recipe.name + ".spice");
+  Ngspice ngspice(testing::TempDir() + "/" + folder, pdk_root_from_environment());
+  Bench bench(cell, settings.corners[0], ngspice, settings);
+  std::vector<const LoadCase*> pointers;
+  for (const LoadCase& c : cases) pointers.push_back(&c);
+  std::vector<std::string> lost;
+  for (const std::vector<const LoadCase*>& family : families(pointers))
+    for (const CaseResult& result : run_load_deck(
+             bench, load_deck(family, settings.constraint_load, settings, settings.corners[0].vdd, "Q", options)))
+      if (!captured(result.capture)) lost.push_back(result.name + " " + plain(result.capture));
+  return lost;
+}
+
+}  // namespace
+
 // Setup and hold are taken with CLK held high and the CLK pulse width with D
 // settled, so a design may meet both at once. Without the capture margin the
 // slave closed before a late capture had resolved, and the flip-flop lost the
@@ -510,16 +532,7 @@ TEST(ConstraintLoad, FlipFlopCapturesAtItsSetupAndHoldWithTheShortestHighPulse) 
     }
   ASSERT_EQ(closed.size(), 36u);
 
-  CellUnderTest cell = cell_under_test(recipe, root + "/build/extracted/ocring_dfq_1.spice");
-  Ngspice ngspice(testing::TempDir() + "/constraint_load_closed", pdk_root_from_environment());
-  Bench bench(cell, settings.corners[0], ngspice, settings);
-  std::vector<const LoadCase*> pointers;
-  for (const LoadCase& c : closed) pointers.push_back(&c);
-  std::vector<std::string> lost;
-  for (const std::vector<const LoadCase*>& family : families(pointers))
-    for (const CaseResult& result :
-         run_load_deck(bench, load_deck(family, settings.constraint_load, settings, settings.corners[0].vdd, "Q")))
-      if (!captured(result.capture)) lost.push_back(result.name + " " + plain(result.capture));
+  std::vector<std::string> lost = lost_at_table_load(recipe, closed, "constraint_load_closed");
   EXPECT_TRUE(lost.empty()) << lost.size() << " of 36 lost, first " << lost.front();
 }
 
@@ -533,19 +546,10 @@ TEST(ConstraintLoad, LatchTablesHoldAtTheirOwnLoadWithAFivePicosecondStep) {
   std::vector<LoadCase> cases = load_cases(liberty, "ocring_dlhq_1", *recipe.logic);
   ASSERT_EQ(cases.size(), 42u);
 
-  CellUnderTest cell = cell_under_test(recipe, root + "/build/extracted/ocring_dlhq_1.spice");
-  Ngspice ngspice(testing::TempDir() + "/constraint_load_step", pdk_root_from_environment());
-  Bench bench(cell, settings.corners[0], ngspice, settings);
-  std::vector<const LoadCase*> pointers;
-  for (const LoadCase& c : cases) pointers.push_back(&c);
   LoadDeckOptions finer;
   finer.max_step = settings.fine_step;
   ASSERT_DOUBLE_EQ(finer.max_step, 0.005);
-  std::vector<std::string> lost;
-  for (const std::vector<const LoadCase*>& family : families(pointers))
-    for (const CaseResult& result :
-         run_load_deck(bench, load_deck(family, settings.constraint_load, settings, settings.corners[0].vdd, "Q", finer)))
-      if (!captured(result.capture)) lost.push_back(result.name + " " + plain(result.capture));
+  std::vector<std::string> lost = lost_at_table_load(recipe, cases, "constraint_load_step", finer);
   EXPECT_TRUE(lost.empty()) << lost.size() << " of 42 lost, first " << lost.front();
 }
 
