@@ -111,15 +111,22 @@ T2              MNT2,     1.19    1.61    GN (n), GATE (p): F, X
 ==============  ========  ======  ======  ============================
 
 All lengths are 0.13 um, and the devices total 11.84 um of width against
-13.43 um in sg13g2_dlhq_1. The sizes were chosen for critical charge first. The
-weakest node is X at 1, which the PMOS of I3 holds through T2, so those two
-devices are the widest PMOS, at the row's cap of 1.61 um. Q at 1 at the slow
-corner is the next limit, which sets the PMOS of I2, and the NMOS of I2 and T2
-guard X at 0, at the NMOS cap of 1.19 um. The clock inverter is left small
-because its size does not reach the stored charge. The feedback is not weak:
-T1 and T2 take opposite phases, so the input never fights it. The caps of the
-five-track row took MN2 and MNT2 from 1.21 um and MP3 and MPT2 from 1.63 and
-1.73 um, which cost X about 0.5 fC at the slow corner.
+13.43 um in sg13g2_dlhq_1. The sizes were chosen for the critical charge of the
+storage nodes first. The weakest storage node is X at 1, which the PMOS of I3
+holds through T2, so those two devices are the widest PMOS, at the row's cap of
+1.61 um. Q at 1 at the slow corner is the next limit, which sets the PMOS of
+I2, and the NMOS of I2 and T2 guard X at 0, at the NMOS cap of 1.19 um. The
+feedback is not weak. T1 and T2 take opposite phases, so the input never
+fights it. The caps of the five-track row took MN2 and MNT2 from 1.21 um and
+MP3 and MPT2 from 1.63 and 1.73 um, which cost X about 0.5 fC at the slow
+corner.
+
+The clock inverter is the smallest stage, and its output GN is not a storage
+node. A hit on GN while the latch holds and D differs from Q pulls GN down,
+which opens T1 and closes T2, so DB overwrites X. Such a hit flips the latch
+at less charge than X's critical charge. The critical-charge bench injects the
+storage nodes X, F and Q only, so the ratios to sg13g2_dlhq_1 in section 7
+cover storage nodes only.
 
 The sizes were chosen in a schematic-level ngspice study with the injection of
 section 7.1. The critical charges of the extracted cell, beside
@@ -214,15 +221,15 @@ Q. Its rows ``race_hold_high`` and ``race_hold_low`` in
 and ``signoff run`` checks them on the extracted netlist at tt and ss.
 
 Q is a drain of TS2, whose gates are CLK and CN, so every clock edge couples
-onto Q inside the device. The characteriser's passive-energy run holds D at
-the stored value, toggles CLK with a 31 ps edge and puts 1 fF on Q, and stops
-the build if Q moves by more than a tenth of VDD. With IS3's NMOS at 0.74 um
+onto Q inside the device. The characteriser's passive-energy run holds D and
+Q at 0, toggles CLK with a 31 ps edge and puts 1 fF on Q, and stops the build
+if Q moves by more than a tenth of VDD. With IS3's NMOS at 0.74 um
 the extracted cell of the earlier placement moved Q by 0.1079 V at ss against
 a limit of 0.108 V, and placements that added 0.078 fF or more between CLK and
 Q failed (sections 4.8 and 5.10). At 1.19 um that placement moved Q by
 0.0745 V at ss. The placement of the three steps puts 0.286 fF between CLK and
-Q, and Q moves by 0.0634 V at ss and 0.0476 V at tt (the characterise stage of
-``make`` on the change that adopted the steps).
+Q, and Q moves by 0.0634 V at ss and 0.0476 V at tt with Q holding 0 (the
+characterise stage of ``make`` on the change that adopted the steps).
 
 3.5 ocring_buf_1
 ----------------
@@ -407,22 +414,24 @@ spacing of 2.53 um meets the 2.00 um rule of the upset study but not the
 plan's target of 3.00 um, which stands in the pending list with its figure.
 The passive CLK run and the falling-edge race of ocring_dfq_1 run on it too,
 with RESET_B held high (``benches/race_falling_edge_dfrq.sp``). The passive CLK
-run at ss moves Q by 0.0666 V, with 0.351 fF between CLK and Q after
-extraction.
+run at ss moves Q by 0.0666 V with Q holding 0, with 0.351 fF between CLK and
+Q after extraction.
 
 The reset's figures at the first point of each table (0.0186 ns slews, 1 fF on
-Q) are given below, from the Liberty of ``make`` on the revision that added the
-cell. signoff's arcs check simulates each of them again, with the cell working
-at the figure and disturbed 30 % short of it. A negative recovery means that
-RESET_B may rise up to that long after the clock edge and D is still taken.
+Q) are given below, from the committed Liberty files of this revision. The
+removal and the low pulse are stated 25 % over their searched boundary
+(Timing and power, section 6.3). signoff's arcs check simulates each of them
+again, with the cell working at the figure and disturbed 30 % short of it. A
+negative recovery means that RESET_B may rise up to that long after the clock
+edge and D is still taken.
 
 ===========================  ========  ========
 Figure                       tt (ns)   ss (ns)
 ===========================  ========  ========
 RESET_B falling to Q         0.113     0.177
 recovery, before CLK rises   -0.049    -0.072
-removal, after CLK rises     0.114     0.179
-RESET_B least low pulse      0.166     0.264
+removal, after CLK rises     0.142     0.224
+RESET_B least low pulse      0.208     0.330
 ===========================  ========  ========
 
 3.11 ocring_inv_4

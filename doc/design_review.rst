@@ -979,13 +979,13 @@ and what became of them are listed below.
        boundary stops on an ngspice time-step error and is a listed miss.
        The flip-flops' cases are not rerun at 1 ps by any test.
    * - N3
-     - A flip-flop setup longer than the CLK low pulse width (ocring_dfq_1
-       at ss, falling D at 1.263 ns and CLK at 0.5 ns: 0.698 ns against a
-       low width of 0.603 ns) pairs with the shortest low phase in the same
-       way. Reasoned, not simulated.
+     - A flip-flop's setup pairs with the shortest CLK low phase before the
+       capturing edge in the same way.
      - major
      - Add the low-phase pairing to the cases.
-     - Open (``library:bench:flip_flop_low_pairing``), not simulated.
+     - Open (``library:bench:flip_flop_low_pairing``). An independent
+       simulation of the extracted flip-flops lost the data at tt and ss,
+       also where the setup is shorter than the low width. No bench runs it.
 
 The reviewer found that these held: every grid point of the latch's setup
 (18 a corner) is disturbed at 0.7 times the table and works at 1.05 times it;

@@ -313,6 +313,7 @@ extraction, against 0.015 fF in the cell of that time, and their passive CLK
 runs moved Q by 0.111 V or more at ss, past the tenth of VDD (0.108 V) that the
 characteriser allows. With IS3's NMOS at 1.19 um (section 3.4) the adopted
 flip-flop has 0.286 fF between CLK and Q and 0.042 fF between CN and Q, and its
-passive CLK run at ss moves Q by 0.0634 V. No rule of the placement keeps the
-clock's metal away from the storage nodes (section 5.10), so each new
-placement relies on that run to catch a coupling the circuit cannot hold.
+passive CLK run at ss moves Q by 0.0634 V with Q holding 0. No rule of the
+placement keeps the clock's metal away from the storage nodes (section 5.10),
+so each new placement relies on that run to catch a coupling the circuit
+cannot hold.

@@ -56,10 +56,16 @@ constraint data slew (ns)  0.0186, 0.3294, 1.263
 constraint clock slew      0.0186, 0.3294, 1.263 (ocring_dfq_1: 0.0186, 0.25, 0.50)
 =========================  ==========================================
 
-The clear arc of a flip-flop with reset (RESET_B to Q, timing type ``clear``)
-has fall tables only. It is simulated from a stored 1 with CLK and D at each
-of their four levels, and each entry takes the slowest of the four, with the
-slew of the same run.
+Where more than one state of the other inputs lets a pin's edge reach the
+output, each state is simulated, and the arc is one table with no ``when``
+condition. Each entry takes the slowest state, with the output slew of that
+same run. The arcs merged this way are A0 to X, A1 to X and S to X of
+ocring_mux2_1 (two states each, S to X ``non_unate``) and the clear arc of
+ocring_dfrq_1 (RESET_B to Q, timing type ``clear``, fall tables only),
+simulated from a stored 1 with CLK and D at each of their four levels. A
+faster state is not in the table, so minimum-delay (hold) analysis through
+these arcs is optimistic, and so is the output slew in the faster state, whose
+output edge can be slower than the table's.
 
 The flip-flop's CLK pin has a max_transition of 0.50 ns. Its single clock
 inverter leaves master and slave both partly open while CLK ramps, for a time
@@ -246,9 +252,12 @@ step, bound by the pulse widths.
 Two legal pairings are not among the cases. A latch whose GATE high pulse is
 at its width while D arrives at its setup before the closing edge loses the
 data even at 1 fF at 1.263 ns data slew, because the setup is searched with
-GATE high throughout. A flip-flop setup longer than the CLK low width pairs in
-the same way with the shortest low phase (reasoned, not simulated). Both stand
-open in section 5.13 of the design review.
+GATE high throughout. A flip-flop with D at its setup before the rising CLK
+edge and the CLK low phase before that edge at its min_pulse_width loses the
+data too. An independent simulation of the extracted flip-flops with 1 fF on
+Q found this at tt and ss in several grid cases, also where the setup is
+shorter than the CLK low width. Both pairings stand open in section 5.13 of
+the design review and in the pending list.
 
 6.5 Capacitance, energy and leakage
 -----------------------------------
@@ -258,7 +267,9 @@ Pin capacitance is the charge that the pin's driver delivers over each edge
 edge. A data pin is measured through an open clock, a clock pin with the data
 and the stored level at 0, and a reset pin with the clock, the data and the
 stored level at 0. Every other run of a flip-flop with reset holds the reset
-at 1.
+at 1. A gate's pin is measured with its other inputs at 0, and it draws more
+charge when they let its edge reach the output (for example A and B of
+ocring_nand2_1 and S of ocring_mux2_1).
 
 The internal energy of an output edge is the energy drawn from VDD over the
 run that the edge starts, less the leakage over that time and, for a rising

@@ -151,7 +151,9 @@ qcrit and spacing benches of ``signoff run signoff/ocring.toml --only spec``
 on the revision that adopted the three placement steps and added
 ocring_dfrq_1, run on 2026-12-20. Every cell meets the specification's limit of
 two times the kit cell's weakest node at tt and ss, and misses the stretch goal
-of three. The latch's weakest node is X at 1 (24.6 fC at tt) against
+of three. The bench injects storage nodes only (section 7.1), in the ocring
+cells and the kit's alike, so the ratios compare storage nodes only. The
+latch's weakest storage node is X at 1 (24.6 fC at tt) against
 sg13g2_dlhq_1's qint at 1 (8.8 fC). The flip-flops' ratio takes the weaker of
 ocring_dfq_1 and ocring_dfrq_1, which is ocring_dfq_1's XS at 1 while CLK = 0
 (20.3 fC at ss, against 22.0 fC for the same node of ocring_dfrq_1). The
@@ -161,5 +163,10 @@ them no level of their own for a stored 0, so the bench also runs them as
 nodes at 1 there, a case the circuit never holds. Every pair stands at least
 2.53 um apart, above the 2.00 um rule, and the faults check of the full run of
 the same revision caught the spacing fault (1.995 um against the 2.00 um row).
+
+The latch's clock node GN is not injected. A hit on GN while the latch holds
+and D differs from Q flips the latch at less charge than X's critical charge
+(Cells, section 3.3), so X at 1 is the latch's weakest storage node and not
+its upset threshold.
 
 .. include:: tables/upset.rst
