@@ -46,15 +46,16 @@ and the recovery and removal tables of a flip-flop with reset by the reset's
 slew and the clock slew. Minimum pulse width tables are indexed by the slew of
 their own pin. The indices are listed below.
 
-=========================  ==========================================
-Index                      Points
-=========================  ==========================================
-input slew (ns)            0.0186, 0.0966, 0.3294, 0.6408, 1.263
-clock slew of ocring_dfq_1 0.0186, 0.0966, 0.174, 0.3294, 0.50
-output load (pF)           0.001, 0.0234, 0.0648, 0.18, 0.3
-constraint data slew (ns)  0.0186, 0.3294, 1.263
-constraint clock slew      0.0186, 0.3294, 1.263 (ocring_dfq_1: 0.0186, 0.25, 0.50)
-=========================  ==========================================
+============================  ==================================================
+Index                         Points
+============================  ==================================================
+input slew (ns)               0.0186, 0.0966, 0.3294, 0.6408, 1.263
+clock slew of a flip-flop     0.0186, 0.0966, 0.174, 0.3294, 0.50
+output load (pF)              0.001, 0.0234, 0.0648, 0.18, 0.3
+constraint data slew (ns)     0.0186, 0.3294, 1.263
+constraint clock slew         0.0186, 0.3294, 1.263 (flip-flops: 0.0186, 0.25,
+                              0.50)
+============================  ==================================================
 
 Where more than one state of the other inputs lets a pin's edge reach the
 output, each state is simulated, and the arc is one table with no ``when``
